@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""Waveform measurements that the function and enable benches hand to Python."""
+
+import math
+import os
+import sys
+
+# DECISION WINDOW
+OFFSET_ALLOWANCE_V = 0.015   # three sigma of the 5 mV offset limit
+DELAY_LIMIT_S = 10e-9
+ENABLE_LIMIT_S = 1e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise MeasureError(f"{path}: empty file")
+        missing = [name for name in columns if name not in header]
+        if missing:
+            raise MeasureError(f"{path}: no column {', '.join(missing)}")
+        index = [header.index(name) for name in columns]
+        data = {name: [] for name in columns}
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+            try:
+                values = [float(fields[i]) for i in index]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+            if any(math.isnan(v) for v in values):
+                raise MeasureError(f"{path}:{number}: nan")
+            for name, value in zip(columns, values):
+                data[name].append(value)
+    if len(data[columns[0]]) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    times = data[columns[0]]
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return data
+
+
+def crossings(times, values, level):
+    """Times where values cross level, each with +1 for rising and -1 for falling."""
+    found = []
+    for i in range(1, len(times)):
+        a, b = values[i - 1] - level, values[i] - level
+        if a < 0 <= b or a >= 0 > b:
+            if b == a:
+                t = times[i]
+            else:
+                t = times[i - 1] + (times[i] - times[i - 1]) * (-a) / (b - a)
+            found.append((t, 1 if b > a else -1))
+    return found
+
+
+def value_at(times, values, t):
+    if t <= times[0]:
+        return values[0]
+    if t >= times[-1]:
+        return values[-1]
+    lo, hi = 0, len(times) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if times[mid] <= t:
+            lo = mid
+        else:
+            hi = mid
+    span = times[hi] - times[lo]
+    if span == 0:
+        return values[hi]
+    return values[lo] + (values[hi] - values[lo]) * (t - times[lo]) / span
+
+
+def slope_at(times, values, t, span=5e-9):
+    return (value_at(times, values, t + span) - value_at(times, values, t - span)) / (2 * span)
+
+
+# ENABLE
+def valid_time(times, out, t_enable, low, high):
+    """Last time after t_enable that out lay outside [low, high], counted from t_enable; 0 if never.
+
+    An output still outside its band at the end gives the whole span after t_enable.
+    """
+    if low >= high:
+        raise MeasureError("empty band")
+    if t_enable < times[0] or t_enable > times[-1]:
+        raise MeasureError("enable edge outside the waveform")
+    last = None
+    for i, t in enumerate(times):
+        if t >= t_enable and not low <= out[i] <= high:
+            last = i
+    if last is None:
+        return 0.0
+    if last == len(times) - 1:
+        # never settled: the whole span after EN is a lower bound, large enough to fail
+        return times[-1] - t_enable
+
+    # the band is entered between the last outside point and the next one
+    value, after = out[last], out[last + 1]
+    edge = high if value > high else low
+    t_leave = times[last] + (times[last + 1] - times[last]) * (edge - value) / (after - value)
+    return max(0.0, t_leave - t_enable)
+
+
+def enable_case(path, vddl, expect_high):
+    data = read_wrdata(path, ["time", "v(en)", "v(out)"])
+    times, en, out = data["time"], data["v(en)"], data["v(out)"]
+    rises = [t for t, sense in crossings(times, en, vddl / 2) if sense > 0]
+    if len(rises) != 1:
+        raise MeasureError(f"{path}: {len(rises)} EN rising edges, one expected")
+    if expect_high:
+        low, high = 0.9 * vddl, 1.1 * vddl
+    else:
+        low, high = -0.1 * vddl, 0.1 * vddl
+    return valid_time(times, out, rises[0], low, high)
+
+
+# FUNCTION
+def decision_errors(times, vid, out, en, vddl):
+    """Count wrong, missing and extra OUT decisions against the differential input."""
+    half = vddl / 2
+    en_edges = crossings(times, en, half)
+    rises = [t for t, sense in en_edges if sense > 0]
+    if len(rises) != 1 or [t for t, sense in en_edges if sense < 0]:
+        raise MeasureError("one EN rising edge and no falling edge expected")
+    t_en = rises[0]
+    t_live = t_en + ENABLE_LIMIT_S
+    if t_live >= times[-1]:
+        raise MeasureError("waveform ends before the enable time has passed")
+
+    wrong = missing = extra = 0
+    out_edges = crossings(times, out, half)
+
+    # EN low holds OUT low
+    if any(out[i] > half for i, t in enumerate(times) if t < t_en):
+        wrong += 1
+    extra += sum(1 for t, _ in out_edges if t < t_en)
+
+    # expected edges after the enable time
+    expected = [(t, sense) for t, sense in crossings(times, vid, 0.0) if t > t_live]
+    matched = set()
+    for t_cross, sense in expected:
+        slope = abs(slope_at(times, vid, t_cross))
+        early = OFFSET_ALLOWANCE_V / slope if slope > 0 else math.inf
+        late = early + DELAY_LIMIT_S
+        hit = None
+        for k, (t_out, out_sense) in enumerate(out_edges):
+            if k in matched or out_sense != sense:
+                continue
+            if t_cross - early <= t_out <= t_cross + late:
+                hit = k
+                break
+        if hit is None:
+            missing += 1
+        else:
+            matched.add(hit)
+    extra += sum(1 for k, (t, _) in enumerate(out_edges) if t >= t_en and k not in matched
+                 and t > t_live)
+
+    # level between decisions
+    marks = [t_live] + [t for t, _ in expected] + [times[-1]]
+    for a, b in zip(marks, marks[1:]):
+        t = (a + b) / 2
+        if b - a < 4 * DELAY_LIMIT_S:
+            continue
+        want_high = value_at(times, vid, t) > 0
+        is_high = value_at(times, out, t) > half
+        if want_high != is_high:
+            wrong += 1
+    return {"errors": wrong + missing + extra, "wrong": wrong, "missing": missing,
+            "extra": extra, "edges_expected": len(expected),
+            "edges_seen": sum(1 for t, _ in out_edges if t > t_live)}
+
+
+def function_run(path, vddl):
+    data = read_wrdata(path, ["time", "v(inp)", "v(inn)", "v(out)", "v(en)"])
+    vid = [p - n for p, n in zip(data["v(inp)"], data["v(inn)"])]
+    return decision_errors(data["time"], vid, data["v(out)"], data["v(en)"], vddl)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("function", "enable"):
+        print("usage: measure.py function|enable", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    try:
+        if argv[1] == "function":
+            for name, value in function_run(os.path.join(folder, "function.dat"), vddl).items():
+                print(f"{name} = {value}")
+        else:
+            worst = 0.0
+            for vcm in ("lo", "mid", "hi"):
+                for sign, high in (("pos", True), ("neg", False)):
+                    path = os.path.join(folder, f"enable_{vcm}_{sign}.dat")
+                    t_valid = enable_case(path, vddl, high) * 1e9
+                    print(f"t_valid_{vcm}_{sign}_ns = {t_valid:.4g}")
+                    worst = max(worst, t_valid)
+            print(f"t_valid_ns = {worst:.4g}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,59 @@
+homrail offset: trip points up and down at three common modes, one mismatch sample a run
+.include ../spice/homrail.spice
+
+* SUPPLIES
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddl vddl 0 pwl(0 0 1u {vddl})
+
+* BIAS REFERENCE
+ib vdd ibias 10u
+rib ibias 0 10meg
+cib ibias 0 1p
+
+* CONTROLS
+ven en 0 pwl(0 0 0.5u 0 0.501u {vddl})
+vtm tm 0 0
+
+* INPUTS
+* Each common mode gets a slow ramp of -40 to +40 mV and back (0.05 mV/ns), so the
+* delay moves each trip point by under 0.5 mV and cancels in their mean.
+.param vlo=0.1 vmid={vdd/2} vhi={vdd-0.1}
+bcm cm 0 v = pwl(time, 0, vlo, 5.2u, vlo, 5.4u, vmid, 9.1u, vmid, 9.3u, vhi, 13.5u, vhi)
+bvid vid 0 v = pwl(time, 0, -0.04, 2.0u, -0.04, 3.6u, 0.04, 5.2u, -0.04, 5.9u, -0.04,
++ 7.5u, 0.04, 9.1u, -0.04, 9.8u, -0.04, 11.4u, 0.04, 13.0u, -0.04, 13.5u, -0.04)
+bsp sp 0 v = v(cm) + v(vid)/2
+bsn sn 0 v = v(cm) - v(vid)/2
+rsp sp inp 1k
+rsn sn inn 1k
+
+* MACRO
+xcomp vdd vddl 0 inp inn ibias en tm out hr_comparator
+cout out 0 100f
+
+.control
+save v(inp) v(inn) v(out) v(vddl)
+tran 1n 13.2u 0 5n
+
+let vdiff = v(inp) - v(inn)
+let half = v(vddl)[length(v(vddl)) - 1]/2
+meas tran up_lo find vdiff when v(out)=$&half rise=1 td=1.9u
+meas tran down_lo find vdiff when v(out)=$&half fall=1 td=3.6u
+meas tran up_mid find vdiff when v(out)=$&half rise=1 td=5.8u
+meas tran down_mid find vdiff when v(out)=$&half fall=1 td=7.5u
+meas tran up_hi find vdiff when v(out)=$&half rise=1 td=9.7u
+meas tran down_hi find vdiff when v(out)=$&half fall=1 td=11.4u
+
+let vos_lo_mv = 1e3*(up_lo + down_lo)/2
+let vos_mid_mv = 1e3*(up_mid + down_mid)/2
+let vos_hi_mv = 1e3*(up_hi + down_hi)/2
+let hys_lo_mv = 1e3*(up_lo - down_lo)
+let hys_mid_mv = 1e3*(up_mid - down_mid)
+let hys_hi_mv = 1e3*(up_hi - down_hi)
+echo "vos_lo_mv = $&vos_lo_mv"
+echo "vos_mid_mv = $&vos_mid_mv"
+echo "vos_hi_mv = $&vos_hi_mv"
+echo "hys_lo_mv = $&hys_lo_mv"
+echo "hys_mid_mv = $&hys_mid_mv"
+echo "hys_hi_mv = $&hys_hi_mv"
+.endc
+.end

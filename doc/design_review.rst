@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again later against the
+specification. Each fault below was shown with a concrete case. The table keeps the
+case, how much it matters, what we changed, and the bench or run that watches it.
+Benches named here are the decks in ``bench/``; their figures are in the README.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - tt, TM low, VCM = 0.1 V. Divider strings left between INN and the 3.3 V outputs
+       pull about 93 uA through the 1 kOhm source, so the -100 mV to +20 mV step never
+       crosses and OUT stays low. The same happens mirrored near VDD, with 96 uA more
+       from VDD.
+     - high
+     - Both ends of each string are opened by TGs unless TM and EN are both high.
+     - delay and function benches at 0.1 V and VDD - 0.1 V; supply bench prints the
+       INN current (``inn_max_na``).
+   * - 2
+     - tt, VCM = VDD - 0.1 V. Ip falls to picoamps, the loop's input device leaves
+       strong inversion and In reaches 130 to 255 uA instead of 60 uA.
+     - high
+     - Floor current on the loop input, taken out of the constants; In clamped at
+       60 uA by a current source in series with the tail mirror.
+     - gm bench (``in_hi_ua``) at every corner.
+   * - 3
+     - ss_cold, VCM = 2.9 V, 100 mV underdrive. The n pair steers 51 uA into a top
+       source of 50 uA, the cascode turns off and recovery adds 1.3 ns to the high
+       common mode only.
+     - high
+     - Each top fold source carries In max + 20 uA = 80 uA.
+     - delay bench prints the least top-cascode current during the underdrive
+       (``icas_min_ua``).
+   * - 4
+     - tt, 40 samples. Pair coefficients are per device, so a pair's difference has
+       9.9 and 6.4 mV um. The old split gave 4.6 mV and a fixed seed failed about one
+       time in five.
+     - medium
+     - Budget redone with pair coefficients, length spread and fold gains, target
+       3.5 mV. n pair at least 25 um2 a device, fold devices L of 2 um or more.
+     - offset bench, 40 samples at each VCM.
+   * - 5
+     - tt and ff_cold, test mode. If the output path and taps settle before the fold
+       node reaches its clamp, the loop turns round early and runs faster than any
+       step delay (-26 %). The level-down is outside the loop (-13 % at ff_cold).
+     - medium
+     - The fold must reach its clamp in every half-period, and the level-down must
+       stay under a tenth of the direct delay. The direct delay uses the loop's own
+       step.
+     - testmode bench prints the fold excursion, the level-down delay, both steps and
+       the error.
+   * - 6
+     - Every corner, VCM below the monitor reference. With In = 0 the loop's In
+       branch is cut off, Tian's loop gain never crosses unity, and a shared measure
+       name reports the last VCM's margin.
+     - medium
+     - The floor current keeps the loop closed at every VCM. Margin taken at four
+       VCMs with their own measures. No crossing fails the run.
+     - loop bench; enable bench at VDD - 0.1 V as the loop's start-up.
+   * - 7
+     - Every corner, -20 mV applied. OUT never enters its band from outside, so a
+       measure of "OUT last entering its band" finds no event and keeps the previous
+       case's value.
+     - medium
+     - t_valid is the last time after EN that OUT was outside its correct band, or 0
+       when it never was. One measure a case.
+     - enable bench; tests of the measure with a waveform that never leaves its band
+       and with a planted glitch.
+   * - 8
+     - tt, test mode, 300 counts a window. Only RST_N cleared COUNT, so a second MEAS
+       read 600 and the fourth wrapped. A loop that never starts left an old count
+       under DONE.
+     - medium
+     - MEAS clears COUNT and OVF. The window flag returns to the CLK domain and DONE
+       waits for it or a timeout, so a dead loop reads 0. COUNT saturates with OVF.
+     - counter reset test; counter bench cases are listed as pending until the
+       bench exists.
+   * - 9
+     - ff_cold. The test-mode transient with about 1,200 PSP devices over 2.5 us of
+       10 MHz CLK needs 13 to 22 minutes a corner.
+     - medium
+     - CLK at 40 MHz with a 32-cycle window, the direct delay as a separate short
+       transient, planted faults aimed at short benches.
+     - testmode bench run time at ff_cold.
+   * - 10
+     - ss_hot, VCM = VDD - 0.1 V. The 1 kOhm source and input TG into about 120 fF of
+       gates add about 0.6 ns that the delay budget left out.
+     - low
+     - Input network line added to the budget, target 8 ns at ss_hot.
+     - delay bench prints the gate-node zero crossing beside OUT.
+   * - 11
+     - tt, VCM near the monitor reference. The summed gm dips about 27 % there. The
+       three row VCMs all miss the dip, so the ratio row passes while the delay near
+       the reference is about 25 % longer.
+     - high
+     - The delay bench also measures at the monitor reference and prints the ratio
+       over four VCMs (row ``delay_ratio_all``). The gm bench sweeps rail to rail
+       (row ``gm_spread``, 1.15 at most).
+     - gm bench at every corner; delay bench.
+   * - 12
+     - ss_hot and ss_cold at 3.0 V. The input TG's on-resistance peaks near 2 V, not
+       at mid-rail, and with 330 fF gate nodes the input network takes 0.7 to 1 ns.
+     - low
+     - TGs sized at their worst point near 2 V at ss_hot. Pair devices at L of 0.45
+       to 1 um so a gate node stays near 200 fF.
+     - delay bench's gate-node crossing at ss_hot and ss_cold.
+   * - 13
+     - Any corner, test mode. The level-down inverts, so unless out_hv is defined in
+       phase with OUT, either OUT has the wrong polarity or the loop latches.
+     - low
+     - out_hv is in phase with OUT. gn's string goes to out_hv and gp's to outb_hv.
+     - function bench checks OUT's polarity; testmode bench sees the loop run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Test mode with a divider fed from a third level-up of OUT. Every half-period
+       would then hold the level-up's delay, which the direct delay does not contain.
+       The 20 % error allows only 0.6 ns at tt and 1.0 ns at ss_hot, far below a
+       static level-up's delay.
+     - medium
+     - That fallback is dropped. The divider stays on out_hv and outb_hv. If the
+       level-down's share of the delay breaks the error, hv inverters matching its
+       delay go in each feed.
+     - testmode bench (error, level-down delay); hr_lvlup delay from its block run.
+   * - 15
+     - CLK at 5 MHz with the fastest expected loop (375 MHz). 32 cycles last 6.4 us and
+       give about 2,400 counts, past a 10-bit COUNT, so only OVF is returned. The flow
+       constraint on OUT (3 ns) also sits above the expected 2.67 ns period.
+     - medium
+     - COUNT is 12 bits wide and holds at 4095 with OVF. The flow is to constrain OUT
+       at 2.5 ns.
+     - counter reset test; the counter bench case at 5 MHz CLK and the flow's OUT
+       constraint are listed as pending until those parts exist.

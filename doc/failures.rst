@@ -1,0 +1,86 @@
+Design failures
+===============
+
+Each note gives what failed in a simulation of the first cut, why, and what we changed.
+All of them were seen on the schematic at tt unless a corner is named.
+
+Input stage and equalizer
+-------------------------
+
+Monitor current with the wrong sign
+   An NMOS mirror of the monitor current sank current from the loop input instead of
+   sourcing it, so In fell as VCM rose. The monitor switch is now split 5:1 and the
+   drain of the small part feeds the loop input directly.
+
+Follower without headroom
+   With a PMOS shunt, the shunt's VSG plus the saturation voltage of M5 plus VSG5 and VGS6
+   was more than VDD. M5 sat in triode and the local loop was open. The shunt is now an
+   NMOS fed by a 20 uA PMOS source into va, and M4 and M5 sit in their own well at va.
+
+Clamp that capped In at 45 uA
+   A series NMOS clamp above M3 had its source riding on M3's drain, so its limit dropped
+   and M3 went into triode. The clamp is now a scaled copy through a PMOS mirror with
+   matched half-unit series sources in both branches.
+
+Misshapen In(Ip)
+   M3 entered weak inversion near In = 0, which gave a -10 % gm dip followed by a +13 %
+   hump over VCM. A 2.5 uA offset current is now taken out of M3's drain, M4 carries a
+   3 uA floor, and the loop devices are long (L of 2 and 4 um).
+
+Narrow sinks that drifted at ss_cold
+   Sinks and a tail-mirror diode 0.5 to 1 um wide shifted their ratios at ss_cold, and In
+   at VDD - 0.1 V fell to 49 uA. They are now unit-geometry devices in series, and the
+   diode has the unit geometry.
+
+Low margin of the follower loop
+   With 0.1 pF at the shunt gate the phase margin was 32 to 38 degrees. A 0.4 pF MOS
+   capacitor brings the worst case to 52 degrees (ss_cold, VDD - 0.1 V).
+
+Unequal ends of the gm curve
+   The n-pair end of the summed gm was 13 % above the p-pair end. The p pair was widened
+   from 32 to 46 um.
+
+Sign of Tian's loop gain
+   The common form of the two-run formula returns -T, and the first run printed a margin
+   of 212 degrees. The bench now takes T as the negated formula, which gives a positive
+   DC loop gain (144 at 0.1 V, 530 at VDD - 0.1 V).
+
+Start-up of the loop at VDD - 0.1 V
+   An early cut of the equalizer, run in the enable bench, left OUT high with -20 mV
+   applied when EN rose at VDD - 0.1 V. The later cut, with the changes above, passes the
+   same case (171 ns at tt) and starts from zero current in a block run (111 ns to 95 %
+   of In at tt). Which change cured the early cut was not isolated.
+
+Gain stage and output path
+--------------------------
+
+Slow first inverter
+   A first inverter with L = 3 um left vo only 90 mV past threshold for a 20 mV overdrive,
+   and the inverter then took about 7 ns to move. It is now a narrow device with L = 1 um
+   and a lighter load, and the clamp diodes are four times wider so vo travels further.
+
+Replica and inverter current
+   At the first shortened size, the inverter and its replica drew 18 uA each. Their
+   widths were halved, which cost 0.2 to 0.3 ns.
+
+Fold nodes far from the rails
+   The cascode gates put the top fold nodes at VDD - 0.68 V and the bottom ones at 0.71 to
+   0.75 V. The diodes in hr_bias were widened, which brings them to VDD - 0.55 V and
+   0.52 V.
+
+Slow fall of OUT at ss_cold
+   A weak 0.5 um lv latch PMOS in the level-down made OUT fall in 0.48 ns at ss_cold, more
+   than a tenth of the delay there. A 1.5 um PMOS and 4 um hv pull-downs bring the
+   level-down to 0.26 ns.
+
+Benches
+-------
+
+Measure lost across analyses
+   A ``meas`` result of one transient is not visible after the next ``tran`` in the same
+   control block. The delay bench copies the monitor reference into a variable with
+   ``set`` before the second run.
+
+A function named max
+   ``max()`` in a control block resolved to a two-argument function defined by the kit's
+   model files, and the supply bench printed nothing. The bench uses ``vecmax()``.

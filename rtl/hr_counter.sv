@@ -1,0 +1,128 @@
+// Test-loop period counter: counts OUT rising edges in a 32-cycle CLK window.
+module hr_counter (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        meas,
+    input  logic        out,
+    output logic [11:0] count,
+    output logic        ovf,
+    output logic        done
+);
+
+    // CLK DOMAIN
+    logic [2:0] meas_sync;
+    logic       clear;          // one CLK cycle, clears the OUT domain
+    logic       window;
+    logic [4:0] window_cycles;
+    logic [1:0] back_sync;      // window flag returned from the OUT domain
+    logic       back_seen;
+    logic [2:0] wait_cycles;
+    logic       waiting;
+    logic [1:0] window_sync;    // OUT domain
+    logic       window_out;
+
+    wire meas_rise = meas_sync[1] & ~meas_sync[2];
+    wire back = back_sync[1];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            meas_sync     <= '0;
+            clear         <= 1'b0;
+            window        <= 1'b0;
+            window_cycles <= '0;
+            back_sync     <= '0;
+            back_seen     <= 1'b0;
+            wait_cycles   <= '0;
+            waiting       <= 1'b0;
+            done          <= 1'b0;
+        end else begin
+            meas_sync <= {meas_sync[1:0], meas};
+            back_sync <= {back_sync[0], window_out};
+            clear     <= meas_rise;
+
+            if (meas_rise) begin
+                window        <= 1'b0;
+                waiting       <= 1'b0;
+                back_seen     <= 1'b0;
+                done          <= 1'b0;
+            end else if (clear) begin
+                window        <= 1'b1;
+                window_cycles <= '0;
+            end else if (window) begin
+                window_cycles <= window_cycles + 5'd1;
+                if (back)
+                    back_seen <= 1'b1;
+                if (window_cycles == 5'd31) begin
+                    window      <= 1'b0;
+                    waiting     <= 1'b1;
+                    wait_cycles <= '0;
+                end
+            end else if (waiting) begin
+                wait_cycles <= wait_cycles + 3'd1;
+                if (back)
+                    back_seen <= 1'b1;
+                // A dead loop never returns the flag, so give up after four cycles.
+                if ((back_seen && !back) || wait_cycles == 3'd3) begin
+                    waiting <= 1'b0;
+                    done    <= 1'b1;
+                end
+            end
+        end
+    end
+
+    // OUT DOMAIN
+    // The clear comes from a flip-flop, so it is glitch-free as an asynchronous reset.
+    wire out_rst_n = rst_n & ~clear;
+
+    always_ff @(posedge out or negedge out_rst_n) begin
+        if (!out_rst_n)
+            window_sync <= '0;
+        else
+            window_sync <= {window_sync[0], window};
+    end
+
+    assign window_out = window_sync[1];
+
+    // RIPPLE COUNTER
+    // Each stage is clocked by the fall of the one below. This keeps the transistor-level
+    // test-mode bench fast, because only the first stage switches on every OUT edge. The
+    // ripple settles within nanoseconds, long before DONE is raised.
+    logic [11:0] stage;
+    logic        wrapped;
+
+    logic first;
+
+    always_ff @(posedge out or negedge out_rst_n) begin
+        if (!out_rst_n)
+            first <= 1'b0;
+        else if (window_out)
+            first <= ~first;
+    end
+
+    assign stage[0] = first;
+
+    for (genvar i = 1; i < 12; i++) begin : ripple
+        logic bit_q;
+
+        always_ff @(negedge stage[i-1] or negedge out_rst_n) begin
+            if (!out_rst_n)
+                bit_q <= 1'b0;
+            else
+                bit_q <= ~bit_q;
+        end
+
+        assign stage[i] = bit_q;
+    end
+
+    // The 4096th edge wraps the stages to zero, so hold the output at 4095 from then on.
+    always_ff @(negedge stage[11] or negedge out_rst_n) begin
+        if (!out_rst_n)
+            wrapped <= 1'b0;
+        else
+            wrapped <= 1'b1;
+    end
+
+    assign count = stage | {12{wrapped}};
+    assign ovf   = wrapped;
+
+endmodule
