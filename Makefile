@@ -2,9 +2,13 @@ PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 YOSYS ?= yosys
 PYTHON ?= python3
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl test-rtl
+.PHONY: all rtl test-rtl test-python signoff delay test clean
 
+all: rtl
+
+# COUNTER NETLIST
 rtl: build/rtl/hr_counter.spice
 
 build/rtl/hr_counter.spice: rtl/hr_counter.sv rtl/synth.tcl rtl/spice_netlist.py
@@ -13,7 +17,27 @@ build/rtl/hr_counter.spice: rtl/hr_counter.sv rtl/synth.tcl rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py build/rtl/hr_counter.json $(STDCELL_SPICE) > $@.tmp
 	mv $@.tmp $@
 
+# OWN TESTS
 test-rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/reset_tb.vvp tests/rtl/reset_tb.sv rtl/hr_counter.sv
 	vvp -n build/rtl/reset_tb.vvp
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+# Every configuration runs whole, and the pending list is printed whatever the verdict.
+signoff: rtl
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+delay: rtl
+	signoff sim signoff/homrail.toml delay --corner tt
+
+test: rtl test-python test-rtl signoff
+
+clean:
+	rm -rf build

@@ -9,8 +9,8 @@ homrail testmode: counted loop period against the direct delay for the loop's ow
 * SUPPLIES AND CONTROL
 vvdd vdd 0 pwl(0 0 100n {vdd})
 vvddl vddl 0 pwl(0 0 100n {vddl})
-ven en 0 pwl(0 0 150n 0 150.2n {vddl})
-vtm tm 0 pwl(0 0 500n 0 500.2n {tm_level})
+ven en 0 pwl(0 0 110n 0 110.2n {vddl})
+vtm tm 0 pwl(0 0 250n 0 250.2n {tm_level})
 
 * BIAS CURRENT
 ib vdd ibias 10u
@@ -19,16 +19,16 @@ cib ibias 0 1p
 
 * INPUTS
 * The loop run holds INP 50 mV low until TM opens its TG, so OUT is settled low. The direct
-* run steps INP and INN about VDD/2 by the loop's own taps, up at 900 ns and back at 1000 ns.
-vsp inp_s 0 pwl(0 0 100n {vdd/2+p_lo} 900n {vdd/2+p_lo} 900.2n {vdd/2+p_hi} 1000n {vdd/2+p_hi} 1000.2n {vdd/2+p_lo})
-vsn inn_s 0 pwl(0 0 100n {vdd/2+n_lo} 900n {vdd/2+n_lo} 900.2n {vdd/2+n_hi} 1000n {vdd/2+n_hi} 1000.2n {vdd/2+n_lo})
+* run steps INP and INN about VDD/2 by the loop's own taps, up at 400 ns and back at 500 ns.
+vsp inp_s 0 pwl(0 0 100n {vdd/2+p_lo} 400n {vdd/2+p_lo} 400.2n {vdd/2+p_hi} 500n {vdd/2+p_hi} 500.2n {vdd/2+p_lo})
+vsn inn_s 0 pwl(0 0 100n {vdd/2+n_lo} 400n {vdd/2+n_lo} 400.2n {vdd/2+n_hi} 500n {vdd/2+n_hi} 500.2n {vdd/2+n_lo})
 rsp inp_s inp 1k
 rsn inn_s inn 1k
 
 * COUNTER INPUTS
 vclk clk 0 pulse(0 {clk_level} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
-vrst rst_n 0 pwl(0 0 300n 0 300.5n {vddl})
-vmeas meas 0 pwl(0 0 480n 0 480.5n {vddl})
+vrst rst_n 0 pwl(0 0 150n 0 150.5n {vddl})
+vmeas meas 0 pwl(0 0 262.5n 0 263n {vddl})
 
 * MACRO
 xhr vdd vddl 0 inp inn ibias en tm out clk rst_n meas
@@ -41,14 +41,14 @@ cout out 0 100f
 save v(vdd) v(vddl) v(out) v(done) v(ovf) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 save v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 save v(xhr.xcomp.gp) v(xhr.xcomp.gn) v(xhr.xcomp.vo) v(xhr.xcomp.out_hv)
-tran 1n 1550n
-meas tran vddl_set find v(vddl) at=500n
-meas tran vdd_set find v(vdd) at=500n
+tran 1n 1275n
+meas tran vddl_set find v(vddl) at=240n
+meas tran vdd_set find v(vdd) at=240n
 let vhalf = vddl_set / 2
 let vdd_half = vdd_set / 2
 
 * count, read once DONE is high
-meas tran t_done when v(done)=$&vhalf rise=1 td=480n
+meas tran t_done when v(done)=$&vhalf rise=1 td=263n
 let t_read = t_done + 10n
 meas tran c0 find v(count0) at=$&t_read
 meas tran c1 find v(count1) at=$&t_read
@@ -70,15 +70,15 @@ let ovf_bit = ovf_level gt vhalf
 
 * taps, fold swing and level-down inside the window
 let vgate = v(xhr.xcomp.gp) - v(xhr.xcomp.gn)
-meas tran tap_hi max vgate from=650n to=1350n
-meas tran tap_lo min vgate from=650n to=1350n
-meas tran vo_loop_max max v(xhr.xcomp.vo) from=650n to=1350n
-meas tran vo_loop_min min v(xhr.xcomp.vo) from=650n to=1350n
-meas tran hv_r when v(xhr.xcomp.out_hv)=$&vdd_half rise=1 td=1000n
+meas tran tap_hi max vgate from=400n to=1100n
+meas tran tap_lo min vgate from=400n to=1100n
+meas tran vo_loop_max max v(xhr.xcomp.vo) from=400n to=1100n
+meas tran vo_loop_min min v(xhr.xcomp.vo) from=400n to=1100n
+meas tran hv_r when v(xhr.xcomp.out_hv)=$&vdd_half rise=1 td=800n
 meas tran lv_r when v(out)=$&vhalf rise=1 td=$&hv_r
-meas tran hv_f when v(xhr.xcomp.out_hv)=$&vdd_half fall=1 td=1000n
+meas tran hv_f when v(xhr.xcomp.out_hv)=$&vdd_half fall=1 td=800n
 meas tran lv_f when v(out)=$&vhalf fall=1 td=$&hv_f
-meas tran period_wave trig v(out) val=$&vhalf rise=1 td=700n targ v(out) val=$&vhalf rise=11 td=700n
+meas tran period_wave trig v(out) val=$&vhalf rise=1 td=500n targ v(out) val=$&vhalf rise=11 td=500n
 
 let t_inferred = window / (2 * count)
 let t_inferred_ns = t_inferred * 1e9
@@ -124,14 +124,14 @@ alterparam n_lo = $n_lo_set
 alterparam n_hi = $n_hi_set
 reset
 save v(inp) v(inn) v(out) v(xhr.xcomp.vo)
-tran 0.5n 1050n
+tran 0.5n 560n
 let vin = v(inp) - v(inn)
-meas tran in_r when vin=0 rise=1 td=899n
+meas tran in_r when vin=0 rise=1 td=399n
 meas tran out_r when v(out)=$vhalf_set rise=1 td=$&in_r
-meas tran in_f when vin=0 fall=1 td=999n
+meas tran in_f when vin=0 fall=1 td=499n
 meas tran out_f when v(out)=$vhalf_set fall=1 td=$&in_f
-meas tran vo_clamp_lo find v(xhr.xcomp.vo) at=899n
-meas tran vo_clamp_hi find v(xhr.xcomp.vo) at=999n
+meas tran vo_clamp_lo find v(xhr.xcomp.vo) at=399n
+meas tran vo_clamp_hi find v(xhr.xcomp.vo) at=499n
 
 * FIGURES
 let tpd_r_ns = (out_r - in_r) * 1e9

@@ -83,46 +83,17 @@ module hr_counter (
 
     assign window_out = window_sync[1];
 
-    // RIPPLE COUNTER
-    // Each stage is clocked by the fall of the one below. This keeps the transistor-level
-    // test-mode bench fast, because only the first stage switches on every OUT edge. The
-    // ripple settles within nanoseconds, long before DONE is raised.
-    logic [11:0] stage;
-    logic        wrapped;
-
-    logic first;
-
+    // COUNTER
     always_ff @(posedge out or negedge out_rst_n) begin
-        if (!out_rst_n)
-            first <= 1'b0;
-        else if (window_out)
-            first <= ~first;
-    end
-
-    assign stage[0] = first;
-
-    for (genvar i = 1; i < 12; i++) begin : ripple
-        logic bit_q;
-
-        always_ff @(negedge stage[i-1] or negedge out_rst_n) begin
-            if (!out_rst_n)
-                bit_q <= 1'b0;
+        if (!out_rst_n) begin
+            count <= '0;
+            ovf   <= 1'b0;
+        end else if (window_out) begin
+            if (count == 12'hfff)
+                ovf <= 1'b1;
             else
-                bit_q <= ~bit_q;
+                count <= count + 12'd1;
         end
-
-        assign stage[i] = bit_q;
     end
-
-    // The 4096th edge wraps the stages to zero, so hold the output at 4095 from then on.
-    always_ff @(negedge stage[11] or negedge out_rst_n) begin
-        if (!out_rst_n)
-            wrapped <= 1'b0;
-        else
-            wrapped <= 1'b1;
-    end
-
-    assign count = stage | {12{wrapped}};
-    assign ovf   = wrapped;
 
 endmodule
