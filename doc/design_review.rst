@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later against the
-specification. Each fault below was shown with a concrete case. The table keeps the
-case, how much it matters, what we changed, and the bench or run that watches it.
+Two readings of the plan found the faults below: the first before any circuit was drawn,
+the second later, against the specification. Each fault came with a concrete case. The
+table keeps the case, how much it matters, what we changed, and the bench or run that
+watches it.
 Benches named here are the decks in ``bench/``; their figures are in the README.
 
 Plan review

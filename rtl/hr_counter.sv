@@ -1,4 +1,10 @@
 // Test-loop period counter: counts OUT rising edges in a 32-cycle CLK window.
+//
+// Rates it is built for: CLK from 5 to 50 MHz, and the test loop from 75 to 375 MHz (60 to
+// 300 edges in 0.8 us). At 5 MHz the window lasts 6.4 us and the fastest loop gives about
+// 2,400 edges, so COUNT is 12 bits wide. The flow is to constrain OUT at 2.5 ns (400 MHz),
+// above the fastest loop, and the counter's bench is to check the lowest rated CLK with the
+// fastest loop.
 module hr_counter (
     input  logic        clk,
     input  logic        rst_n,
