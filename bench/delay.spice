@@ -7,8 +7,10 @@ homrail delay: 20 mV overdrive after 100 mV underdrive at four common modes
 * SUPPLIES AND CONTROL
 vvdd vdd 0 pwl(0 0 100n {vdd})
 vvddl vddl 0 pwl(0 0 100n {vddl})
-ven en 0 pwl(0 0 150n 0 150.2n {vddl})
-vtm tm 0 0
+ven en_s 0 pwl(0 0 150n 0 150.2n {vddl})
+ren en_s en 50
+vtm tm_s 0 0
+rtm tm_s tm 50
 
 * BIAS CURRENT
 ib vdd ibias 10u

@@ -15,8 +15,10 @@ rib ibias 0 10meg
 cib ibias 0 1p
 
 * CONTROLS
-ven en 0 pwl(0 0 2u 0 2.001u {vddl})
-vtm tm 0 0
+ven en_s 0 pwl(0 0 2u 0 2.001u {vddl})
+ren en_s en 50
+vtm tm_s 0 0
+rtm tm_s tm 50
 
 * INPUTS
 vsp sp 0 {vcmv + vidv/2}

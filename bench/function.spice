@@ -11,8 +11,10 @@ rib ibias 0 10meg
 cib ibias 0 1p
 
 * CONTROLS
-ven en 0 pwl(0 0 3u 0 3.001u {vddl})
-vtm tm 0 0
+ven en_s 0 pwl(0 0 3u 0 3.001u {vddl})
+ren en_s en 50
+vtm tm_s 0 0
+rtm tm_s tm 50
 
 * INPUTS
 * The common mode moves only while vid sits at -100 mV, so no decision is due then.

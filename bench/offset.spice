@@ -11,8 +11,10 @@ rib ibias 0 10meg
 cib ibias 0 1p
 
 * CONTROLS
-ven en 0 pwl(0 0 0.5u 0 0.501u {vddl})
-vtm tm 0 0
+ven en_s 0 pwl(0 0 0.5u 0 0.501u {vddl})
+ren en_s en 50
+vtm tm_s 0 0
+rtm tm_s tm 50
 
 * INPUTS
 * Each common mode gets a slow ramp of -40 to +40 mV and back (0.05 mV/ns), so the

@@ -12,8 +12,10 @@ rib ibias 0 10meg
 cib ibias 0 1p
 
 * CONTROLS
-ven en 0 pwl(0 0 1.5u 0 1.501u {vddl})
-vtm tm 0 0
+ven en_s 0 pwl(0 0 1.5u 0 1.501u {vddl})
+ren en_s en 50
+vtm tm_s 0 0
+rtm tm_s tm 50
 
 * INPUTS
 * Six states of 1.5 us: (0.1 V, VDD/2, VDD - 0.1 V) x (+20 mV, -20 mV).

@@ -93,7 +93,9 @@ Plan review
      - medium
      - CLK at 40 MHz with a 32-cycle window, the direct delay as a separate short
        transient, planted faults aimed at short benches.
-     - testmode bench run time at ff_cold.
+     - testmode bench run time at ff_cold. The target of 6 minutes is not met: the
+       run with the counter in kit cells took 31 minutes in a scratch ``signoff sim``
+       at ff_cold, and it is listed in pending.
    * - 10
      - ss_hot, VCM = VDD - 0.1 V. The 1 kOhm source and input TG into about 120 fF of
        gates add about 0.6 ns that the delay budget left out.

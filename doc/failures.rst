@@ -73,8 +73,27 @@ Slow fall of OUT at ss_cold
    than a tenth of the delay there. A 1.5 um PMOS and 4 um hv pull-downs bring the
    level-down to 0.26 ns.
 
+OUT high during power-up
+   The function bench at ss_cold saw OUT high for 19 ns at 0.5 us, while VDD was still
+   ramping through 1.5 V and EN was low. en_hv was not yet defined, so the enable gate
+   did not hold outb_hv high, and the level-down latch settled with OUT high. A NAND on
+   the EN pin itself now gates the OUT driver in the VDDL domain, and the same run then
+   counts no decision error.
+
 Benches
 -------
+
+Test-mode transient that stopped
+   The loop run of the testmode bench, with the counter in kit cells, stopped with
+   "timestep too small" between 0.36 and 1.05 us, at OUT, at INN, at CLK or at a counter
+   net. Most stops fell 0.15 to 0.37 ns into a rising CLK edge. Gear and trapezoidal
+   integration at reltol 1e-4 to 1e-3, itl4 = 100, gmin = 1e-10 and rshunt did not
+   cure it. The counter alone, clocked by a pulse source at 185 MHz, ran to the end and
+   read the expected 148. We added an estimated 1 fF wire load to every counter net,
+   fed CLK, MEAS, RST_N, EN and TM through 50 Ohm, and gave CLK 2 ns edges, a tester's
+   usual rate at 40 MHz. With 1 ns edges the run still stopped at ff_cold, yet it ran to
+   the end there with the Sparse solver in place of KLU, or with steps held under 50 ps.
+   The stop therefore hangs on small numerical differences, and its cause is not found.
 
 Measure lost across analyses
    A ``meas`` result of one transient is not visible after the next ``tran`` in the same

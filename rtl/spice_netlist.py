@@ -5,6 +5,11 @@ import sys
 
 POWER = {"VDD": "vddl", "VSS": "vss"}
 
+# Estimated routed load of one net in a block of about 50 um by 50 um: some 10 um of
+# Metal2 and Metal3 at roughly 0.1 fF/um. Kept apart from the cells, one capacitor a net,
+# so that they can be dropped once the counter is placed and routed.
+WIRE_CAP = "1f"
+
 
 def cell_ports(spice_path):
     ports = {}
@@ -61,6 +66,10 @@ def main(json_path, spice_path, top="hr_counter"):
     print()
     print(f".subckt {top} {' '.join(pins)} vddl vss")
     print("\n".join(lines))
+    print()
+    print(f"* estimated wire loads, {WIRE_CAP} a net")
+    for number, name in enumerate(sorted(set(names.values())), 1):
+        print(f"cw{number} {name} vss {WIRE_CAP}")
     print(f".ends {top}")
 
 

@@ -18,7 +18,7 @@ xgmeq tailp tailn loop loop nbias pbias en_hv enb_hv vdd vss hr_gmeq
 
 * GAIN AND OUTPUT
 xfold ndp ndm pdp pdm vo nbias pbias ncas pcas en_hv enb_hv vdd vss hr_fcgain
-xout vo en_hv enb_hv out_hv outb_hv out vdd vddl vss hr_outbuf
+xout vo en en_hv enb_hv out_hv outb_hv out vdd vddl vss hr_outbuf
 
 * ESTIMATED WIRE LOADS
 xwires gp gn tailn tailp ndp ndm pdp pdm vo out_hv outb_hv vss hr_wires

@@ -1,6 +1,6 @@
 * hr_outbuf: 3.3 V inverter chain from vo, level-down into VDDL and the OUT driver
 
-.subckt hr_outbuf vo en_hv enb_hv out_hv outb_hv out vdd vddl vss
+.subckt hr_outbuf vo en en_hv enb_hv out_hv outb_hv out vdd vddl vss
 
 * FIRST INVERTER
 * vo rests within about 0.25 V of this threshold, so this inverter takes most of the 11 uA of the block.
@@ -30,13 +30,17 @@ xmdpa lda ldb vddl vddl sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u p
 xmdpb ldb lda vddl vddl sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ same as xmdpa
 
 * OUT DRIVER
-xiout out lda vddl vss sg13g2_inv_4     $ drives the 100 fF OUT load
-xidum ldbx ldb vddl vss sg13g2_inv_4    $ balances the latch load
+* EN itself gates OUT in the VDDL domain. While VDD ramps, en_hv is not yet defined and the
+* latch can settle either way, so only a gate on the EN pin holds OUT low then.
+xnout nd ldb en vddl vss sg13g2_nand2_2       $ ldb on the inner input, it switches
+xiout out nd vddl vss sg13g2_inv_4            $ drives the 100 fF OUT load
+xndum ndx lda vddl vddl vss sg13g2_nand2_2    $ balances the latch load
 
 * WIRE LOADS
 cx1 x1 vss 2f
 cx2 x2 vss 2f
 clda lda vss 3f
 cldb ldb vss 3f
+cnd nd vss 2f
 
 .ends hr_outbuf
