@@ -32,7 +32,6 @@ rsp inp_s inp 1k
 rsn inn_s inn 1k
 
 * COUNTER INPUTS
-* With 1 ns CLK edges the ff_cold run stopped on a rising edge (timestep too small).
 vclk clk_s 0 pulse(0 {clk_level} 0 2n 2n {tclk/2-2n} {tclk})
 vrst rst_s 0 pwl(0 0 150n 0 151n {vddl})
 vmeas meas_s 0 pwl(0 0 262.5n 0 263.5n {vddl})
@@ -51,7 +50,9 @@ cout out 0 100f
 save v(vdd) v(vddl) v(out) v(done) v(ovf) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 save v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 save v(xhr.xcomp.gp) v(xhr.xcomp.gn) v(xhr.xcomp.vo) v(xhr.xcomp.out_hv)
-tran 1n 1275n
+* Steps are held under 50 ps. Without that limit the run stopped with "timestep too small" on a
+* rising CLK edge at some corners.
+tran 1n 1275n 0 50p
 meas tran vddl_set find v(vddl) at=240n
 meas tran vdd_set find v(vdd) at=240n
 let vhalf = vddl_set / 2

@@ -85,15 +85,15 @@ Benches
 
 Test-mode transient that stopped
    The loop run of the testmode bench, with the counter in kit cells, stopped with
-   "timestep too small" between 0.36 and 1.05 us, at OUT, at INN, at CLK or at a counter
-   net. Most stops fell 0.15 to 0.37 ns into a rising CLK edge. Gear and trapezoidal
-   integration at reltol 1e-4 to 1e-3, itl4 = 100, gmin = 1e-10 and rshunt did not
-   cure it. The counter alone, clocked by a pulse source at 185 MHz, ran to the end and
-   read the expected 148. We added an estimated 1 fF wire load to every counter net,
-   fed CLK, MEAS, RST_N, EN and TM through 50 Ohm, and gave CLK 2 ns edges, a tester's
-   usual rate at 40 MHz. With 1 ns edges the run still stopped at ff_cold, yet it ran to
-   the end there with the Sparse solver in place of KLU, or with steps held under 50 ps.
-   The stop therefore hangs on small numerical differences, and its cause is not found.
+   "timestep too small" between 0.36 and 1.05 us, at OUT, INN, CLK or a counter net.
+   Most stops fell 0.15 to 0.9 ns into a rising CLK edge. Gear and trapezoidal
+   integration at reltol 1e-4 to 1e-3, itl4 = 100, gmin = 1e-10 and rshunt did not cure
+   it. The counter alone, clocked by a pulse source at 185 MHz, ran to the end and read
+   the expected 148. Which run stopped hung on small numerical differences (KLU against
+   Sparse, 1 or 2 ns CLK edges), so the cause is not found. We added an estimated 1 fF
+   wire load to every counter net, fed CLK, MEAS, RST_N, EN and TM through 50 Ohm, gave
+   CLK 2 ns edges, and held the loop run's steps under 50 ps. Every scratch run with
+   that step limit has reached the end, at all four corners.
 
 Measure lost across analyses
    A ``meas`` result of one transient is not visible after the next ``tran`` in the same

@@ -16,8 +16,9 @@ ngspice
 - With the counter in kit cells (about 1,450 PSP devices), each accepted time point costs
   some 45 ms, and the loop run of the testmode bench needs 18 to 26 minutes a corner. The
   KLU solver (``.options klu``) is about 15 % faster than Sparse on it.
-- The same run stopped with "timestep too small" at a rising CLK edge or at OUT, under
-  every integration setting we tried. See the note on the test-mode transient in the
-  design failures.
+- The same run stopped with "timestep too small" at a rising CLK edge or at OUT under
+  every integration setting we tried, and ran to the end once its steps were held under
+  50 ps (``tran 1n 1275n 0 50p``). See the note on the test-mode transient in the design
+  failures.
 - A loose reltol (5e-3) lets the run finish, but it takes 1 ns steps across the CLK edges
   and the counter's DONE never rises, so it is no way out.

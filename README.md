@@ -77,4 +77,4 @@ with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 | `rtl/` | the counter in SystemVerilog, its Yosys script and the netlist writer |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurements and the counter's reset test |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the design review table, the notes on design failures and the tool notes |
