@@ -94,7 +94,7 @@ Plan review
      - CLK at 40 MHz with a 32-cycle window, the direct delay as a separate short
        transient, planted faults aimed at short benches.
      - testmode bench run time at ff_cold. The target of 6 minutes is not met: the
-       run with the counter in kit cells took 31 minutes in a scratch ``signoff sim``
+       run with the counter in kit cells took 32 minutes in a scratch ``signoff sim``
        at ff_cold, and it is listed in pending.
    * - 10
      - ss_hot, VCM = VDD - 0.1 V. The 1 kOhm source and input TG into about 120 fF of
