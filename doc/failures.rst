@@ -95,6 +95,11 @@ Test-mode transient that stopped
    CLK 2 ns edges, and held the loop run's steps under 50 ps. Every scratch run with
    that step limit has reached the end, at all four corners.
 
+Window length missing in the testmode bench
+   The first finished loop run printed COUNT but no inferred delay, because a ``.param``
+   is not visible in a control block. The window length now reaches it through
+   ``.csparam``.
+
 Measure lost across analyses
    A ``meas`` result of one transient is not visible after the next ``tran`` in the same
    control block. The delay bench copies the monitor reference into a variable with

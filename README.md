@@ -30,8 +30,8 @@ propagation delay, and a small counter measures it against a slow tester clock.
 
 Every figure below comes from the CI run of 2026-12-25 on commit 3fec106: `.ci/run` on a
 clean clone (35 minutes on 8 cores), which ran `signoff run signoff/homrail.toml` on the
-schematic (estimated wire loads, no extracted layout and no model yet). Worst is the figure at the corner or statistic under Where, and
-Least and Greatest span the corners. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V,
+schematic (estimated wire loads, no extracted layout and no model yet). Worst is the
+figure at the corner or statistic under Where, and Least and Greatest span the corners. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V,
 125 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). A row that is not measured is
 a part not built yet, and `signoff/pending` gives the reason for each row not met.
 
