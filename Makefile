@@ -4,7 +4,7 @@ YOSYS ?= yosys
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test-rtl test-python signoff delay test clean
+.PHONY: all rtl test-rtl test-python signoff delay crossings mismatch test clean
 
 all: rtl
 
@@ -36,6 +36,15 @@ signoff: rtl
 
 delay: rtl
 	signoff sim signoff/homrail.toml delay --corner tt
+
+# RECORDS OUTSIDE CI
+JOBS ?= 3
+
+crossings: rtl
+	$(PYTHON) bench/crossings.py crossings --jobs $(JOBS)
+
+mismatch: rtl
+	$(PYTHON) bench/crossings.py mismatch --jobs $(JOBS)
 
 test: rtl test-python test-rtl signoff
 

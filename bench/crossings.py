@@ -1,0 +1,276 @@
+"""Runs the crossings and mismatch records outside CI and writes them to doc/crossings.rst."""
+
+import argparse
+import csv
+import datetime
+import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+try:
+    import tomllib
+except ModuleNotFoundError:
+    import tomli as tomllib
+
+ROOT = Path(__file__).resolve().parent.parent
+DOC = ROOT / "doc" / "crossings.rst"
+OUT = ROOT / "build" / "crossings"
+
+# Each block's shortest bench: gm for hr_inpairs with hr_gmeq, loop for the equalizer,
+# delay for the fold, output path, bias and input gates, enable for the level-up and start-up.
+CROSSING_BENCHES = ["gm", "loop", "delay", "enable"]
+
+# Bench figures printed beside the rows.
+EXTRA_FIGURES = {
+    "gm": ["gm_min_us", "in_hi_ua"],
+    "loop": [],
+    "delay": ["tpd_max_ns", "ppair_margin_mv", "nsink_margin_mv"],
+    "enable": [],
+}
+
+MISMATCH_RUNS = [
+    ("gm", "tt", ["spread", "gm_min_us", "gm_max_us"]),
+    ("delay", "tt", ["tpd_ratio", "tpd_ratio_all", "tpd_max_ns"]),
+    ("offset", "ss_hot,ff_hot", ["vos_lo_mv", "vos_mid_mv", "vos_hi_mv"]),
+]
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+SECTION_MARK = ".. section: {}"
+
+
+class RecordError(Exception):
+    pass
+
+
+# READING RUN FOLDERS
+
+def read_figures(log_path):
+    """Returns the "name = value" figures of one ngspice log; a garbled value fails."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise RecordError(f"no log at {path}")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise RecordError(f"{path}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{path}: {name} is {text}")
+        figures[name] = value
+    if not figures:
+        raise RecordError(f"{path}: no figures printed")
+    return figures
+
+
+def summary(values):
+    """Count, mean, sample sigma, least and greatest of a list of figures."""
+    if len(values) < 2:
+        raise RecordError(f"a spread needs two values or more, got {len(values)}")
+    count = len(values)
+    mean = sum(values) / count
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (count - 1))
+    return {"n": count, "mean": mean, "sigma": sigma, "least": min(values), "greatest": max(values)}
+
+
+def read_values(spec_dir):
+    """Rows that signoff judged, from values.csv, with the status from table.md."""
+    values_csv = Path(spec_dir) / "values.csv"
+    table_md = Path(spec_dir) / "table.md"
+    for path in (values_csv, table_md):
+        if not path.is_file():
+            raise RecordError(f"no {path.name} in {spec_dir}")
+    with values_csv.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or "row" not in rows[0]:
+        raise RecordError(f"{values_csv}: no rows")
+    status = {}
+    for line in table_md.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8:
+            status[cells[0]] = cells[7]
+    return rows, status
+
+
+def load_config(path):
+    """The configuration with its includes merged, for corner names and row texts."""
+    config = tomllib.loads(Path(path).read_text())
+    merged = {"corner": [], "spec": []}
+    include = config.get("include")
+    if include:
+        inner = load_config(ROOT / include)
+        for key in merged:
+            merged[key] += inner[key]
+    for key in merged:
+        merged[key] += config.get(key, [])
+    merged["own_corner"] = [corner["name"] for corner in config.get("corner", [])]
+    return merged
+
+
+# RUNNING
+
+def run_signoff(config, bench, corner, out, samples, jobs):
+    command = ["signoff", "sim", str(config), bench, "--corner", corner,
+               "--samples", str(samples), "-j", str(jobs), "--out", str(out)]
+    out.mkdir(parents=True, exist_ok=True)
+    log = out.parent / f"{out.name}.log"
+    with log.open("w") as handle:
+        result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    return result.returncode, log
+
+
+def git_commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    commit = result.stdout.strip() or "unknown"
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
+def crossing_rows(config_path, jobs):
+    config = load_config(config_path)
+    about = {spec["name"]: spec.get("about", spec["name"]) for spec in config["spec"]}
+    runs = [(bench, corner) for corner in config["own_corner"] for bench in CROSSING_BENCHES]
+
+    def one(run):
+        bench, corner = run
+        out = OUT / f"{bench}_{corner}"
+        code, log = run_signoff(config_path, bench, corner, out, 0, 1)
+        lines = []
+        try:
+            rows, status = read_values(out / "spec")
+            figures = read_figures(out / "spec" / bench / corner / "run.log")
+        except RecordError as error:
+            return [(corner, bench, "run", "", f"failed (exit {code}): {error}")]
+        for row in rows:
+            verdict = status.get(about.get(row["row"], ""), "no status in table.md")
+            value = f"{float(row['value']):.4g} {row['unit']}".strip() if row["value"] else "none"
+            lines.append((corner, bench, row["row"], value, verdict))
+        for name in EXTRA_FIGURES[bench]:
+            if name in figures:
+                lines.append((corner, bench, name, f"{figures[name]:.4g}", "printed"))
+        if code != 0 and not lines:
+            lines.append((corner, bench, "run", "", f"failed (exit {code}), see {log.name}"))
+        return lines
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, runs))
+    return [line for lines in results for line in lines]
+
+
+def mismatch_rows(config_path, jobs):
+    lines = []
+    for bench, corners, names in MISMATCH_RUNS:
+        out = OUT / f"mismatch_{bench}"
+        code, log = run_signoff(config_path, bench, corners, out, 40, jobs)
+        bench_dir = out / "spec" / bench
+        for corner in corners.split(","):
+            samples = sorted(bench_dir.glob(f"{corner}_sample_*"))
+            per_name = {name: [] for name in names}
+            failed = 0
+            for sample in samples:
+                try:
+                    figures = read_figures(sample / "run.log")
+                except RecordError:
+                    failed += 1
+                    continue
+                for name in names:
+                    if name in figures:
+                        per_name[name].append(figures[name])
+            for name in names:
+                try:
+                    stats = summary(per_name[name])
+                except RecordError as error:
+                    lines.append((corner, bench, name, "", "", "", "", f"failed (exit {code}): {error}"))
+                    continue
+                note = f"{failed} of {len(samples)} runs failed" if failed else ""
+                lines.append((corner, bench, name, str(stats["n"]), f"{stats['mean']:.4g}",
+                              f"{stats['sigma']:.3g}", f"{stats['least']:.4g} to {stats['greatest']:.4g}",
+                              note))
+    return lines
+
+
+# WRITING
+
+def rst_table(header, rows):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        out.append("   * - " + (row[0] or " "))
+        out += ["     - " + (cell or " ") for cell in row[1:]]
+    return "\n".join(out)
+
+
+def bench_tables(rows):
+    """One table a bench: a line a corner, a column a row or figure, each value with its status."""
+    tables = []
+    for bench in CROSSING_BENCHES:
+        mine = [row for row in rows if row[1] == bench]
+        names = list(dict.fromkeys(row[2] for row in mine))
+        corners = list(dict.fromkeys(row[0] for row in mine))
+        cells = {(row[0], row[2]): row for row in mine}
+        lines = []
+        for corner in corners:
+            line = [corner]
+            for name in names:
+                row = cells.get((corner, name))
+                if row is None:
+                    line.append("")
+                elif row[4] == "printed":
+                    line.append(row[3])
+                else:
+                    verdict = row[4].split(" on the ")[0]
+                    line.append(f"{row[3]} ({verdict})" if row[3] else verdict)
+            lines.append(line)
+        tables.append(f"``{bench}``\n\n" + rst_table(["Corner"] + names, lines))
+    return "\n\n".join(tables)
+
+
+def replace_section(text, name, body):
+    mark = SECTION_MARK.format(name)
+    end = SECTION_MARK.format(name + " end")
+    block = f"{mark}\n\n{body}\n\n{end}"
+    if mark in text and end in text:
+        head, rest = text.split(mark, 1)
+        tail = rest.split(end, 1)[1]
+        return head + block + tail
+    return text.rstrip("\n") + "\n\n" + block + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", choices=["crossings", "mismatch"])
+    parser.add_argument("--jobs", type=int, default=3)
+    args = parser.parse_args(argv)
+
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    commit = git_commit()
+    if args.record == "crossings":
+        rows = crossing_rows(ROOT / "bench" / "crossings.toml", args.jobs)
+        views = sorted({view for row in rows for view in re.findall(r"on the (\w+)", row[4])})
+        body = (f"`make crossings` on {stamp}, commit {commit}: each bench at each corner of\n"
+                f"``bench/crossings.toml`` as one run of ``signoff sim``, nominal devices, on the\n"
+                f"{' and '.join(views) or 'unknown'} view. A status is signoff's own verdict on the row.\n\n"
+                + bench_tables(rows))
+    else:
+        rows = mismatch_rows(ROOT / "bench" / "mismatch.toml", args.jobs)
+        body = (f"`make mismatch` on {stamp}, commit {commit}: 40 fixed-seed mismatch samples a\n"
+                f"corner through ``signoff sim``. Sigma is the sample standard deviation.\n\n"
+                + rst_table(["Corner", "Bench", "Figure", "Samples", "Mean", "Sigma", "Range", "Note"],
+                            [list(row) for row in rows]))
+    text = DOC.read_text() if DOC.exists() else ""
+    DOC.write_text(replace_section(text, args.record, body))
+    failed = [row for row in rows if str(row[-1]).startswith("failed")]
+    print(f"{args.record}: {len(rows)} lines written to {DOC.relative_to(ROOT)}, {len(failed)} failed runs")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

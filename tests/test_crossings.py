@@ -1,0 +1,86 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import crossings  # noqa: E402
+
+
+# FIGURES FROM A LOG
+def test_figures_read_from_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\nvos_lo_mv = 1.25\nnoise line = here\nvos_hi_mv = -3.5e-1\n")
+    assert crossings.read_figures(log) == {"vos_lo_mv": 1.25, "vos_hi_mv": -0.35}
+
+
+def test_garbled_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vos_lo_mv = 1.25\nvos_mid_mv = 2,5\n")
+    with pytest.raises(crossings.RecordError):
+        crossings.read_figures(log)
+
+
+def test_nan_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vos_lo_mv = nan\n")
+    with pytest.raises(crossings.RecordError):
+        crossings.read_figures(log)
+
+
+def test_missing_or_empty_log_fails(tmp_path):
+    with pytest.raises(crossings.RecordError):
+        crossings.read_figures(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("Error: no such vector\n")
+    with pytest.raises(crossings.RecordError):
+        crossings.read_figures(tmp_path / "run.log")
+
+
+# SPREAD
+def test_summary_known_answer():
+    stats = crossings.summary([1.0, 2.0, 3.0, 6.0])
+    assert stats["n"] == 4
+    assert stats["mean"] == pytest.approx(3.0)
+    assert stats["sigma"] == pytest.approx(2.160247, rel=1e-6)
+    assert (stats["least"], stats["greatest"]) == (1.0, 6.0)
+
+
+def test_summary_same_in_both_orders():
+    forward = crossings.summary([-4.0, 0.5, 7.0])
+    backward = crossings.summary([7.0, 0.5, -4.0])
+    assert forward == backward
+    assert (forward["least"], forward["greatest"]) == (-4.0, 7.0)
+
+
+def test_summary_needs_two_values():
+    with pytest.raises(crossings.RecordError):
+        crossings.summary([1.0])
+
+
+# SIGNOFF'S TABLES
+def test_values_joined_with_status(tmp_path):
+    (tmp_path / "values.csv").write_text(
+        "row,where,value,unit,netlist\ngm_spread,tt,1.1428,,schematic\n")
+    (tmp_path / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+        "|---|---|---|---|---|---|---|---|\n"
+        "| gm text | at most 1.15 | 1.1428 |  | tt | 1.1428 | 1.1428 | met on the schematic |\n")
+    rows, status = crossings.read_values(tmp_path)
+    assert rows[0]["row"] == "gm_spread" and float(rows[0]["value"]) == pytest.approx(1.1428)
+    assert status == {"gm text": "met on the schematic"}
+
+
+def test_missing_table_fails(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(crossings.RecordError):
+        crossings.read_values(tmp_path)
+
+
+# DOCUMENT SECTIONS
+def test_section_replaced_in_place():
+    text = "Head\n\n.. section: crossings\n\nold\n\n.. section: crossings end\n\nTail\n"
+    new = crossings.replace_section(text, "crossings", "new")
+    assert "old" not in new and "new" in new
+    assert new.startswith("Head") and new.rstrip().endswith("Tail")
+    added = crossings.replace_section(new, "mismatch", "samples")
+    assert added.index("new") < added.index("samples")
