@@ -4,7 +4,11 @@ YOSYS ?= yosys
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test-rtl test-python signoff delay test clean
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CELLS = hr_inpairs
+
+.PHONY: all rtl layout test-rtl test-python signoff delay test clean
 
 all: rtl
 
@@ -17,6 +21,14 @@ build/rtl/hr_counter.spice: rtl/hr_counter.sv rtl/synth.tcl rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py build/rtl/hr_counter.json $(STDCELL_SPICE) > $@.tmp
 	mv $@.tmp $@
 
+# CORE LAYOUT
+layout: $(CORE_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -s $@
+
 # OWN TESTS
 test-rtl:
 	mkdir -p build/rtl
@@ -28,7 +40,7 @@ test-python:
 
 # SIGN-OFF
 # Every configuration runs whole, and the pending list is printed whatever the verdict.
-signoff: rtl
+signoff: rtl layout
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
@@ -37,7 +49,7 @@ signoff: rtl
 delay: rtl
 	signoff sim signoff/homrail.toml delay --corner tt
 
-test: rtl test-python test-rtl signoff
+test: rtl layout test-python test-rtl signoff
 
 clean:
 	rm -rf build
