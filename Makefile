@@ -6,7 +6,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_CELLS = hr_inpairs
+CORE_CELLS = hr_inpairs hr_gmeq
 
 .PHONY: all rtl layout test-rtl test-python signoff delay test clean
 

@@ -44,9 +44,10 @@ proc port_label {name layer x y} {
 }
 
 # DEVICES
-# A device is a kit generator cell placed with its centre at x y. The nMOS row keeps its
-# gate contacts on top and the pMOS row at the bottom, both facing the wiring channel.
-proc device {kind w l nf x y} {
+# A device is a kit generator cell. The nMOS row keeps its gate contacts on top and the
+# pMOS row at the bottom, both facing the wiring channel, and each row is aligned on the
+# diffusion edge that faces the channel.
+proc measure {kind w l nf} {
     global devcache top
     set key [list $kind $w $l $nf]
     if {![dict exists $devcache $key]} {
@@ -60,25 +61,31 @@ proc device {kind w l nf x y} {
         set cell [magic::gencell_makecell sg13g2::sg13_hv_$kind w $w l $l nf $nf m 1 \
             guard 0 conn_gates 1 {*}$gates viagate 0]
         load $cell
-        select top cell
-        select area $diff
-        set diffbox [select bbox]
-        select top cell
-        select area polycont
-        set polybox [select bbox]
-        select top cell
-        select area metal2
-        set m2box [select bbox]
+        set boxes {}
+        foreach layer [list $diff polycont metal2] {
+            select top cell
+            select area $layer
+            lappend boxes [select bbox]
+        }
         select clear
         load $top
-        dict set devcache $key [list $cell $diffbox $polybox $m2box]
+        dict set devcache $key [list $cell {*}$boxes]
     }
-    lassign [dict get $devcache $key] cell diffbox polybox m2box
-    getcell $cell child 0 0 parent $x $y
-    select clear
+    return [dict get $devcache $key]
+}
+
+proc device {kind w l nf x yedge} {
+    lassign [measure $kind $w $l $nf] cell diffbox polybox m2box
     lassign $diffbox dx1 dy1 dx2 dy2
     lassign $polybox px1 py1 px2 py2
     lassign $m2box mx1 my1 mx2 my2
+    if {$kind eq "nmos"} {
+        set y [expr {$yedge - $dy2}]
+    } else {
+        set y [expr {$yedge - $dy1}]
+    }
+    getcell $cell child 0 0 parent $x $y
+    select clear
     return [dict create kind $kind nf $nf l $l \
         x1 [expr {$x + $dx1}] x2 [expr {$x + $dx2}] \
         y1 [expr {$y + $dy1}] y2 [expr {$y + $dy2}] \
@@ -88,15 +95,15 @@ proc device {kind w l nf x y} {
         gx [expr {$x + $dx2 + 0.55}]]
 }
 
-# Places a row of devices left to right, each list entry {kind w l nf}, with the row's
-# left diffusion edge at x0. Returns the devices in order.
-proc row {entries x0 y} {
+# Places a row of devices left to right, each entry {kind w l nf}, with the row's left
+# diffusion edge at x0 and its channel-side edge at yedge. Returns the devices in order.
+proc row {entries x0 yedge} {
     set out {}
     set x $x0
     foreach entry $entries {
         lassign $entry kind w l nf
         set width [expr {$nf * ($l + 0.38) + 0.3}]
-        lappend out [device $kind $w $l $nf [expr {$x + $width / 2.0}] $y]
+        lappend out [device $kind $w $l $nf [expr {$x + $width / 2.0}] $yedge]
         set x [expr {$x + $width + $::unitgap}]
     }
     return $out
@@ -163,6 +170,21 @@ proc sd_to_strip {dev i stripy} {
         vline metal2 $x [expr {[dict get $dev m2y2] - 0.15}] $stripy
     }
     via 1 $x $stripy
+}
+
+# A tie strip joined to its net's track through the gap at x.
+proc strip_to_track {kind x stripy net} {
+    set ty [track_y $net]
+    via 1 $x $stripy
+    if {$kind eq "nmos"} {
+        vline metal2 $x $stripy $ty
+        via 2 $x $ty
+    } else {
+        via 2 $x $stripy 0.2
+        via 3 $x $stripy 0.2
+        vline metal4 $x $stripy $ty
+        via 3 $x $ty
+    }
 }
 
 # Gate joined to contact i on Metal1, for dummies.

@@ -21,7 +21,7 @@ box 0 0 0 0
 # ABBA between end dummies; each unit has its drain in the middle and the tail at its ends.
 set nunits [list [unit dn] [unit n] [unit n] [unit n] [unit n] [unit dn]]
 set punits [list [unit dp] [unit p] [unit p] [unit p] [unit p] [unit dp]]
-set nrow [row $nunits 0 0]
+set nrow [row $nunits 0 3.0]
 lassign $nrow dn1 na1 nb1 nb2 na2 dn2
 
 # CHANNEL
@@ -32,7 +32,7 @@ set ytop [channel {ndp ndm tailn gp gn pdp pdm vdd} $x1 $x2 [expr {$nmid + 1.3}]
 
 # P PAIR
 # Same order as the n pair, in one well at tailp.
-set py [expr {$ytop + 3.6}]
+set py [expr {$ytop + 1.0}]
 set prow [row $punits 0 $py]
 lassign $prow dp1 pa1 pb1 pb2 pa2 dp2
 

@@ -3,7 +3,13 @@
 .subckt hr_gmeq tailp tailn lb_a lb_b nbias pbias en_hv enb_hv vdd vss
 
 * P TAIL
-xmi0 tailp pbias vdd vdd sg13_hv_pmos w=42u l=2u as=14.28p ad=14.28p ps=84.68u pd=84.68u   $ I0 = 60 uA, six unit sources
+* Six units of four 1.75 um fingers, interleaved with the other pbias sources in one row.
+xmi0a tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ I0 = 60 uA, six unit sources
+xmi0b tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ unit source
+xmi0c tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ unit source
+xmi0d tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ unit source
+xmi0e tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ unit source
+xmi0f tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ unit source
 
 * MONITOR REFERENCE
 xmrd vmon vmon vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ high overdrive puts vmon about 1.3 V below VDD
@@ -12,8 +18,14 @@ xmrs2 vr nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 
 * MONITOR SWITCH
 * The monitor is split 5:1 so that only Imon/6 reaches the loop input and the loop runs at a sixth of I0.
-xmmon1 vss vmon tailp tailp sg13_hv_pmos w=30u l=0.5u as=10.2p ad=10.2p ps=60.68u pd=60.68u   $ 5/6 of Imon, dumped to vss
-xmmon2 y vmon tailp tailp sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ 1/6 of Imon, same L as the p pair
+* Drawn as AABABAA with 3 um fingers: xmmon1 five two-finger units, xmmon2 two one-finger units.
+xmmon1a vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ 5/6 of Imon, dumped to vss
+xmmon1b vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ unit of xmmon1
+xmmon1c vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ unit of xmmon1
+xmmon1d vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ unit of xmmon1
+xmmon1e vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ unit of xmmon1
+xmmon2a y vmon tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ 1/6 of Imon, same L as the p pair
+xmmon2b y vmon tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ unit of xmmon2
 
 * LOOP INPUT SINKS
 xmys y nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ I0/6, so M4 carries Ip/6 + floor
@@ -22,42 +34,56 @@ xmyf2 yf1 nbias yf2 vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmyf3 yf2 nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ unit device
 
 * REFERENCE PAIR
+* M6 and M3 are each two 0.5 um halves in an ABBA row.
 xmid g6 pbias vdd vdd sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u   $ Id = 2.5 uA, quarter unit
-xm6 g6 g6 vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ same as M3
-xm5 lb_a g6 va va sg13_hv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u         $ sets the loop constant, tuned for gm spread
+xm6a g6 g6 vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ same as M3
+xm6b g6 g6 vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ half of M6
+xm5a lb_a g6 va va sg13_hv_pmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u      $ sets the loop constant, tuned for gm spread
+xm5b lb_a g6 va va sg13_hv_pmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u      $ half of M5, ABBA with M4
 xmic1 lb_a nbias xc vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ Ic = 5 uA, two unit sinks in series
 xmic2 xc nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ unit device
 
 * FOLLOWER SHUNT
-xmib va pbias vdd vdd sg13_hv_pmos w=14u l=2u as=4.76p ad=4.76p ps=28.68u pd=28.68u    $ 20 uA, covers Ic + M4 at most 13 uA
+xmiba va pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ 20 uA in two units, covers Ic + M4 at most 13 uA
+xmibb va pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ unit source
 xmsn va lb_b vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ takes the rest, 2 to 12 uA
-xmcc vss lb_b vss vss sg13_hv_nmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u      $ about 0.4 pF, dominant pole of the follower loop
+xmcc vss lb_b vss vss sg13_hv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ about 0.4 pF, dominant pole of the follower loop
 
 * SQUARE-ROOT PAIR
-xm4 y y va va sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ Ip/6 + floor, 3 to 13 uA, strong inversion at the floor
-xm3 dn y vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ In/12 + 2.5 uA, long L for square law
+xm4a y y va va sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ Ip/6 + floor, 3 to 13 uA, strong inversion at the floor
+xm4b y y va va sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ half of M4
+xm3a dn y vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ In/12 + 2.5 uA, long L for square law
+xm3b dn y vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ half of M3
 
 * N TAIL MIRROR AND CLAMP
 * M3 carries 2.5 uA more than the mirror, so it never enters weak inversion with In near zero.
 xmoff dn pbias vdd vdd sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u   $ 2.5 uA offset, quarter unit
-xmcli sn pbias vdd vdd sg13_hv_pmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u      $ half unit, matches the clamp drop
+xmcli sn pbias vdd vdd sg13_hv_pmos w=3.5u l=2u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u   $ half unit, matches the clamp drop
 xmpd dn dn sn vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u            $ at most 5 uA
-xmclo so pbias vdd vdd sg13_hv_pmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u      $ clamp, half unit, 5 uA
+xmclo so pbias vdd vdd sg13_hv_pmos w=3.5u l=2u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u   $ clamp, half unit, 5 uA
 xmpm rn dn so vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u            $ same as xmpd
 xmnd rn rn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ unit geometry, at most 5 uA
-xmnt tailn rn vss vss sg13_hv_nmos w=23u l=2u as=7.82p ad=7.82p ps=46.68u pd=46.68u       $ 11.5 times, puts the clamp at 60 uA
+xmnta tailn rn vss vss sg13_hv_nmos w=11.5u l=2u ng=4 as=3.0475p ad=2.185p ps=19.37u pd=13.02u   $ 11.5 times in two halves about xmnd, puts the clamp at 60 uA
+xmntb tailn rn vss vss sg13_hv_nmos w=11.5u l=2u ng=4 as=3.0475p ad=2.185p ps=19.37u pd=13.02u   $ half of the n tail
 
 * ENABLE SWITCHES
 xmxoff lb_a enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum, holds the shunt off
 xmvaoff va enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ minimum
 xmyoff y enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ minimum, holds M3 off
 
-* WIRE LOADS
-cva va vss 5f
-cy y vss 5f
-cx lb_a vss 3f
-cvmon vmon vss 5f
-cdn dn vss 3f
-crn rn vss 5f
+* END DUMMIES
+* One finger of the devices beside them, with every terminal on the row's tie.
+xmdsrc1 vdd vdd vdd vdd sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ ends of the pbias sources
+xmdsrc2 vdd vdd vdd vdd sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ same as xmdsrc1
+xmdmon1 tailp tailp tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ ends of the monitor pair
+xmdmon2 tailp tailp tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ same as xmdmon1
+xmdva1 va va va va sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u               $ ends of M4 and M5
+xmdva2 va va va va sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u               $ same as xmdva1
+xmdsnk1 vss vss vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ ends of the nbias sinks
+xmdsnk2 vss vss vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ same as xmdsnk1
+xmdm3a vss vss vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ ends of M3 and M6
+xmdm3b vss vss vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ same as xmdm3a
+xmdnt1 vss vss vss vss sg13_hv_nmos w=2.875u l=2u as=0.9775p ad=0.9775p ps=6.43u pd=6.43u   $ ends of the n tail mirror
+xmdnt2 vss vss vss vss sg13_hv_nmos w=2.875u l=2u as=0.9775p ad=0.9775p ps=6.43u pd=6.43u   $ same as xmdnt1
 
 .ends hr_gmeq
