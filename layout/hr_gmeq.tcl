@@ -3,10 +3,10 @@ source [file join [file dirname [info script]] common.tcl]
 # DEVICE SIZES
 # w is per finger, and a device of several units is repeated in its row.
 #               kind  w      l     nf  units
-set size(i0)   {pmos  1.75   2     4   6}
-set size(ib)   {pmos  1.75   2     4   2}
-set size(cli)  {pmos  1.75   2     2   1}
-set size(clo)  {pmos  1.75   2     2   1}
+set size(i0)   {pmos  7      2     1   6}
+set size(ib)   {pmos  7      2     1   2}
+set size(cli)  {pmos  3.5    2     1   1}
+set size(clo)  {pmos  3.5    2     1   1}
 set size(id)   {pmos  1.75   2     1   1}
 set size(off)  {pmos  1.75   2     1   1}
 set size(rd)   {pmos  2      2     1   1}
@@ -20,18 +20,18 @@ set size(sink) {nmos  2      2     1   8}
 set size(m3)   {nmos  0.5    4     1   2}
 set size(m6)   {nmos  0.5    4     1   2}
 set size(nd)   {nmos  2      2     1   1}
-set size(nt)   {nmos  2.875  2     4   2}
+set size(nt)   {nmos  11.5   2     1   2}
 set size(sn)   {nmos  2      1     1   1}
 set size(cc)   {nmos  5      4     4   1}
 set size(sw)   {nmos  1      0.45  1   3}
 
 # End dummies take the finger of the devices beside them.
-set size(dsrc) {pmos  1.75   2     1   1}
+set size(dsrc) {pmos  7      2     1   1}
 set size(dmon) {pmos  3      0.5   1   1}
 set size(dva)  {pmos  2      2     1   1}
 set size(dsnk) {nmos  2      2     1   1}
 set size(dm3)  {nmos  0.5    4     1   1}
-set size(dnt)  {nmos  2.875  2     1   1}
+set size(dnt)  {nmos  11.5   2     1   1}
 
 set top hr_gmeq
 load $top

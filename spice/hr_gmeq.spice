@@ -3,13 +3,13 @@
 .subckt hr_gmeq tailp tailn lb_a lb_b nbias pbias en_hv enb_hv vdd vss
 
 * P TAIL
-* Six units of four 1.75 um fingers, interleaved with the other pbias sources in one row.
-xmi0a tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ I0 = 60 uA, six unit sources
-xmi0b tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ unit source
-xmi0c tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ unit source
-xmi0d tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ unit source
-xmi0e tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ unit source
-xmi0f tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ unit source
+* Six unit devices, interleaved with the other pbias sources in one row.
+xmi0a tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ I0 = 60 uA, six unit sources
+xmi0b tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
+xmi0c tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
+xmi0d tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
+xmi0e tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
+xmi0f tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
 
 * MONITOR REFERENCE
 xmrd vmon vmon vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ high overdrive puts vmon about 1.3 V below VDD
@@ -44,8 +44,8 @@ xmic1 lb_a nbias xc vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmic2 xc nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ unit device
 
 * FOLLOWER SHUNT
-xmiba va pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ 20 uA in two units, covers Ic + M4 at most 13 uA
-xmibb va pbias vdd vdd sg13_hv_pmos w=7u l=2u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u   $ unit source
+xmiba va pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ 20 uA in two units, covers Ic + M4 at most 13 uA
+xmibb va pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
 xmsn va lb_b vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ takes the rest, 2 to 12 uA
 xmcc vss lb_b vss vss sg13_hv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ about 0.4 pF, dominant pole of the follower loop
 
@@ -58,13 +58,13 @@ xm3b dn y vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  
 * N TAIL MIRROR AND CLAMP
 * M3 carries 2.5 uA more than the mirror, so it never enters weak inversion with In near zero.
 xmoff dn pbias vdd vdd sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u   $ 2.5 uA offset, quarter unit
-xmcli sn pbias vdd vdd sg13_hv_pmos w=3.5u l=2u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u   $ half unit, matches the clamp drop
+xmcli sn pbias vdd vdd sg13_hv_pmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u   $ half unit, matches the clamp drop
 xmpd dn dn sn vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u            $ at most 5 uA
-xmclo so pbias vdd vdd sg13_hv_pmos w=3.5u l=2u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u   $ clamp, half unit, 5 uA
+xmclo so pbias vdd vdd sg13_hv_pmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u   $ clamp, half unit, 5 uA
 xmpm rn dn so vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u            $ same as xmpd
 xmnd rn rn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ unit geometry, at most 5 uA
-xmnta tailn rn vss vss sg13_hv_nmos w=11.5u l=2u ng=4 as=3.0475p ad=2.185p ps=19.37u pd=13.02u   $ 11.5 times in two halves about xmnd, puts the clamp at 60 uA
-xmntb tailn rn vss vss sg13_hv_nmos w=11.5u l=2u ng=4 as=3.0475p ad=2.185p ps=19.37u pd=13.02u   $ half of the n tail
+xmnta tailn rn vss vss sg13_hv_nmos w=11.5u l=2u as=3.91p ad=3.91p ps=23.68u pd=23.68u   $ 11.5 times in two halves about xmnd, puts the clamp at 60 uA
+xmntb tailn rn vss vss sg13_hv_nmos w=11.5u l=2u as=3.91p ad=3.91p ps=23.68u pd=23.68u   $ half of the n tail
 
 * ENABLE SWITCHES
 xmxoff lb_a enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum, holds the shunt off
@@ -73,8 +73,8 @@ xmyoff y enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 
 * END DUMMIES
 * One finger of the devices beside them, with every terminal on the row's tie.
-xmdsrc1 vdd vdd vdd vdd sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ ends of the pbias sources
-xmdsrc2 vdd vdd vdd vdd sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u    $ same as xmdsrc1
+xmdsrc1 vdd vdd vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u    $ ends of the pbias sources
+xmdsrc2 vdd vdd vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u    $ same as xmdsrc1
 xmdmon1 tailp tailp tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ ends of the monitor pair
 xmdmon2 tailp tailp tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ same as xmdmon1
 xmdva1 va va va va sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u               $ ends of M4 and M5
@@ -83,7 +83,7 @@ xmdsnk1 vss vss vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmdsnk2 vss vss vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ same as xmdsnk1
 xmdm3a vss vss vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ ends of M3 and M6
 xmdm3b vss vss vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ same as xmdm3a
-xmdnt1 vss vss vss vss sg13_hv_nmos w=2.875u l=2u as=0.9775p ad=0.9775p ps=6.43u pd=6.43u   $ ends of the n tail mirror
-xmdnt2 vss vss vss vss sg13_hv_nmos w=2.875u l=2u as=0.9775p ad=0.9775p ps=6.43u pd=6.43u   $ same as xmdnt1
+xmdnt1 vss vss vss vss sg13_hv_nmos w=11.5u l=2u as=3.91p ad=3.91p ps=23.68u pd=23.68u   $ ends of the n tail mirror
+xmdnt2 vss vss vss vss sg13_hv_nmos w=11.5u l=2u as=3.91p ad=3.91p ps=23.68u pd=23.68u   $ same as xmdnt1
 
 .ends hr_gmeq
