@@ -6,9 +6,8 @@
 cgp gp vss 20f    $ TG to both pairs, about 100 um of Metal2
 cgn gn vss 20f
 
-* TAILS
-ctailn tailn vss 10f
-ctailp tailp vss 10f
+* The tails lie inside hr_inpairs and hr_gmeq, whose extracted netlists carry their wiring.
+* The short wire that will join the two cells is not drawn yet and has no estimate here.
 
 * FOLD NODES
 cndp ndp vss 10f
