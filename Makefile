@@ -2,13 +2,14 @@ PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 YOSYS ?= yosys
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS = hr_inpairs hr_gmeq
 
-.PHONY: all rtl layout test-rtl test-python signoff delay test clean
+.PHONY: all rtl layout layout-png test-rtl test-python signoff delay test clean
 
 all: rtl
 
@@ -28,6 +29,12 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@
+
+# The picture needs KLayout's Python module, which PYTHON_EXE has.
+layout-png: doc/layout.png
+
+doc/layout.png: layout/picture.py $(CORE_CELLS:%=build/layout/%.gds)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/picture.py build/layout $@
 
 # OWN TESTS
 test-rtl:
