@@ -27,6 +27,7 @@ layout: $(CORE_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout
+	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@
 

@@ -234,6 +234,17 @@ proc channel {nets x1 x2 y0} {
     return [expr {$y - $::trackpitch}]
 }
 
+# Every size must be placed as many times as its units column says.
+proc check_units {keys} {
+    foreach name [array names ::size] {
+        set placed [llength [lsearch -all -exact $keys $name]]
+        set units [lindex $::size($name) 4]
+        if {$placed != $units} {
+            error "size $name has $units units in the table and $placed in the plan"
+        }
+    }
+}
+
 proc finish {name} {
     select top cell
     puts "$name bounding box [select bbox]"

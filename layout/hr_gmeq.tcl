@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # DEVICE SIZES
-# w is per finger, and a device of several units is repeated in its row.
+# w is per finger, and units counts the cells of that size placed in the plan below.
 #               kind  w      l     nf  units
 set size(i0)   {pmos  7      2     1   6}
 set size(ib)   {pmos  7      2     1   2}
@@ -24,14 +24,12 @@ set size(nt)   {nmos  11.5   2     1   2}
 set size(sn)   {nmos  2      1     1   1}
 set size(cc)   {nmos  5      4     4   1}
 set size(sw)   {nmos  1      0.45  1   3}
-
-# End dummies take the finger of the devices beside them.
-set size(dsrc) {pmos  7      2     1   1}
-set size(dmon) {pmos  3      0.5   1   1}
-set size(dva)  {pmos  2      2     1   1}
-set size(dsnk) {nmos  2      2     1   1}
-set size(dm3)  {nmos  0.5    4     1   1}
-set size(dnt)  {nmos  11.5   2     1   1}
+set size(dsrc) {pmos  7      2     1   2}   ;# end dummies, each the finger beside it
+set size(dmon) {pmos  3      0.5   1   2}
+set size(dva)  {pmos  2      2     1   2}
+set size(dsnk) {nmos  2      2     1   2}
+set size(dm3)  {nmos  0.5    4     1   2}
+set size(dnt)  {nmos  11.5   2     1   2}
 
 set top hr_gmeq
 load $top
@@ -123,6 +121,12 @@ proc span {devices key op} {
     foreach pair $devices {lappend values [dict get [lindex $pair 1] $key]}
     return [tcl::mathfunc::$op {*}$values]
 }
+
+set keys {}
+foreach entry [concat $nplan $pplan] {
+    if {$entry ni {- |}} {lappend keys [lindex $entry 0]}
+}
+check_units $keys
 
 # N ROW
 set ngroups [place_groups [groups $nplan -] 0 3.0 $groupgap]

@@ -1,16 +1,21 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # DEVICE SIZES
-# Each pair device is two units in an ABBA row; w is per finger.
+# w is per finger, and units counts the cells placed, two for each pair device.
 #            kind  w     l    nf  units
-set size(n)  {nmos 6.25  1    2   2}
-set size(p)  {pmos 5.75  0.5  4   2}
-set size(dn) {nmos 6.25  1    1   1}
-set size(dp) {pmos 5.75  0.5  1   1}
+set size(n)  {nmos 6.25  1    2   4}
+set size(p)  {pmos 5.75  0.5  4   4}
+set size(dn) {nmos 6.25  1    1   2}
+set size(dp) {pmos 5.75  0.5  1   2}
 
-proc unit {name} {
-    lassign $::size($name) kind w l nf
-    return [list $kind $w $l $nf]
+set nplan {dn n n n n dn}
+set pplan {dp p p p p dp}
+check_units [concat $nplan $pplan]
+
+proc plan_sizes {plan} {
+    set out {}
+    foreach name $plan {lappend out [lrange $::size($name) 0 3]}
+    return $out
 }
 
 set top hr_inpairs
@@ -19,8 +24,8 @@ box 0 0 0 0
 
 # N PAIR
 # ABBA between end dummies; each unit has its drain in the middle and the tail at its ends.
-set nunits [list [unit dn] [unit n] [unit n] [unit n] [unit n] [unit dn]]
-set punits [list [unit dp] [unit p] [unit p] [unit p] [unit p] [unit dp]]
+set nunits [plan_sizes $nplan]
+set punits [plan_sizes $pplan]
 set nrow [row $nunits 0 3.0]
 lassign $nrow dn1 na1 nb1 nb2 na2 dn2
 
