@@ -146,6 +146,11 @@ set x1 -1.0
 set x2 [expr {max($nx2, $pwidth) + 1.2}]
 set ytop [channel $nets $x1 $x2 [expr {3.0 + 1.3}]]
 
+# en_hv is a port with no device in this cell, so its track is cut back to a stub.
+set enhv [track_y en_hv]
+box values [expr {$x1 + 2.0}]um [expr {$enhv - 0.15}]um [expr {$x2 + 0.15}]um [expr {$enhv + 0.15}]um
+erase metal3
+
 # P ROW
 # One well a group: the current sources at vdd, the monitor pair at tailp, M4 and M5 at va.
 set pyedge [expr {$ytop + 1.0}]
