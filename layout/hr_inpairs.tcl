@@ -30,10 +30,10 @@ set nrow [row $nunits 0 3.0]
 lassign $nrow dn1 na1 nb1 nb2 na2 dn2
 
 # CHANNEL
-set nmid [dict get $na1 y2]
+set ntop [dict get $na1 y2]
 set x1 -1.0
 set x2 [expr {max([row_width $nunits], [row_width $punits]) + 1.2}]
-set ytop [channel {ndp ndm tailn gp gn pdp pdm vdd} $x1 $x2 [expr {$nmid + 1.3}]]
+set ytop [channel {ndp ndm tailn gp gn pdp pdm vdd} $x1 $x2 [expr {$ntop + 1.3}]]
 
 # P PAIR
 # Same order as the n pair, in one well at tailp.
