@@ -2,9 +2,14 @@ PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 YOSYS ?= yosys
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test-rtl test-python signoff delay crossings mismatch test clean
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CELLS = hr_inpairs hr_gmeq
+
+.PHONY: all rtl layout layout-png test-rtl test-python signoff delay crossings mismatch test clean
 
 all: rtl
 
@@ -17,6 +22,21 @@ build/rtl/hr_counter.spice: rtl/hr_counter.sv rtl/synth.tcl rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py build/rtl/hr_counter.json $(STDCELL_SPICE) > $@.tmp
 	mv $@.tmp $@
 
+# CORE LAYOUT
+layout: $(CORE_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -s $@
+
+# The picture needs KLayout's Python module, which PYTHON_EXE has.
+layout-png: doc/layout.png
+
+doc/layout.png: layout/picture.py $(CORE_CELLS:%=build/layout/%.gds)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/picture.py build/layout $@
+
 # OWN TESTS
 test-rtl:
 	mkdir -p build/rtl
@@ -28,25 +48,25 @@ test-python:
 
 # SIGN-OFF
 # Every configuration runs whole, and the pending list is printed whatever the verdict.
-signoff: rtl
+signoff: rtl layout
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-delay: rtl
+delay: rtl layout
 	signoff sim signoff/homrail.toml delay --corner tt
 
 # RECORDS OUTSIDE CI
 JOBS ?= 3
 
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) bench/crossings.py crossings --jobs $(JOBS)
 
-mismatch: rtl
+mismatch: rtl layout
 	$(PYTHON) bench/crossings.py mismatch --jobs $(JOBS)
 
-test: rtl test-python test-rtl signoff
+test: rtl layout test-python test-rtl signoff
 
 clean:
 	rm -rf build
