@@ -6,8 +6,10 @@
 cgp gp vss 20f    $ TG to both pairs, about 100 um of Metal2
 cgn gn vss 20f
 
-* The tails lie inside hr_inpairs and hr_gmeq, whose extracted netlists carry their wiring.
-* The short wire that will join the two cells is not drawn yet and has no estimate here.
+* TAILS
+* Only the wire that joins hr_inpairs to hr_gmeq, since each cell's extraction carries its own part.
+ctailn tailn vss 5f    $ about 30 um of Metal3 between the cells
+ctailp tailp vss 5f
 
 * FOLD NODES
 cndp ndp vss 10f
