@@ -4,7 +4,7 @@ YOSYS ?= yosys
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test-rtl test-python signoff delay test clean
+.PHONY: all rtl test-rtl test-python signoff delay rules test clean
 
 all: rtl
 
@@ -36,6 +36,11 @@ signoff: rtl
 
 delay: rtl
 	signoff sim signoff/homrail.toml delay --corner tt
+
+# LAYOUT RULES
+# LU.b and the wide-metal spacing on the drawn core, outside signoff.
+rules:
+	$(PYTHON) layout/rules.py build/layout/hr_inpairs.gds build/layout/hr_gmeq.gds
 
 test: rtl test-python test-rtl signoff
 

@@ -22,3 +22,15 @@ ngspice
   failures.
 - A loose reltol (5e-3) lets the run finish, but it takes 1 ns steps across the CLK edges
   and the counter's DONE never rises, so it is no way out.
+
+KLayout
+-------
+
+- The layout rule script (``layout/rules.py``) measures LU.b and the wide-metal spacing
+  rules with the ``klayout`` Python module, which ``python3`` finds on this machine. Run it
+  with ``make rules`` on the core's GDS, or through the ``rules`` bench of signoff.
+- A two-layer separation check with shielding on reports nothing between two wide lines,
+  because the wide part's edges coincide with the metal's own and shield the gap. The kit's
+  deck checks the wide-metal rules that way. Our script turns shielding off.
+- The kit's deck flags an N+ area under LU.b only when no part of it comes within 20 um of a
+  substrate tie. Our script flags an area if any part of it lies farther than 20 um.
