@@ -4,18 +4,22 @@ YOSYS ?= yosys
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test-rtl test-python signoff delay rules test clean
+.PHONY: all rtl test-rtl test-python signoff delay rules testmode-cells test clean
 
 all: rtl
 
-# COUNTER NETLIST
-rtl: build/rtl/hr_counter.spice
+# COUNTER NETLIST AND CO-SIMULATION OBJECT
+rtl: build/rtl/hr_counter.spice build/rtl/hr_counter_cosim.vvp
 
 build/rtl/hr_counter.spice: rtl/hr_counter.sv rtl/synth.tcl rtl/spice_netlist.py
 	mkdir -p build/rtl
 	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/synth.log -c rtl/synth.tcl
 	$(PYTHON) rtl/spice_netlist.py build/rtl/hr_counter.json $(STDCELL_SPICE) > $@.tmp
 	mv $@.tmp $@
+
+build/rtl/hr_counter_cosim.vvp: rtl/hr_counter_cosim.sv rtl/hr_counter.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/hr_counter_cosim.sv rtl/hr_counter.sv
 
 # OWN TESTS
 test-rtl:
@@ -36,6 +40,10 @@ signoff: rtl
 
 delay: rtl
 	signoff sim signoff/homrail.toml delay --corner tt
+
+# The testmode bench with the counter in kit cells takes about half an hour at one corner.
+testmode-cells: rtl
+	signoff sim bench/testmode_cells.toml testmode_cells --corner tt --out build/signoff/testmode_cells
 
 # LAYOUT RULES
 # LU.b and the wide-metal spacing on the drawn core, outside signoff.

@@ -2,7 +2,6 @@ homrail testmode: counted loop period against the direct delay for the loop's ow
 
 .include ../spice/homrail.spice
 
-* KLU solves the matrix of the counter's 1,450 kit-cell devices about 15 % faster.
 .options klu
 
 .param tclk=25n
@@ -39,17 +38,47 @@ rclk clk_s clk 50
 rrst rst_s rst_n 50
 rmeas meas_s meas 50
 
-* MACRO
-xhr vdd vddl 0 inp inn ibias en tm out clk rst_n meas
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 ovf done homrail
+* COMPARATOR
+xcomp vdd vddl 0 inp inn ibias en tm out hr_comparator
 cout out 0 100f
+
+* COUNTER
+* The counter's RTL runs in Icarus through d_cosim, in place of its 1,450 kit-cell devices.
+* OUT keeps their load, the CLK pins of 15 sg13g2_dfrbpq_1 (2.77 fF each in the kit's
+* typical Liberty) and 1 fF of wire.
+* A second d_cosim instance after reset finds no ports in Icarus, so the direct run leaves
+* the counter out and keeps only its load.
+.param with_counter=1
+.if (with_counter > 0)
+xcount clk rst_n meas out
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 ovf done
++ hr_counter_cosim
+.endif
+ccount out 0 43f
+
+.subckt hr_counter_cosim clk rst_n meas out
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 ovf done
+ain [clk rst_n meas out] [clk_d rst_n_d meas_d out_d] to_logic
+acount [clk_d rst_n_d meas_d out_d]
++ [count0_d count1_d count2_d count3_d count4_d count5_d count6_d count7_d count8_d count9_d
++ count10_d count11_d ovf_d done_d] counter_rtl
+aout [count0_d count1_d count2_d count3_d count4_d count5_d count6_d count7_d count8_d count9_d
++ count10_d count11_d ovf_d done_d]
++ [count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 ovf done]
++ to_analog
+* Bridges default to 1 ns delays. A single threshold keeps OUT from passing through an
+* unknown state, which Verilog would count as a second rising edge.
+.model to_logic adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p
+.model to_analog dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
+.model counter_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hr_counter_cosim.vvp"]
+.ends hr_counter_cosim
 
 .control
 
 * LOOP RUN
 save v(vdd) v(vddl) v(out) v(done) v(ovf) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 save v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
-save v(xhr.xcomp.gp) v(xhr.xcomp.gn) v(xhr.xcomp.vo) v(xhr.xcomp.out_hv)
+save v(xcomp.gp) v(xcomp.gn) v(xcomp.vo) v(xcomp.out_hv)
 * Steps are held under 50 ps. Without that limit the run stopped with "timestep too small" on a
 * rising CLK edge at some corners.
 tran 1n 1275n 0 50p
@@ -80,14 +109,14 @@ let count = count + 256*(c8 gt vhalf) + 512*(c9 gt vhalf) + 1024*(c10 gt vhalf) 
 let ovf_bit = ovf_level gt vhalf
 
 * taps, fold swing and level-down inside the window
-let vgate = v(xhr.xcomp.gp) - v(xhr.xcomp.gn)
+let vgate = v(xcomp.gp) - v(xcomp.gn)
 meas tran tap_hi max vgate from=400n to=1100n
 meas tran tap_lo min vgate from=400n to=1100n
-meas tran vo_loop_max max v(xhr.xcomp.vo) from=400n to=1100n
-meas tran vo_loop_min min v(xhr.xcomp.vo) from=400n to=1100n
-meas tran hv_r when v(xhr.xcomp.out_hv)=$&vdd_half rise=1 td=800n
+meas tran vo_loop_max max v(xcomp.vo) from=400n to=1100n
+meas tran vo_loop_min min v(xcomp.vo) from=400n to=1100n
+meas tran hv_r when v(xcomp.out_hv)=$&vdd_half rise=1 td=800n
 meas tran lv_r when v(out)=$&vhalf rise=1 td=$&hv_r
-meas tran hv_f when v(xhr.xcomp.out_hv)=$&vdd_half fall=1 td=800n
+meas tran hv_f when v(xcomp.out_hv)=$&vdd_half fall=1 td=800n
 meas tran lv_f when v(out)=$&vhalf fall=1 td=$&hv_f
 meas tran period_wave trig v(out) val=$&vhalf rise=1 td=500n targ v(out) val=$&vhalf rise=11 td=500n
 
@@ -126,23 +155,23 @@ set n_lo_set = $&n_lo_new
 set n_hi_set = $&n_hi_new
 
 * DIRECT RUN, NORMAL MODE
-* CLK is held low to save time, the counter plays no part here.
 alterparam tm_level = 0
 alterparam clk_level = 0
+alterparam with_counter = 0
 alterparam p_lo = $p_lo_set
 alterparam p_hi = $p_hi_set
 alterparam n_lo = $n_lo_set
 alterparam n_hi = $n_hi_set
 reset
-save v(inp) v(inn) v(out) v(xhr.xcomp.vo)
+save v(inp) v(inn) v(out) v(xcomp.vo)
 tran 0.5n 560n
 let vin = v(inp) - v(inn)
 meas tran in_r when vin=0 rise=1 td=399n
 meas tran out_r when v(out)=$vhalf_set rise=1 td=$&in_r
 meas tran in_f when vin=0 fall=1 td=499n
 meas tran out_f when v(out)=$vhalf_set fall=1 td=$&in_f
-meas tran vo_clamp_lo find v(xhr.xcomp.vo) at=399n
-meas tran vo_clamp_hi find v(xhr.xcomp.vo) at=499n
+meas tran vo_clamp_lo find v(xcomp.vo) at=399n
+meas tran vo_clamp_hi find v(xcomp.vo) at=499n
 
 * FIGURES
 let tpd_r_ns = (out_r - in_r) * 1e9
