@@ -15,13 +15,38 @@ ngspice
   there, which the testmode bench uses for the window length.
 - With the counter in kit cells (about 1,450 PSP devices), each accepted time point costs
   some 45 ms, and the loop run of the testmode bench needs 18 to 26 minutes a corner. The
-  KLU solver (``.options klu``) is about 15 % faster than Sparse on it.
+  KLU solver (``.options klu``) is about 15 % faster than Sparse on it. That version of the
+  bench is kept as ``make testmode-cells`` and runs at tt only.
 - The same run stopped with "timestep too small" at a rising CLK edge or at OUT under
   every integration setting we tried, and ran to the end once its steps were held under
   50 ps (``tran 1n 1275n 0 50p``). See the note on the test-mode transient in the design
   failures.
 - A loose reltol (5e-3) lets the run finish, but it takes 1 ns steps across the CLK edges
   and the counter's DONE never rises, so it is no way out.
+
+Co-simulation with Icarus
+-------------------------
+
+The testmode bench runs the counter's RTL in Icarus through the XSPICE model d_cosim
+(``simulation="ivlng"``). What we met:
+
+- Only scalar ports work. With vector ports the outputs stayed at zero and nothing was
+  reported, so ``rtl/hr_counter_cosim.sv`` wraps the counter with one port a bit.
+- The wrapper sets a 1 ps timescale, which Icarus then uses for the RTL too.
+- adc_bridge and dac_bridge default to 1 ns delays. The bench sets 1 ps on the way in.
+- adc_bridge gives an unknown output between ``in_low`` and ``in_high``. Icarus counts
+  0 to X and X to 1 as two rising edges, so both are set to VDDL/2.
+- ``$ROOT`` in a deck's ``sim_args`` works under signoff, which links the object into the
+  run folder. ``make rtl`` builds the object (``build/rtl/hr_counter_cosim.vvp``) from the
+  RTL.
+- After ``alterparam`` and ``reset``, a second d_cosim instance finds no ports in Icarus
+  and ngspice warns of mismatched port counts. The bench's direct run leaves the counter
+  out with ``.if`` on a parameter, which ``reset`` evaluates again.
+- With any XSPICE device in the circuit, ngspice sets ``trtol`` to 1 ("Reducing trtol to
+  1 for xspice 'A' devices"), so the analog part takes more steps than it would alone.
+- With the object missing, ngspice hung in the transient in three of six runs and ended
+  with failed measures in the others. Under signoff either way is a failed run, the first
+  after the bench's time-out.
 
 KLayout
 -------

@@ -57,7 +57,6 @@ echo "count = $&count"
 """
     path = tmp_path / "counter.spice"
     path.write_text(deck)
-    # ngspice waits on its terminal after some errors, so stdin is closed.
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                             cwd=tmp_path, stdin=subprocess.DEVNULL, timeout=timeout)
     log = result.stdout + result.stderr
