@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-# Measures LU.b and the wide-metal spacing rules of IHP SG13G2 on drawn GDS files.
-#
 # Layers and derived regions follow the kit's KLayout deck. N+ area is Activ not covered by
 # pSD or nSD:block, a substrate tie is Activ under pSD, and both count only where they lie in
-# the substrate (outside NWell and PWell:block). The deck checks LU.b only for N+ areas that
-# touch nothing within 20 um of a tie. We flag an area if any part of it is farther.
+# the substrate (outside NWell and PWell:block). The deck flags an N+ area under LU.b only
+# when no part of it comes within 20 um of a tie. We flag it when any part lies farther.
 
 import math
 import os
