@@ -79,8 +79,8 @@ aout [count0_d count1_d count2_d count3_d count4_d count5_d count6_d count7_d co
 save v(vdd) v(vddl) v(out) v(done) v(ovf) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 save v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 save v(xcomp.gp) v(xcomp.gn) v(xcomp.vo) v(xcomp.out_hv)
-* Steps are held under 50 ps. Without that limit the run stopped with "timestep too small" on a
-* rising CLK edge at some corners.
+* Steps are held under 50 ps as in the kit-cell bench, which stopped with "timestep too small"
+* on rising CLK edges without the limit. Here it costs about a fifth of the run time.
 tran 1n 1275n 0 50p
 meas tran vddl_set find v(vddl) at=240n
 meas tran vdd_set find v(vdd) at=240n
