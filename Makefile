@@ -9,18 +9,22 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS = hr_inpairs hr_gmeq
 
-.PHONY: all rtl layout layout-png test-rtl test-python signoff delay crossings mismatch test clean
+.PHONY: all rtl layout layout-png test-rtl test-python signoff delay crossings mismatch rules testmode-cells test clean
 
 all: rtl
 
-# COUNTER NETLIST
-rtl: build/rtl/hr_counter.spice
+# COUNTER NETLIST AND CO-SIMULATION OBJECT
+rtl: build/rtl/hr_counter.spice build/rtl/hr_counter_cosim.vvp
 
 build/rtl/hr_counter.spice: rtl/hr_counter.sv rtl/synth.tcl rtl/spice_netlist.py
 	mkdir -p build/rtl
 	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/synth.log -c rtl/synth.tcl
 	$(PYTHON) rtl/spice_netlist.py build/rtl/hr_counter.json $(STDCELL_SPICE) > $@.tmp
 	mv $@.tmp $@
+
+build/rtl/hr_counter_cosim.vvp: rtl/hr_counter_cosim.sv rtl/hr_counter.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/hr_counter_cosim.sv rtl/hr_counter.sv
 
 # CORE LAYOUT
 layout: $(CORE_CELLS:%=build/layout/%.gds)
@@ -65,6 +69,15 @@ crossings: rtl layout
 
 mismatch: rtl layout
 	$(PYTHON) bench/crossings.py mismatch --jobs $(JOBS)
+
+# The testmode bench with the counter in kit cells takes about half an hour at one corner.
+testmode-cells: rtl
+	signoff sim bench/testmode_cells.toml testmode_cells --corner tt --out build/signoff/testmode_cells
+
+# LAYOUT RULES
+# LU.b and the wide-metal spacing on the drawn core, outside signoff.
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/hr_inpairs.gds build/layout/hr_gmeq.gds
 
 test: rtl layout test-python test-rtl signoff
 
