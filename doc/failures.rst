@@ -51,6 +51,20 @@ Start-up of the loop at VDD - 0.1 V
    same case (171 ns at tt) and starts from zero current in a block run (111 ns to 95 %
    of In at tt). Which change cured the early cut was not isolated.
 
+Split loop devices moved the gm spread
+   Drawing M4 and M5 as ABBA halves (2 um and 0.75 um) lowered In at VDD - 0.1 V from 56.4
+   to 52.8 uA at ss_cold, and the gm spread rose from 1.145 to 1.173 at ss_hot and from
+   1.203 to 1.211 at ss_cold (gm bench, schematic as drawn, extracted within 0.001). The
+   narrow halves of M5 no longer keep the loop constant that was tuned on whole 4 um and
+   1.5 um devices. The schematic now lists the halves, so the loop is retuned on what is
+   drawn.
+
+Narrow fingers in the current sources
+   A first drawing split the pbias sources into 1.75 um fingers and the n tail into 2.875 um
+   fingers. Ip at VCM = 0.1 V rose to 62.1 uA at ss_hot against the 7 um pbias diode in
+   hr_bias. The sources are now whole 7 um units like the diode, and xmnt is two 11.5 um
+   halves, which brings Ip back to 60.5 uA.
+
 Gain stage and output path
 --------------------------
 
@@ -108,3 +122,15 @@ Measure lost across analyses
 A function named max
    ``max()`` in a control block resolved to a two-argument function defined by the kit's
    model files, and the supply bench printed nothing. The bench uses ``vecmax()``.
+
+Test-mode run too long for CI
+   With the counter in kit cells, the testmode bench took 32 minutes at ff_cold and 33 at tt
+   (signoff sim, schematic), too long for five corners in CI. The loop run needs about
+   40,000 time points at 45 to 49 ms each over the counter's 1,450 PSP devices, so no step
+   setting could bring it near 8 minutes. The counter's RTL now runs in Icarus through
+   d_cosim, behind a wrapper with one port a bit, and a 43 fF capacitor keeps the load of
+   the counter's 15 clock pins on OUT. The direct run leaves the counter out, because a
+   second d_cosim instance after reset finds no ports. A corner now takes 2 to 3.5 minutes.
+   At tt the co-simulated counter read 135 against 136 from the kit cells, both within one
+   count of 800 ns over the loop period of the same run. The kit-cell bench is kept as
+   ``make testmode-cells`` and is run at tt only.

@@ -59,3 +59,20 @@ KLayout
   deck checks the wide-metal rules that way. Our script turns shielding off.
 - The kit's deck flags an N+ area under LU.b only when no part of it comes within 20 um of a
   substrate tie. Our script flags an area if any part of it lies farther than 20 um.
+
+Magic
+-----
+
+- A Tcl proc named after a Magic command replaces that command. A proc called ``units``
+  hid Magic's own, which the kit's generators call, and every device silently vanished from
+  the GDS (LVS then found no device at all).
+- In batch, ``magic::gencell_makecell`` needs a loaded cell and a box first
+  (``load scratch; box 0 0 0 0``), or it stops with "Box tool must be present".
+- ``select area LAYER`` followed by ``select bbox`` inside a generated device gives the
+  boxes of its diffusion, gate contact and Metal2, which the scripts place against.
+- A port label drawn over a contact is moved onto the contact type (via1, hvpsc), so the
+  labels sit on metal stubs off the contacts.
+- Via1 to via3 stacks are clean with 0.4 um pads. 0.3 um pads break the minimum area of
+  Metal2 and Metal3 (M2.d, M3.d).
+- The NWell around an hv n-tap strip must reach 0.62 um past the tap's diffusion,
+  including its 0.07 um overhang (NW.e1).
