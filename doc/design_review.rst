@@ -156,3 +156,51 @@ Second review
        at 2.5 ns.
      - counter reset test; the counter bench case at 5 MHz CLK and the flow's OUT
        constraint are listed as pending until those parts exist.
+
+Review of the first cut
+-----------------------
+
+A designer's reading of the landed netlists and benches, with probed waveforms, and runs
+outside the four corners of the first lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - ff, 125 C, VCM = 0.1 V, +20 mV after -100 mV. OUT rose after 103 ns against
+       4.2 ns for the falling edge. ncas came from a plain diode, which rises with
+       temperature while the p pair's VT falls, so the bottom fold nodes sat at 0.58 to
+       0.62 V. The p pair ran in triode (VSD 0.08 to 0.13 V against a VDSsat of
+       0.19 V), and a systematic offset of 25 mV swallowed the overdrive. ss_hot had one
+       pair device in triode already.
+     - high
+     - ncas is now derived from a replica of the p pair, gate at VSS and source fed
+       like the tail, through a diode matched to the bottom cascodes and a fixed rppd
+       drop. The bottom fold nodes then follow the pair's source over process and
+       temperature. ff_hot is a corner of the lock.
+     - delay bench at every corner, which prints the p pair's margin at VCM = 0.1 V
+       and the fold sinks' margins; offset bench's nominal offset as a row of our own
+       at every corner; function and enable rows at ff_hot.
+   * - 17
+     - Any corner, gm bench. The fold nodes were held at an ideal 0.4 V, while the
+       fold put them at 0.58 to 0.62 V at ff 125 C. With 0.6 V the spread there is
+       1.97 against the bench's 1.19, so the gm row could not see case 16.
+     - medium
+     - The gm and loop benches load the pairs with hr_fcgain's own fold nodes and
+       read the pair currents through zero-volt sources.
+     - gm bench at every corner, in both configurations (the drawn core's row).
+   * - 18
+     - The crossings that the specification's ranges allow (slow and cold, fast and
+       hot at low supply, passives against transistors, the skewed processes) had
+       not been run, and the first lock had no fast and hot corner.
+     - medium
+     - ff_hot (ff, 3.6 V, 125 C, bcs) is in the lock. Each block's shortest bench runs
+       once at ten crossings outside CI.
+     - ``make crossings`` and its table in the crossings notes.
+
