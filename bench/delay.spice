@@ -52,6 +52,12 @@ reset
 * STEPS
 save v(inp) v(inn) v(xcomp.gp) v(xcomp.gn) v(out) v(vddl) v(vdd) v(xcomp.out_hv)
 save @n.xcomp.xfold.xmpcl.nsg13_hv_pmos[ids] @n.xcomp.xfold.xmpcr.nsg13_hv_pmos[ids]
+save @n.xcomp.xpairs.xmp1.nsg13_hv_pmos[vds] @n.xcomp.xpairs.xmp1.nsg13_hv_pmos[vdss]
+save @n.xcomp.xpairs.xmp2.nsg13_hv_pmos[vds] @n.xcomp.xpairs.xmp2.nsg13_hv_pmos[vdss]
+save @n.xcomp.xfold.xmnsl.nsg13_hv_nmos[vds] @n.xcomp.xfold.xmnsl.nsg13_hv_nmos[vdss]
+save @n.xcomp.xfold.xmnsr.nsg13_hv_nmos[vds] @n.xcomp.xfold.xmnsr.nsg13_hv_nmos[vdss]
+save @n.xcomp.xfold.xmncl.nsg13_hv_nmos[vds] @n.xcomp.xfold.xmncl.nsg13_hv_nmos[vdss]
+save @n.xcomp.xfold.xmncr.nsg13_hv_nmos[vds] @n.xcomp.xfold.xmncr.nsg13_hv_nmos[vdss]
 tran 0.05n 2300n
 let vin = v(inp) - v(inn)
 let vgate = v(xcomp.gp) - v(xcomp.gn)
@@ -89,6 +95,39 @@ meas tran icas_l_a min @n.xcomp.xfold.xmpcl.nsg13_hv_pmos[ids] from=1430n to=155
 meas tran icas_r_a min @n.xcomp.xfold.xmpcr.nsg13_hv_pmos[ids] from=1430n to=1550n
 meas tran icas_l_b min @n.xcomp.xfold.xmpcl.nsg13_hv_pmos[ids] from=1660n to=1750n
 meas tran icas_r_b min @n.xcomp.xfold.xmpcr.nsg13_hv_pmos[ids] from=1660n to=1750n
+
+* SATURATION MARGINS
+* PSP gives VDS and VDSsat as operating-point outputs ([vds], [vdss]), positive for both types.
+* Each margin is read at the end of the four input states of its VCM, after the edges have settled.
+let mp1 = @n.xcomp.xpairs.xmp1.nsg13_hv_pmos[vds] - @n.xcomp.xpairs.xmp1.nsg13_hv_pmos[vdss]
+let mp2 = @n.xcomp.xpairs.xmp2.nsg13_hv_pmos[vds] - @n.xcomp.xpairs.xmp2.nsg13_hv_pmos[vdss]
+let msl = @n.xcomp.xfold.xmnsl.nsg13_hv_nmos[vds] - @n.xcomp.xfold.xmnsl.nsg13_hv_nmos[vdss]
+let msr = @n.xcomp.xfold.xmnsr.nsg13_hv_nmos[vds] - @n.xcomp.xfold.xmnsr.nsg13_hv_nmos[vdss]
+let mcl = @n.xcomp.xfold.xmncl.nsg13_hv_nmos[vds] - @n.xcomp.xfold.xmncl.nsg13_hv_nmos[vdss]
+let mcr = @n.xcomp.xfold.xmncr.nsg13_hv_nmos[vds] - @n.xcomp.xfold.xmncr.nsg13_hv_nmos[vdss]
+let mpair = (mp1 le mp2) * mp1 + (mp1 gt mp2) * mp2
+let msink = (msl le msr) * msl + (msl gt msr) * msr
+let mcasc = (mcl le mcr) * mcl + (mcl gt mcr) * mcr
+meas tran mpair_lo1 find mpair at=645n
+meas tran mpair_lo2 find mpair at=745n
+meas tran mpair_lo3 find mpair at=845n
+meas tran mpair_lo4 find mpair at=945n
+meas tran msink_lo1 find msink at=645n
+meas tran msink_lo2 find msink at=745n
+meas tran msink_lo3 find msink at=845n
+meas tran msink_lo4 find msink at=945n
+meas tran msink_hi1 find msink at=1545n
+meas tran msink_hi2 find msink at=1645n
+meas tran msink_hi3 find msink at=1745n
+meas tran msink_hi4 find msink at=1845n
+meas tran mcasc_lo1 find mcasc at=645n
+meas tran mcasc_lo2 find mcasc at=745n
+meas tran mcasc_lo3 find mcasc at=845n
+meas tran mcasc_lo4 find mcasc at=945n
+meas tran mcasc_hi1 find mcasc at=1545n
+meas tran mcasc_hi2 find mcasc at=1645n
+meas tran mcasc_hi3 find mcasc at=1745n
+meas tran mcasc_hi4 find mcasc at=1845n
 
 * MONITOR REFERENCE VCM
 meas tran in_ref_r when vin=0 rise=1 td=1999n
@@ -160,6 +199,16 @@ let tld_mid = vecmax(ld)
 compose icas values $&icas_l_a $&icas_r_a $&icas_l_b $&icas_r_b
 let icas_min = vecmin(icas) * 1e6
 
+* WORST MARGINS
+compose mpairs values $&mpair_lo1 $&mpair_lo2 $&mpair_lo3 $&mpair_lo4
+compose msinks_lo values $&msink_lo1 $&msink_lo2 $&msink_lo3 $&msink_lo4
+compose msinks_hi values $&msink_hi1 $&msink_hi2 $&msink_hi3 $&msink_hi4
+compose mcascs values $&mcasc_lo1 $&mcasc_lo2 $&mcasc_lo3 $&mcasc_lo4 $&mcasc_hi1 $&mcasc_hi2 $&mcasc_hi3 $&mcasc_hi4
+let pair_margin_lo = vecmin(mpairs) * 1e3
+let sink_margin_lo = vecmin(msinks_lo) * 1e3
+let sink_margin_hi = vecmin(msinks_hi) * 1e3
+let casc_margin = vecmin(mcascs) * 1e3
+
 * FIGURES
 echo "vcm_ref_v = $vref_set"
 echo "tpd_lo_rise_ns = $&lo_r"
@@ -183,6 +232,10 @@ echo "tgate_hi_ns = $&tgate_hi"
 echo "tgate_ref_ns = $&tgate_ref"
 echo "tld_mid_ns = $&tld_mid"
 echo "icas_min_ua = $&icas_min"
+echo "pair_margin_lo_mv = $&pair_margin_lo"
+echo "sink_margin_lo_mv = $&sink_margin_lo"
+echo "sink_margin_hi_mv = $&sink_margin_hi"
+echo "casc_margin_mv = $&casc_margin"
 
 .endc
 
