@@ -15,15 +15,17 @@ vdn cm nin 0.5m
 rp pin gp 1k
 rn nin gn 1k
 
-* FOLD NODES
-vndp ndp 0 {vdd-0.4}
-vndm ndm 0 {vdd-0.4}
-vpdp pdp 0 0.4
-vpdm pdm 0 0.4
+* FOLD
+* Zero-volt sources between the pair drains and the fold nodes read the pair currents.
+vndp ndp_p ndp 0
+vndm ndm_p ndm 0
+vpdp pdp_p pdp 0
+vpdm pdm_p pdm 0
+xfold ndp ndm pdp pdm vo nbias pbias ncas pcas en_hv enb_hv vdd 0 hr_fcgain
 
 * BLOCKS
 xbias ibias en_hv enb_hv nbias pbias ncas pcas vdd 0 hr_bias
-xpairs gp gn tailn tailp ndp ndm pdp pdm vdd 0 hr_inpairs
+xpairs gp gn tailn tailp ndp_p ndm_p pdp_p pdm_p vdd 0 hr_inpairs
 xgmeq tailp tailn loop loop nbias pbias en_hv enb_hv vdd 0 hr_gmeq
 
 .control

@@ -13,11 +13,8 @@ vcm cm 0 0.1
 rp cm gp 1k
 rn cm gn 1k
 
-* FOLD NODES
-vndp ndp 0 {vdd-0.4}
-vndm ndm 0 {vdd-0.4}
-vpdp pdp 0 0.4
-vpdm pdm 0 0.4
+* FOLD
+xfold ndp ndm pdp pdm vo nbias pbias ncas pcas en_hv enb_hv vdd 0 hr_fcgain
 
 * BLOCKS
 xbias ibias en_hv enb_hv nbias pbias ncas pcas vdd 0 hr_bias

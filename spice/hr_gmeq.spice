@@ -34,18 +34,19 @@ xmsn va lb_b vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 xmcc vss lb_b vss vss sg13_hv_nmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u      $ about 0.4 pF, dominant pole of the follower loop
 
 * SQUARE-ROOT PAIR
-xm4 y y va va sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ Ip/6 + floor, 3 to 13 uA, strong inversion at the floor
-xm3 dn y vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ In/12 + 2.5 uA, long L for square law
+xm4 y y va va sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ Ip/6 + floor, 3 to 13 uA, narrow so that In follows the pairs' gm law
+xm3 dn y vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ In/12 + offset, long L for square law
 
 * N TAIL MIRROR AND CLAMP
-* M3 carries 2.5 uA more than the mirror, so it never enters weak inversion with In near zero.
-xmoff dn pbias vdd vdd sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u   $ 2.5 uA offset, quarter unit
+* M3 carries a small offset more than the mirror. A larger one holds In off too long as Ip falls and
+* leaves a gm dip, since the pairs run nearer moderate inversion than square law.
+xmoff dn pbias vdd vdd sg13_hv_pmos w=1.75u l=7u as=0.595p ad=0.595p ps=4.18u pd=4.18u   $ about 0.7 uA offset, long quarter unit, sets where In starts
 xmcli sn pbias vdd vdd sg13_hv_pmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u      $ half unit, matches the clamp drop
 xmpd dn dn sn vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u            $ at most 5 uA
 xmclo so pbias vdd vdd sg13_hv_pmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u      $ clamp, half unit, 5 uA
 xmpm rn dn so vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u            $ same as xmpd
 xmnd rn rn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ unit geometry, at most 5 uA
-xmnt tailn rn vss vss sg13_hv_nmos w=23u l=2u as=7.82p ad=7.82p ps=46.68u pd=46.68u       $ 11.5 times, puts the clamp at 60 uA
+xmnt tailn rn vss vss sg13_hv_nmos w=26u l=2u as=8.84p ad=8.84p ps=52.68u pd=52.68u       $ 13 times, puts the clamp at 65 uA so the n pair matches the p pair at ss
 
 * ENABLE SWITCHES
 xmxoff lb_a enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum, holds the shunt off
