@@ -200,14 +200,32 @@ compose icas values $&icas_l_a $&icas_r_a $&icas_l_b $&icas_r_b
 let icas_min = vecmin(icas) * 1e6
 
 * WORST MARGINS
-compose mpairs values $&mpair_lo1 $&mpair_lo2 $&mpair_lo3 $&mpair_lo4
-compose msinks_lo values $&msink_lo1 $&msink_lo2 $&msink_lo3 $&msink_lo4
-compose msinks_hi values $&msink_hi1 $&msink_hi2 $&msink_hi3 $&msink_hi4
-compose mcascs values $&mcasc_lo1 $&mcasc_lo2 $&mcasc_lo3 $&mcasc_lo4 $&mcasc_hi1 $&mcasc_hi2 $&mcasc_hi3 $&mcasc_hi4
-let pair_margin_lo = vecmin(mpairs) * 1e3
-let sink_margin_lo = vecmin(msinks_lo) * 1e3
-let sink_margin_hi = vecmin(msinks_hi) * 1e3
-let casc_margin = vecmin(mcascs) * 1e3
+* Margins can be negative, and compose would read a list of negative values as one subtraction,
+* so the smallest is picked pairwise.
+let pair_margin_lo = mpair_lo1
+let pair_margin_lo = (mpair_lo2 lt pair_margin_lo) * mpair_lo2 + (mpair_lo2 ge pair_margin_lo) * pair_margin_lo
+let pair_margin_lo = (mpair_lo3 lt pair_margin_lo) * mpair_lo3 + (mpair_lo3 ge pair_margin_lo) * pair_margin_lo
+let pair_margin_lo = (mpair_lo4 lt pair_margin_lo) * mpair_lo4 + (mpair_lo4 ge pair_margin_lo) * pair_margin_lo
+let sink_margin_lo = msink_lo1
+let sink_margin_lo = (msink_lo2 lt sink_margin_lo) * msink_lo2 + (msink_lo2 ge sink_margin_lo) * sink_margin_lo
+let sink_margin_lo = (msink_lo3 lt sink_margin_lo) * msink_lo3 + (msink_lo3 ge sink_margin_lo) * sink_margin_lo
+let sink_margin_lo = (msink_lo4 lt sink_margin_lo) * msink_lo4 + (msink_lo4 ge sink_margin_lo) * sink_margin_lo
+let sink_margin_hi = msink_hi1
+let sink_margin_hi = (msink_hi2 lt sink_margin_hi) * msink_hi2 + (msink_hi2 ge sink_margin_hi) * sink_margin_hi
+let sink_margin_hi = (msink_hi3 lt sink_margin_hi) * msink_hi3 + (msink_hi3 ge sink_margin_hi) * sink_margin_hi
+let sink_margin_hi = (msink_hi4 lt sink_margin_hi) * msink_hi4 + (msink_hi4 ge sink_margin_hi) * sink_margin_hi
+let casc_margin = mcasc_lo1
+let casc_margin = (mcasc_lo2 lt casc_margin) * mcasc_lo2 + (mcasc_lo2 ge casc_margin) * casc_margin
+let casc_margin = (mcasc_lo3 lt casc_margin) * mcasc_lo3 + (mcasc_lo3 ge casc_margin) * casc_margin
+let casc_margin = (mcasc_lo4 lt casc_margin) * mcasc_lo4 + (mcasc_lo4 ge casc_margin) * casc_margin
+let casc_margin = (mcasc_hi1 lt casc_margin) * mcasc_hi1 + (mcasc_hi1 ge casc_margin) * casc_margin
+let casc_margin = (mcasc_hi2 lt casc_margin) * mcasc_hi2 + (mcasc_hi2 ge casc_margin) * casc_margin
+let casc_margin = (mcasc_hi3 lt casc_margin) * mcasc_hi3 + (mcasc_hi3 ge casc_margin) * casc_margin
+let casc_margin = (mcasc_hi4 lt casc_margin) * mcasc_hi4 + (mcasc_hi4 ge casc_margin) * casc_margin
+let pair_margin_lo = pair_margin_lo * 1e3
+let sink_margin_lo = sink_margin_lo * 1e3
+let sink_margin_hi = sink_margin_hi * 1e3
+let casc_margin = casc_margin * 1e3
 
 * FIGURES
 echo "vcm_ref_v = $vref_set"

@@ -57,5 +57,14 @@ echo "vos_hi_mv = $&vos_hi_mv"
 echo "hys_lo_mv = $&hys_lo_mv"
 echo "hys_mid_mv = $&hys_mid_mv"
 echo "hys_hi_mv = $&hys_hi_mv"
+
+* LARGEST NOMINAL OFFSET
+* Picked pairwise, since compose would read a list of negative values as one subtraction.
+let vos_abs_lo = abs(vos_lo_mv)
+let vos_abs_mid = abs(vos_mid_mv)
+let vos_abs_hi = abs(vos_hi_mv)
+let vos_abs_lm = (vos_abs_lo gt vos_abs_mid) * vos_abs_lo + (vos_abs_lo le vos_abs_mid) * vos_abs_mid
+let vos_sys_max_mv = (vos_abs_lm gt vos_abs_hi) * vos_abs_lm + (vos_abs_lm le vos_abs_hi) * vos_abs_hi
+echo "vos_sys_max_mv = $&vos_sys_max_mv"
 .endc
 .end
