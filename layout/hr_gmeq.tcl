@@ -8,28 +8,28 @@ set size(ib)   {pmos  7      2     1   2}
 set size(cli)  {pmos  3.5    2     1   1}
 set size(clo)  {pmos  3.5    2     1   1}
 set size(id)   {pmos  1.75   2     1   1}
-set size(off)  {pmos  1.75   2     1   1}
+set size(off)  {pmos  1.75   7     1   1}
 set size(rd)   {pmos  2      2     1   1}
 set size(pd)   {pmos  7      1     1   1}
 set size(pm)   {pmos  7      1     1   1}
 set size(mon1) {pmos  3      0.5   2   5}
 set size(mon2) {pmos  3      0.5   1   2}
-set size(m4)   {pmos  2      2     1   2}
+set size(m4)   {pmos  1      2     1   2}
 set size(m5)   {pmos  0.75   2     1   2}
 set size(sink) {nmos  2      2     1   8}
 set size(m3)   {nmos  0.5    4     1   2}
 set size(m6)   {nmos  0.5    4     1   2}
 set size(nd)   {nmos  2      2     1   1}
-set size(nt)   {nmos  11.5   2     1   2}
+set size(nt)   {nmos  13     2     1   2}
 set size(sn)   {nmos  2      1     1   1}
 set size(cc)   {nmos  5      4     4   1}
 set size(sw)   {nmos  1      0.45  1   3}
 set size(dsrc) {pmos  7      2     1   2}   ;# end dummies, each the finger beside it
 set size(dmon) {pmos  3      0.5   1   2}
-set size(dva)  {pmos  2      2     1   2}
+set size(dva)  {pmos  1      2     1   2}
 set size(dsnk) {nmos  2      2     1   2}
 set size(dm3)  {nmos  0.5    4     1   2}
-set size(dnt)  {nmos  11.5   2     1   2}
+set size(dnt)  {nmos  13     2     1   2}
 
 set top hr_gmeq
 load $top
