@@ -14,8 +14,8 @@ xmpcl mg pcas ndp vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=20.68u p
 xmpcr vo pcas ndm vdd sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ same as xmpcl
 
 * BOTTOM CASCODES
-xmncl mg ncas pdp vss sg13_hv_nmos w=30u l=0.5u ng=6 as=10.2p ad=10.2p ps=60.68u pd=60.68u    $ 20 to 80 uA, wide for a low VDSsat under mg
-xmncr vo ncas pdm vss sg13_hv_nmos w=30u l=0.5u ng=6 as=10.2p ad=10.2p ps=60.68u pd=60.68u    $ same as xmncl
+xmncl mg ncas pdp vss sg13_hv_nmos w=25u l=0.5u ng=5 as=8.5p ad=8.5p ps=50.68u pd=50.68u    $ 20 to 80 uA, wide for a low VDSsat under mg
+xmncr vo ncas pdm vss sg13_hv_nmos w=25u l=0.5u ng=5 as=8.5p ad=8.5p ps=50.68u pd=50.68u    $ same as xmncl
 
 * BOTTOM MIRROR
 xmnsl pdp mg vss vss sg13_hv_nmos w=60u l=1u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u   $ 20 to 140 uA, saturated at 0.25 V under the p pair, L = 1 um keeps mg fast, 60 um2
