@@ -39,6 +39,17 @@ rsn inn_s inn 1k
 xcomp vdd vddl 0 inp inn ibias en tm out hr_comparator
 cout out 0 100f
 
+* P PAIR MARGIN PROBES
+* The pair's own devices are renumbered in the extracted core, so each side is copied by one
+* finger held at the pair's terminal voltages. The buffers draw nothing from the macro.
+eprb_gp prb_gp 0 xcomp.gp 0 1
+eprb_gn prb_gn 0 xcomp.gn 0 1
+eprb_s prb_s 0 xcomp.tailp 0 1
+eprb_dp prb_dp 0 xcomp.pdp 0 1
+eprb_dm prb_dm 0 xcomp.pdm 0 1
+xprb1 prb_dp prb_gp prb_s prb_s sg13_hv_pmos w=5.75u l=0.5u as=1.0925p ad=1.0925p ps=6.13u pd=6.13u
+xprb2 prb_dm prb_gn prb_s prb_s sg13_hv_pmos w=5.75u l=0.5u as=1.0925p ad=1.0925p ps=6.13u pd=6.13u
+
 .control
 
 * MONITOR REFERENCE
@@ -52,8 +63,8 @@ reset
 * STEPS
 save v(inp) v(inn) v(xcomp.gp) v(xcomp.gn) v(out) v(vddl) v(vdd) v(xcomp.out_hv)
 save @n.xcomp.xfold.xmpcl.nsg13_hv_pmos[ids] @n.xcomp.xfold.xmpcr.nsg13_hv_pmos[ids]
-save @n.xcomp.xpairs.xmp1.nsg13_hv_pmos[vds] @n.xcomp.xpairs.xmp1.nsg13_hv_pmos[vdss]
-save @n.xcomp.xpairs.xmp2.nsg13_hv_pmos[vds] @n.xcomp.xpairs.xmp2.nsg13_hv_pmos[vdss]
+save @n.xprb1.nsg13_hv_pmos[vds] @n.xprb1.nsg13_hv_pmos[vdss]
+save @n.xprb2.nsg13_hv_pmos[vds] @n.xprb2.nsg13_hv_pmos[vdss]
 save @n.xcomp.xfold.xmnsl.nsg13_hv_nmos[vds] @n.xcomp.xfold.xmnsl.nsg13_hv_nmos[vdss]
 save @n.xcomp.xfold.xmnsr.nsg13_hv_nmos[vds] @n.xcomp.xfold.xmnsr.nsg13_hv_nmos[vdss]
 save @n.xcomp.xfold.xmncl.nsg13_hv_nmos[vds] @n.xcomp.xfold.xmncl.nsg13_hv_nmos[vdss]
@@ -99,8 +110,8 @@ meas tran icas_r_b min @n.xcomp.xfold.xmpcr.nsg13_hv_pmos[ids] from=1660n to=175
 * SATURATION MARGINS
 * PSP gives VDS and VDSsat as operating-point outputs ([vds], [vdss]), positive for both types.
 * Each margin is read at the end of the four input states of its VCM, after the edges have settled.
-let mp1 = @n.xcomp.xpairs.xmp1.nsg13_hv_pmos[vds] - @n.xcomp.xpairs.xmp1.nsg13_hv_pmos[vdss]
-let mp2 = @n.xcomp.xpairs.xmp2.nsg13_hv_pmos[vds] - @n.xcomp.xpairs.xmp2.nsg13_hv_pmos[vdss]
+let mp1 = @n.xprb1.nsg13_hv_pmos[vds] - @n.xprb1.nsg13_hv_pmos[vdss]
+let mp2 = @n.xprb2.nsg13_hv_pmos[vds] - @n.xprb2.nsg13_hv_pmos[vdss]
 let msl = @n.xcomp.xfold.xmnsl.nsg13_hv_nmos[vds] - @n.xcomp.xfold.xmnsl.nsg13_hv_nmos[vdss]
 let msr = @n.xcomp.xfold.xmnsr.nsg13_hv_nmos[vds] - @n.xcomp.xfold.xmnsr.nsg13_hv_nmos[vdss]
 let mcl = @n.xcomp.xfold.xmncl.nsg13_hv_nmos[vds] - @n.xcomp.xfold.xmncl.nsg13_hv_nmos[vdss]
