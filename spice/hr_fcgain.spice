@@ -18,8 +18,8 @@ xmncl mg ncas pdp vss sg13_hv_nmos w=25u l=0.5u ng=5 as=8.5p ad=8.5p ps=50.68u p
 xmncr vo ncas pdm vss sg13_hv_nmos w=25u l=0.5u ng=5 as=8.5p ad=8.5p ps=50.68u pd=50.68u    $ same as xmncl
 
 * BOTTOM MIRROR
-xmnsl pdp mg vss vss sg13_hv_nmos w=60u l=1u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u   $ 20 to 140 uA, saturated at 0.25 V under the p pair, L = 1 um keeps mg fast, 60 um2
-xmnsr pdm mg vss vss sg13_hv_nmos w=60u l=1u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u   $ same as xmnsl
+xmnsl pdp mg vss vss sg13_hv_nmos w=80u l=1.5u ng=8 as=27.2p ad=27.2p ps=160.7u pd=160.7u   $ 20 to 140 uA, saturated at 0.27 V under the p pair, 120 um2 trades offset against the mg pole
+xmnsr pdm mg vss vss sg13_hv_nmos w=80u l=1.5u ng=8 as=27.2p ad=27.2p ps=160.7u pd=160.7u   $ same as xmnsl
 
 * INVERTER REPLICA
 * These three must stay equal to xm1p, xm1n and xm1en in hr_outbuf, so vm is that inverter's threshold.
