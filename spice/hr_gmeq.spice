@@ -50,21 +50,22 @@ xmsn va lb_b vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 xmcc vss lb_b vss vss sg13_hv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ about 0.4 pF, dominant pole of the follower loop
 
 * SQUARE-ROOT PAIR
-xm4a y y va va sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ Ip/6 + floor, 3 to 13 uA, strong inversion at the floor
-xm4b y y va va sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ half of M4
-xm3a dn y vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ In/12 + 2.5 uA, long L for square law
+xm4a y y va va sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ Ip/6 + floor, 3 to 13 uA, narrow so that In follows the pairs' gm law
+xm4b y y va va sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ half of M4
+xm3a dn y vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ In/12 + offset, long L for square law
 xm3b dn y vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ half of M3
 
 * N TAIL MIRROR AND CLAMP
-* M3 carries 2.5 uA more than the mirror, so it never enters weak inversion with In near zero.
-xmoff dn pbias vdd vdd sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u   $ 2.5 uA offset, quarter unit
+* M3 carries a small offset more than the mirror. A larger one holds In off too long as Ip falls and
+* leaves a gm dip, since the pairs run nearer moderate inversion than square law.
+xmoff dn pbias vdd vdd sg13_hv_pmos w=1.75u l=7u as=0.595p ad=0.595p ps=4.18u pd=4.18u   $ about 0.7 uA offset, long quarter unit, sets where In starts
 xmcli sn pbias vdd vdd sg13_hv_pmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u   $ half unit, matches the clamp drop
 xmpd dn dn sn vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u            $ at most 5 uA
 xmclo so pbias vdd vdd sg13_hv_pmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u   $ clamp, half unit, 5 uA
 xmpm rn dn so vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u            $ same as xmpd
 xmnd rn rn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ unit geometry, at most 5 uA
-xmnta tailn rn vss vss sg13_hv_nmos w=11.5u l=2u as=3.91p ad=3.91p ps=23.68u pd=23.68u   $ 11.5 times in two halves about xmnd, puts the clamp at 60 uA
-xmntb tailn rn vss vss sg13_hv_nmos w=11.5u l=2u as=3.91p ad=3.91p ps=23.68u pd=23.68u   $ half of the n tail
+xmnta tailn rn vss vss sg13_hv_nmos w=13u l=2u as=4.42p ad=4.42p ps=26.68u pd=26.68u   $ 13 times in two halves about xmnd, clamp at 65 uA so the n pair matches the p pair at ss
+xmntb tailn rn vss vss sg13_hv_nmos w=13u l=2u as=4.42p ad=4.42p ps=26.68u pd=26.68u   $ half of the n tail
 
 * ENABLE SWITCHES
 xmxoff lb_a enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum, holds the shunt off
@@ -77,13 +78,13 @@ xmdsrc1 vdd vdd vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14
 xmdsrc2 vdd vdd vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u    $ same as xmdsrc1
 xmdmon1 tailp tailp tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ ends of the monitor pair
 xmdmon2 tailp tailp tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ same as xmdmon1
-xmdva1 va va va va sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u               $ ends of M4 and M5
-xmdva2 va va va va sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u               $ same as xmdva1
+xmdva1 va va va va sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ ends of M4 and M5
+xmdva2 va va va va sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ same as xmdva1
 xmdsnk1 vss vss vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ ends of the nbias sinks
 xmdsnk2 vss vss vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ same as xmdsnk1
 xmdm3a vss vss vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ ends of M3 and M6
 xmdm3b vss vss vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ same as xmdm3a
-xmdnt1 vss vss vss vss sg13_hv_nmos w=11.5u l=2u as=3.91p ad=3.91p ps=23.68u pd=23.68u   $ ends of the n tail mirror
-xmdnt2 vss vss vss vss sg13_hv_nmos w=11.5u l=2u as=3.91p ad=3.91p ps=23.68u pd=23.68u   $ same as xmdnt1
+xmdnt1 vss vss vss vss sg13_hv_nmos w=13u l=2u as=4.42p ad=4.42p ps=26.68u pd=26.68u   $ ends of the n tail mirror
+xmdnt2 vss vss vss vss sg13_hv_nmos w=13u l=2u as=4.42p ad=4.42p ps=26.68u pd=26.68u   $ same as xmdnt1
 
 .ends hr_gmeq
