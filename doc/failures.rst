@@ -1,8 +1,54 @@
 Design failures
 ===============
 
-Each note gives what failed in a simulation of the first cut, why, and what we changed.
-All of them were seen on the schematic at tt unless a corner is named.
+Each note gives what failed in a simulation, why, and what we changed. Notes under the
+first headings come from closing the five corners and drawing the core, the rest from the
+first cut. All were seen on the schematic at tt unless a corner or view is named.
+
+Corners
+-------
+
+Fold nodes that did not track the p pair (ff, 125 C)
+   At ff and 125 C the rising decision at VCM = 0.1 V took 103 ns against 4.2 ns for the
+   falling one, and the function bench counted 10 errors. ncas came from a plain diode,
+   which rises with temperature while the p pair's VT falls. The bottom fold nodes sat at
+   0.58 to 0.62 V, the pair ran in triode and 25 mV of systematic offset swallowed the
+   20 mV overdrive. ncas now comes from a 92/0.5 um replica of the p pair with its gate at
+   VSS and its own well, a diode at the bottom cascodes' current density, and a 57 mV rppd
+   drop fed by a 5 uA sink. The p pair keeps 125 mV or more past VDSsat at VCM = 0.1 V at
+   every corner (delay bench, schematic), and the delay there is 5.1 ns at ff_hot.
+
+Bottom cascode in triode under mg
+   The drain of xmncl sits at the sinks' VGS, which falls when the sink current drops to
+   36 uA at VCM = VDD - 0.1 V, and the 5 um device needed about 0.37 V. It is now 25 um
+   wide, and both bottom cascodes keep 30 mV or more at every corner.
+
+Wide fold sinks slowed the mirror pole
+   120/2 um sinks gave the headroom but took the ss_hot delay to 9.1 ns, and the gate
+   capacitance on mg, not the drain junctions, set it (shrinking xmncr's drain junction
+   alone moved it by 0.3 ns). 60/1 um sinks gave 5.9 ns at ss_hot but an offset sigma of
+   4.74 mV at tt, too close to the specification's 5 mV. We chose 80/1.5 um: 6.95 ns and
+   3.52 mV on the schematic. The stretch delay stays missed at ss_hot, and the attempts
+   are in the README.
+
+gm bench with ideal fold nodes
+   The gm bench held the fold nodes at an ideal 0.4 V, while the fold put them at 0.58 to
+   0.62 V at ff 125 C, so the gm row could not see the failure above. The gm and loop
+   benches now load the pairs with hr_fcgain and hr_bias, and zero-volt sources read the
+   pair currents.
+
+Square-root loop that overshot in the handover
+   The pairs' gm goes roughly as I^0.65 here, not as the square root, and In rose about
+   8 uA early, which gave a 12 to 21 % bump in the summed gm. The M3 offset current is now
+   about 0.7 uA (xmoff 7 um long), M4 is 2 um wide and the n tail clamp is 65 uA. The
+   largest spread is 1.134 at ff_cold on the schematic.
+
+Margin probes lost on the extracted core
+   The delay bench read the p pair's VDS and VDSsat from its devices, which are renumbered
+   once the core is extracted, so every delay run on the drawn core failed. The bench now
+   copies one finger of each side, held at the pair's own terminal voltages by buffers that
+   draw nothing from the macro, and reads the margin from the copy. On the schematic the
+   copy and the pair's own device gave the same 188.3 mV at tt.
 
 Input stage and equalizer
 -------------------------

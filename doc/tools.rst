@@ -76,3 +76,14 @@ Magic
   Metal2 and Metal3 (M2.d, M3.d).
 - The NWell around an hv n-tap strip must reach 0.62 um past the tap's diffusion,
   including its 0.07 um overhang (NW.e1).
+
+ngspice control language
+------------------------
+
+- ``compose v values -13.5 -13.5 -8.4`` reads the list as one subtraction and gives -35.5,
+  so the benches pick a worst value pairwise with ``lt`` and ``gt``.
+- ``<`` inside a ``let`` is taken as a redirection. Use ``lt``, ``le``, ``gt`` and ``ge``.
+- ``signoff sim`` without ``-j`` runs every mismatch sample of a bench at once. Pass ``-j``,
+  and ``--samples 0`` for nominal work.
+- A node inside a subcircuit can be named on an element line at the top level
+  (``e1 out 0 xcomp.gp 0 1``), which the delay bench uses for its probe copies.
