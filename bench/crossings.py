@@ -47,11 +47,19 @@ class RecordError(Exception):
 
 # READING RUN FOLDERS
 
+def shown(path):
+    """A path as the notes may print it, relative to the project where it lies inside."""
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def read_figures(log_path):
     """Returns the "name = value" figures of one ngspice log; a garbled value fails."""
     path = Path(log_path)
     if not path.is_file():
-        raise RecordError(f"no log at {path}")
+        raise RecordError(f"no log at {shown(path)}")
     figures = {}
     for line in path.read_text(errors="replace").splitlines():
         match = FIGURE_LINE.match(line.strip())
@@ -61,13 +69,28 @@ def read_figures(log_path):
         try:
             value = float(text)
         except ValueError:
-            raise RecordError(f"{path}: {name} is not a number: {text!r}") from None
+            raise RecordError(f"{shown(path)}: {name} is not a number: {text!r}") from None
         if not math.isfinite(value):
-            raise RecordError(f"{path}: {name} is {text}")
+            raise RecordError(f"{shown(path)}: {name} is {text}")
         figures[name] = value
     if not figures:
-        raise RecordError(f"{path}: no figures printed")
+        raise RecordError(f"{shown(path)}: no figures printed")
     return figures
+
+
+def bench_figures(run_dir):
+    """Figures of one run: the deck's log, and the post script's where the bench has one."""
+    run_dir = Path(run_dir)
+    post = run_dir / "post.log"
+    if post.is_file():
+        figures = {}
+        try:
+            figures.update(read_figures(run_dir / "run.log"))
+        except RecordError:
+            pass
+        figures.update(read_figures(post))
+        return figures
+    return read_figures(run_dir / "run.log")
 
 
 def summary(values):
@@ -86,11 +109,11 @@ def read_values(spec_dir):
     table_md = Path(spec_dir) / "table.md"
     for path in (values_csv, table_md):
         if not path.is_file():
-            raise RecordError(f"no {path.name} in {spec_dir}")
+            raise RecordError(f"no {path.name} in {shown(spec_dir)}")
     with values_csv.open(newline="") as handle:
         rows = list(csv.DictReader(handle))
     if not rows or "row" not in rows[0]:
-        raise RecordError(f"{values_csv}: no rows")
+        raise RecordError(f"{shown(values_csv)}: no rows")
     status = {}
     for line in table_md.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
@@ -147,7 +170,7 @@ def crossing_rows(config_path, jobs):
         lines = []
         try:
             rows, status = read_values(out / "spec")
-            figures = read_figures(out / "spec" / bench / corner / "run.log")
+            figures = bench_figures(out / "spec" / bench / corner)
         except RecordError as error:
             return [(corner, bench, "run", "", f"failed (exit {code}): {error}")]
         for row in rows:

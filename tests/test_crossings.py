@@ -84,3 +84,19 @@ def test_section_replaced_in_place():
     assert new.startswith("Head") and new.rstrip().endswith("Tail")
     added = crossings.replace_section(new, "mismatch", "samples")
     assert added.index("new") < added.index("samples")
+
+
+# POST SCRIPTS
+def test_post_figures_join_the_deck(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: enable\n")
+    (tmp_path / "post.log").write_text("t_valid_ns = 231.3\n")
+    assert crossings.bench_figures(tmp_path) == {"t_valid_ns": 231.3}
+    (tmp_path / "run.log").write_text("vref = 2.5\n")
+    assert crossings.bench_figures(tmp_path) == {"vref": 2.5, "t_valid_ns": 231.3}
+
+
+def test_empty_post_log_fails(tmp_path):
+    (tmp_path / "run.log").write_text("vref = 2.5\n")
+    (tmp_path / "post.log").write_text("Traceback (most recent call last):\n")
+    with pytest.raises(crossings.RecordError):
+        crossings.bench_figures(tmp_path)
