@@ -31,6 +31,27 @@ Wide fold sinks slowed the mirror pole
    3.52 mV on the schematic. The stretch delay stays missed at ss_hot, and the attempts
    are in the README.
 
+Stretch delay at ss_hot
+   The stretch row asks for 6 ns. Each attempt below is a delay run at ss_hot on the
+   schematic, with the offset sigma it cost where the 40-sample tt run was made. The
+   supply current stayed near 333 uA at tt throughout, so current was not the limit.
+
+   ======  ==========  ========  =========  ==========  ================
+   Try     Sinks (um)  Cascodes  ncas drop  ss_hot      Offset sigma tt
+   ======  ==========  ========  =========  ==========  ================
+   first   40/2        5 um      diode      6.76 ns     2.63 mV
+   1       120/2       40 um     95 mV      9.10 ns     not run
+   2       80/1.5      40 um     95 mV      7.30 ns     not run
+   3       60/1        40 um     95 mV      6.27 ns     not run
+   4       60/1        30 um     80 mV      6.03 ns     not run
+   5       60/1        25 um     57 mV      5.92 ns     4.74 mV
+   6       80/1.5      25 um     57 mV      6.95 ns     3.52 mV
+   7       120/2       25 um     57 mV      8.76 ns     3.24 mV
+   ======  ==========  ========  =========  ==========  ================
+
+   Try 6 is the design. Try 5 meets the stretch delay but leaves the locked offset row
+   within 0.26 mV of its limit. A faster mirror or more fold current was not tried.
+
 gm bench with ideal fold nodes
    The gm bench held the fold nodes at an ideal 0.4 V, while the fold put them at 0.58 to
    0.62 V at ff 125 C, so the gm row could not see the failure above. The gm and loop
