@@ -122,6 +122,16 @@ def read_values(spec_dir):
     return rows, status
 
 
+def extracted_cells(out):
+    """Cells that the runs simulated from an extraction, by the first line of each netlist."""
+    cells = set()
+    for netlist in Path(out).glob("*/netlists/*.spice"):
+        with netlist.open() as handle:
+            if "extracted" in handle.readline():
+                cells.add(netlist.stem)
+    return sorted(cells)
+
+
 def load_config(path):
     """The configuration with its includes merged, for corner names and row texts."""
     config = tomllib.loads(Path(path).read_text())
@@ -277,10 +287,13 @@ def main(argv=None):
     commit = git_commit()
     if args.record == "crossings":
         rows = crossing_rows(ROOT / "bench" / "crossings.toml", args.jobs)
-        views = sorted({view for row in rows for view in re.findall(r"on the (\w+)", row[4])})
+        extracted = extracted_cells(OUT)
+        view = (f"the extracted layout of {', '.join(extracted)} and the schematic of every other block"
+                if extracted else "the schematic of every block")
         body = (f"`make crossings` on {stamp}, commit {commit}: each bench at each corner of\n"
-                f"``bench/crossings.toml`` as one run of ``signoff sim``, nominal devices, on the\n"
-                f"{' and '.join(views) or 'unknown'} view. A status is signoff's own verdict on the row.\n\n"
+                f"``bench/crossings.toml`` as one run of ``signoff sim``, nominal devices, on\n"
+                f"{view}. A status is signoff's own verdict on the row, and signoff words it\n"
+                f"\"on the schematic\" whenever any block of the run is a schematic.\n\n"
                 + bench_tables(rows))
     else:
         rows = mismatch_rows(ROOT / "bench" / "mismatch.toml", args.jobs)
