@@ -17,8 +17,20 @@ The corners are in ``bench/crossings.toml``. Each block is covered by its shorte
 - ``delay`` for the fold, the output path, hr_bias and the input gates
 - ``enable`` for hr_lvlup and the start-up of every bias
 
+.. section: crossings
+
+Not run yet.
+
+.. section: crossings end
+
 Mismatch
 --------
 
 gm spread and delay ratio at tt, and the offset at ss_hot and ff_hot, each over 40 samples.
 The locked offset rows stay at tt, 40 samples, in CI.
+
+.. section: mismatch
+
+Not run yet.
+
+.. section: mismatch end
