@@ -132,6 +132,13 @@ def extracted_cells(out):
     return sorted(cells)
 
 
+def netlist_view(out):
+    extracted = extracted_cells(out)
+    if not extracted:
+        return "the schematic of every block"
+    return f"the extracted layout of {', '.join(extracted)} and the schematic of every other block"
+
+
 def load_config(path):
     """The configuration with its includes merged, for corner names and row texts."""
     config = tomllib.loads(Path(path).read_text())
@@ -287,9 +294,7 @@ def main(argv=None):
     commit = git_commit()
     if args.record == "crossings":
         rows = crossing_rows(ROOT / "bench" / "crossings.toml", args.jobs)
-        extracted = extracted_cells(OUT)
-        view = (f"the extracted layout of {', '.join(extracted)} and the schematic of every other block"
-                if extracted else "the schematic of every block")
+        view = netlist_view(OUT)
         body = (f"`make crossings` on {stamp}, commit {commit}: each bench at each corner of\n"
                 f"``bench/crossings.toml`` as one run of ``signoff sim``, nominal devices, on\n"
                 f"{view}. A status is signoff's own verdict on the row, and signoff words it\n"
@@ -297,8 +302,10 @@ def main(argv=None):
                 + bench_tables(rows))
     else:
         rows = mismatch_rows(ROOT / "bench" / "mismatch.toml", args.jobs)
+        view = netlist_view(OUT)
         body = (f"`make mismatch` on {stamp}, commit {commit}: 40 fixed-seed mismatch samples a\n"
-                f"corner through ``signoff sim``. Sigma is the sample standard deviation.\n\n"
+                f"corner through ``signoff sim``, on {view}. Sigma is the sample standard\n"
+                f"deviation.\n\n"
                 + rst_table(["Corner", "Bench", "Figure", "Samples", "Mean", "Sigma", "Range", "Note"],
                             [list(row) for row in rows]))
     text = DOC.read_text() if DOC.exists() else ""
