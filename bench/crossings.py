@@ -169,7 +169,8 @@ def run_signoff(config, bench, corner, out, samples, jobs):
 def git_commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            f":!{DOC.relative_to(ROOT)}"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     commit = result.stdout.strip() or "unknown"
     return commit + (" with uncommitted changes" if dirty else "")
