@@ -19,9 +19,221 @@ The corners are in ``bench/crossings.toml``. Each block is covered by its shorte
 
 .. section: crossings
 
-Not run yet.
+`make crossings` on 2026-12-25, commit 9834643: each bench at each corner of
+``bench/crossings.toml`` as one run of ``signoff sim``, nominal devices, on
+the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other block. A status is signoff's own verdict on the row, and signoff words it
+"on the schematic" whenever any block of the run is a schematic.
+
+``gm``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm_spread
+     - gm_min_us
+     - in_hi_ua
+   * - ff_hot_lowv
+     - 1.09 (met)
+     - 272.2
+     - 58.41
+   * - ss_hot_bcs
+     - 1.098 (met)
+     - 255.5
+     - 55.68
+   * - ss_cold_bcs
+     - 1.137 (met)
+     - 339.2
+     - 54.22
+   * - ff_cold_wcs
+     - 1.13 (met)
+     - 377.7
+     - 61.49
+   * - ff_hot_wcs
+     - 1.083 (met)
+     - 282.9
+     - 61.53
+   * - sf_hot
+     - 1.122 (met)
+     - 258.5
+     - 55.82
+   * - sf_cold
+     - 1.145 (met)
+     - 361.1
+     - 58.32
+   * - fs_hot
+     - 1.098 (met)
+     - 263.3
+     - 58.17
+   * - fs_cold
+     - 1.152 (missed)
+     - 359.5
+     - 61.02
+   * - ss_cold_highv
+     - 1.126 (met)
+     - 355.2
+     - 57.99
+
+``loop``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - equalizer_stability
+   * - ff_hot_lowv
+     - 59.77 deg (met)
+   * - ss_hot_bcs
+     - 60.82 deg (met)
+   * - ss_cold_bcs
+     - 59.35 deg (met)
+   * - ff_cold_wcs
+     - 60.41 deg (met)
+   * - ff_hot_wcs
+     - 60.14 deg (met)
+   * - sf_hot
+     - 59.68 deg (met)
+   * - sf_cold
+     - 59.67 deg (met)
+   * - fs_hot
+     - 60.08 deg (met)
+   * - fs_cold
+     - 60.53 deg (met)
+   * - ss_cold_highv
+     - 59.8 deg (met)
+
+``delay``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - delay_vcm_lo
+     - delay_vcm_mid
+     - delay_vcm_hi
+     - delay_ratio
+     - delay_stretch
+     - delay_ratio_all
+     - tpd_max_ns
+   * - ff_hot_lowv
+     - 5.407 ns (met)
+     - 5.434 ns (met)
+     - 6.215 ns (met)
+     - 1.149 (met)
+     - 6.215 ns (missed)
+     - 1.149 (met)
+     - 6.215
+   * - ss_hot_bcs
+     - 6.009 ns (met)
+     - 6.107 ns (met)
+     - 6.947 ns (met)
+     - 1.156 (met)
+     - 6.947 ns (missed)
+     - 1.156 (met)
+     - 6.947
+   * - ss_cold_bcs
+     - 4.421 ns (met)
+     - 4.479 ns (met)
+     - 5.228 ns (met)
+     - 1.191 (met)
+     - 5.228 ns (met)
+     - 1.191 (met)
+     - 5.228
+   * - ff_cold_wcs
+     - 3.627 ns (met)
+     - 3.632 ns (met)
+     - 4.386 ns (met)
+     - 1.209 (met)
+     - 4.386 ns (met)
+     - 1.209 (met)
+     - 4.386
+   * - ff_hot_wcs
+     - 5.075 ns (met)
+     - 5.082 ns (met)
+     - 5.915 ns (met)
+     - 1.166 (met)
+     - 5.915 ns (met)
+     - 1.166 (met)
+     - 5.915
+   * - sf_hot
+     - 5.733 ns (met)
+     - 5.776 ns (met)
+     - 6.58 ns (met)
+     - 1.148 (met)
+     - 6.58 ns (missed)
+     - 1.148 (met)
+     - 6.58
+   * - sf_cold
+     - 3.871 ns (met)
+     - 3.879 ns (met)
+     - 4.642 ns (met)
+     - 1.206 (met)
+     - 4.642 ns (met)
+     - 1.206 (met)
+     - 4.642
+   * - fs_hot
+     - 5.625 ns (met)
+     - 5.684 ns (met)
+     - 6.525 ns (met)
+     - 1.16 (met)
+     - 6.525 ns (missed)
+     - 1.16 (met)
+     - 6.525
+   * - fs_cold
+     - 3.813 ns (met)
+     - 3.823 ns (met)
+     - 4.599 ns (met)
+     - 1.206 (met)
+     - 4.599 ns (met)
+     - 1.206 (met)
+     - 4.599
+   * - ss_cold_highv
+     - 4.156 ns (met)
+     - 4.172 ns (met)
+     - 4.951 ns (met)
+     - 1.194 (met)
+     - 4.951 ns (met)
+     - 1.194 (met)
+     - 4.951
+
+``enable``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - enable_time
+   * - ff_hot_lowv
+     - 223.6 ns (met)
+   * - ss_hot_bcs
+     - 239.1 ns (met)
+   * - ss_cold_bcs
+     - 224.7 ns (met)
+   * - ff_cold_wcs
+     - 211.8 ns (met)
+   * - ff_hot_wcs
+     - 226.8 ns (met)
+   * - sf_hot
+     - 231.3 ns (met)
+   * - sf_cold
+     - 216.8 ns (met)
+   * - fs_hot
+     - 231.2 ns (met)
+   * - fs_cold
+     - 219.2 ns (met)
+   * - ss_cold_highv
+     - 228 ns (met)
 
 .. section: crossings end
+
+Every block works at every crossing, and every locked row holds there. Two of our own figures
+miss:
+
+- The gm spread is 1.152 at fs_cold against our 1.15. A lower n tail clamp moved the miss to
+  sf_cold in a scratch run, since the skewed processes shift the n pair's gm against the p
+  pair's further than the loop corrects. The case is listed in ``signoff/pending``.
+- The stretch delay (6 ns) misses wherever ss_hot's does, at the hot crossings with slow
+  pMOS or low supply, up to 6.95 ns at ss_hot_bcs. It is a stretch row and gates nothing.
 
 Mismatch
 --------
@@ -143,3 +355,9 @@ corner through ``signoff sim``. Sigma is the sample standard deviation.
      -  
 
 .. section: mismatch end
+
+Under mismatch the delay ratio at tt reached 1.399 in one sample of 40, against the
+specification's 1.4 on nominal devices, and the longest delay of any sample was 7.2 ns. An
+offset of a few mV takes a fair part of a 20 mV overdrive, so the delay rows are only as
+robust as the offset. The gm spread exceeds our 1.15 in some samples (up to 1.203), which
+the nominal row does not see.

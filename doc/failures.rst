@@ -198,6 +198,8 @@ Test-mode run too long for CI
    d_cosim, behind a wrapper with one port a bit, and a 43 fF capacitor keeps the load of
    the counter's 15 clock pins on OUT. The direct run leaves the counter out, because a
    second d_cosim instance after reset finds no ports. A corner now takes 2 to 3.5 minutes.
-   At tt the co-simulated counter read 135 against 136 from the kit cells, both within one
-   count of 800 ns over the loop period of the same run. The kit-cell bench is kept as
-   ``make testmode-cells`` and is run at tt only.
+   At tt the co-simulated counter read 135 against 136 from the kit cells on the first cut,
+   both within one count of 800 ns over the loop period of the same run. The kit-cell bench
+   is kept as ``make testmode-cells`` and is run at tt only. On the closed circuit with the
+   extracted core it read 129 in 28.7 minutes (error -7.72 %), and the co-simulated counter
+   read the same 129 in a signoff run.
