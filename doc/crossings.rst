@@ -243,8 +243,9 @@ The locked offset rows stay at tt, 40 samples, in CI.
 
 .. section: mismatch
 
-`make mismatch` on 2026-12-25, commit b0f4116: 40 fixed-seed mismatch samples a
-corner through ``signoff sim``. Sigma is the sample standard deviation.
+`make mismatch` on 2026-12-25, commit 303bbd3: 40 fixed-seed mismatch samples a
+corner through ``signoff sim``, on the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other block. Sigma is the sample standard
+deviation.
 
 .. list-table::
    :header-rows: 1
