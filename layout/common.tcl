@@ -129,6 +129,14 @@ proc track_y {net} {
     return [dict get $::tracks $net]
 }
 
+# A pMOS terminal at (x, y) down to its track at ty, through a via stack onto Metal4.
+proc drop_to_track {x y ty} {
+    via 2 $x $y 0.2
+    via 3 $x $y 0.2
+    vline metal4 $x $y $ty
+    via 3 $x $ty
+}
+
 proc sd_to_track {dev i net} {
     set x [contact_x $dev $i]
     set ty [track_y $net]
@@ -137,10 +145,7 @@ proc sd_to_track {dev i net} {
         via 2 $x $ty
     } else {
         set y [expr {[dict get $dev m2y1] + 0.2}]
-        via 2 $x $y 0.2
-        via 3 $x $y 0.2
-        vline metal4 $x $y $ty
-        via 3 $x $ty
+        drop_to_track $x $y $ty
     }
 }
 
@@ -154,10 +159,7 @@ proc gate_to_track {dev net} {
         vline metal2 $x $y $ty
         via 2 $x $ty
     } else {
-        via 2 $x $y 0.2
-        via 3 $x $y 0.2
-        vline metal4 $x $y $ty
-        via 3 $x $ty
+        drop_to_track $x $y $ty
     }
 }
 
@@ -180,10 +182,7 @@ proc strip_to_track {kind x stripy net} {
         vline metal2 $x $stripy $ty
         via 2 $x $ty
     } else {
-        via 2 $x $stripy 0.2
-        via 3 $x $stripy 0.2
-        vline metal4 $x $stripy $ty
-        via 3 $x $ty
+        drop_to_track $x $stripy $ty
     }
 }
 
