@@ -129,7 +129,7 @@ Split loop devices moved the gm spread
 Narrow fingers in the current sources
    A first drawing split the pbias sources into 1.75 um fingers and the n tail into 2.875 um
    fingers. Ip at VCM = 0.1 V rose to 62.1 uA at ss_hot against the 7 um pbias diode in
-   hr_bias. The sources are now whole 7 um units like the diode, and xmnt is two 11.5 um
+   hr_bias. The sources are now whole 7 um units like the diode, and xmnt is two wide
    halves, which brings Ip back to 60.5 uA.
 
 Gain stage and output path

@@ -8,7 +8,9 @@ translinear square-root loop derives the n-pair tail from what the p pair keeps,
 sqrt(In*Kn) + sqrt(Ip*Kp) stays constant and the summed gm barely moves with VCM. A folded
 cascode sums both pairs, 3.3 V inverters restore full swing, and a level-down buffer drives
 OUT. In test mode the comparator closes into an oscillator whose half-period is one
-propagation delay, and a small counter measures it against a slow tester clock.
+propagation delay, and a small counter measures it against a slow tester clock. The input
+pairs and the equalizer (hr_inpairs and hr_gmeq) are drawn in Magic with common-centroid
+pairs, and every transistor row is simulated on their extracted layout.
 
 ```
  INP --+--[TG]--gp--+-----------------+
@@ -28,51 +30,87 @@ propagation delay, and a small counter measures it against a slow tester clock.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 on commit 3fec106: `.ci/run` on a
-clean clone (35 minutes on 8 cores), which ran `signoff run signoff/homrail.toml` on the
-schematic (estimated wire loads, no extracted layout and no model yet). Worst is the
-figure at the corner or statistic under Where, and Least and Greatest span the corners. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V,
-125 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C). A row that is not measured is
-a part not built yet, and `signoff/pending` gives the reason for each row not met.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 6fbe13c, on
+2026-12-25, with an empty HOME and the shared folder beside it. It took 6 minutes 56 seconds
+on 8 cores and 36.8 core-minutes in all, so about 19 minutes on a 2-core machine. It ran
+`signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on `signoff/homrail.toml`
+(SIGNOFF OPEN, with every open item in `signoff/pending`). The view of every transistor row
+is the extracted core (hr_inpairs and hr_gmeq, capacitance extracted) with every other block
+as its schematic, for which signoff words the status "on the schematic". The corners are tt
+(3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C) and
+ff_hot (3.6 V, 125 C). Worst is the figure at the corner or statistic under Where, and Least
+and Greatest span the corners. A row that is not measured is a part not built yet.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| propagation delay at VCM = 0.1 V, 20 mV overdrive after 100 mV underdrive, 100 fF, worse edge | at most 10 | 6.1672 | ns | ss_hot | 3.5241 | 6.1672 | met on the schematic |
-| propagation delay at VCM = VDD/2, 20 mV overdrive after 100 mV underdrive, 100 fF, worse edge | at most 10 | 5.857 | ns | ss_hot | 3.529 | 5.857 | met on the schematic |
-| propagation delay at VCM = VDD - 0.1 V, 20 mV overdrive after 100 mV underdrive, 100 fF, worse edge | at most 10 | 6.761 | ns | ss_hot | 4.235 | 6.761 | met on the schematic |
-| largest over smallest delay across the three VCMs, for each output edge; the worse edge | at most 1.4 | 1.2051 |  | ss_hot | 1.1733 | 1.2051 | met on the schematic |
-| stretch: the longest of the six delays (three VCMs, two edges) | at most 6 | 6.761 | ns | ss_hot | 4.235 | 6.761 | missed on the schematic (stretch) |
-| input offset sigma at VCM = 0.1 V, 40 mismatch samples, no trim | at most 5 | 2.6277 | mV | tt, sigma of 40 samples | 2.6277 | 2.6277 | met on the schematic |
-| input offset sigma at VCM = VDD/2, 40 mismatch samples, no trim | at most 5 | 2.5713 | mV | tt, sigma of 40 samples | 2.5713 | 2.5713 | met on the schematic |
-| input offset sigma at VCM = VDD - 0.1 V, 40 mismatch samples, no trim | at most 5 | 2.4415 | mV | tt, sigma of 40 samples | 2.4415 | 2.4415 | met on the schematic |
-| stretch: input offset sigma at VCM = 0.1 V | at most 3 | 2.6277 | mV | tt, sigma of 40 samples | 2.6277 | 2.6277 | met on the schematic (stretch) |
-| stretch: input offset sigma at VCM = VDD/2 | at most 3 | 2.5713 | mV | tt, sigma of 40 samples | 2.5713 | 2.5713 | met on the schematic (stretch) |
-| stretch: input offset sigma at VCM = VDD - 0.1 V | at most 3 | 2.4415 | mV | tt, sigma of 40 samples | 2.4415 | 2.4415 | met on the schematic (stretch) |
-| static current in normal mode, VDD + VDDL + IBIAS, worst VCM and output state | at most 400 | 336.15 | uA | tt | 336.15 | 336.15 | met on the schematic |
-| from EN crossing VDDL/2 to OUT last entering its correct level, worst polarity and VCM | at most 1000 | 193.1 | ns | ss_hot | 161.1 | 193.1 | met on the schematic |
-| half of the counted test-mode period against the mean direct delay for the same step, mid-rail | at least -20, at most 20 | -12.588 | pct | ss_cold | -12.588 | -8.6796 | met on the schematic |
-| model delay against the transistors, 20 mV overdrive after 100 mV underdrive, mid-rail, worse edge | at least -15, at most 15 |  | pct |  |  |  | not measured |
-| whole circuit, transistors: decisions in error, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| whole circuit, transistors: decisions in error, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| phase margin of the square-root equalizer loop, worst VCM | at least 45 | 52.049 | deg | ss_cold | 52.049 | 60.432 | met on the schematic |
-| self-checking cocotb bench of the counter around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| counter through the kit's stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
-| counter: worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| counter: worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| N+ area outside a well farther than 20 um from a substrate tie (LU.b) | at most 0 |  |  |  |  |  | not measured |
-| spacing beside wide Metal1 to Metal5 and TopMetal2 lines | at most 0 |  |  |  |  |  | not measured |
-| largest over smallest summed gm of hr_inpairs with hr_gmeq, VCM swept rail to rail | at most 1.15 | 1.2027 |  | ss_cold | 1.1428 | 1.2027 | missed on the schematic |
-| largest over smallest delay over the three VCMs and the monitor reference, worse edge | at most 1.4 | 1.2051 |  | ss_hot | 1.1733 | 1.2051 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| propagation delay at VCM = 0.1 V, 20 mV overdrive after 100 mV underdrive, 100 fF, worse edge | at most 10 | 6.0202 | ns | ss_hot | 3.6212 | 6.0202 | met | extracted core, schematic rest |
+| propagation delay at VCM = VDD/2, 20 mV overdrive after 100 mV underdrive, 100 fF, worse edge | at most 10 | 6.117 | ns | ss_hot | 3.626 | 6.117 | met | extracted core, schematic rest |
+| propagation delay at VCM = VDD - 0.1 V, 20 mV overdrive after 100 mV underdrive, 100 fF, worse edge | at most 10 | 6.95 | ns | ss_hot | 4.382 | 6.95 | met | extracted core, schematic rest |
+| largest over smallest delay across the three VCMs, for each output edge; the worse edge | at most 1.4 | 1.2101 |  | ff_cold | 1.1544 | 1.2101 | met | extracted core, schematic rest |
+| stretch: the longest of the six delays (three VCMs, two edges) | at most 6 | 6.95 | ns | ss_hot | 4.382 | 6.95 | missed (stretch) | extracted core, schematic rest |
+| input offset sigma at VCM = 0.1 V, 40 mismatch samples, no trim | at most 5 | 3.0654 | mV | tt, sigma of 40 samples | 3.0654 | 3.0654 | met | extracted core, schematic rest |
+| input offset sigma at VCM = VDD/2, 40 mismatch samples, no trim | at most 5 | 3.0514 | mV | tt, sigma of 40 samples | 3.0514 | 3.0514 | met | extracted core, schematic rest |
+| input offset sigma at VCM = VDD - 0.1 V, 40 mismatch samples, no trim | at most 5 | 2.9229 | mV | tt, sigma of 40 samples | 2.9229 | 2.9229 | met | extracted core, schematic rest |
+| stretch: input offset sigma at VCM = 0.1 V | at most 3 | 3.0654 | mV | tt, sigma of 40 samples | 3.0654 | 3.0654 | missed (stretch) | extracted core, schematic rest |
+| stretch: input offset sigma at VCM = VDD/2 | at most 3 | 3.0514 | mV | tt, sigma of 40 samples | 3.0514 | 3.0514 | missed (stretch) | extracted core, schematic rest |
+| stretch: input offset sigma at VCM = VDD - 0.1 V | at most 3 | 2.9229 | mV | tt, sigma of 40 samples | 2.9229 | 2.9229 | met (stretch) | extracted core, schematic rest |
+| static current in normal mode, VDD + VDDL + IBIAS, worst VCM and output state | at most 400 | 333.59 | uA | tt | 333.59 | 333.59 | met | extracted core, schematic rest |
+| from EN crossing VDDL/2 to OUT last entering its correct level, worst polarity and VCM | at most 1000 | 239.1 | ns | ss_hot | 211.7 | 239.1 | met | extracted core, schematic rest |
+| half of the counted test-mode period against the mean direct delay for the same step, mid-rail | at least -20, at most 20 | -11.406 | pct | ss_cold | -11.406 | -4.7782 | met | extracted core, schematic rest |
+| model delay against the transistors, 20 mV overdrive after 100 mV underdrive, mid-rail, worse edge | at least -15, at most 15 |  | pct |  |  |  | not measured | not built |
+| whole circuit, transistors: decisions in error, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | extracted core, schematic rest |
+| whole circuit, transistors: decisions in error, every corner | at most 0 | 0 |  | tt | 0 | 0 | met | extracted core, schematic rest |
+| phase margin of the square-root equalizer loop, worst VCM | at least 45 | 59.345 | deg | ss_cold | 59.345 | 60.821 | met | extracted core, schematic rest |
+| self-checking cocotb bench of the counter around the model: failed checks | at most 0 |  |  |  |  |  | not measured | not built |
+| reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| counter through the kit's stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured | not built |
+| counter: worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| counter: worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| N+ area outside a well farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | tt | 0 | 0 | met | layout |
+| spacing beside wide Metal1 to Metal5 and TopMetal2 lines | at most 0 | 0 |  | tt | 0 | 0 | met | layout |
+| largest over smallest summed gm of hr_inpairs with hr_gmeq, VCM swept rail to rail | at most 1.15 | 1.1371 |  | ss_cold | 1.083 | 1.1371 | met | extracted core, schematic rest |
+| largest over smallest delay over the three VCMs and the monitor reference, worse edge | at most 1.4 | 1.2101 |  | ff_cold | 1.1544 | 1.2101 | met | extracted core, schematic rest |
+| largest nominal input offset over the three VCMs, no mismatch, every corner | at most 5 | 1.6363 | mV | ff_hot | 0.27339 | 1.6363 | met | extracted core, schematic rest |
 
-The testmode bench in the same run, with the counter in kit cells at 40 MHz CLK:
+The drawn core in the same run (`signoff/core.toml`, extracted):
+
+| Cell | Area (um2) | DRC | LVS | gm spread, worst of five corners |
+|---|---|---|---|---|
+| hr_inpairs | 579 | no violation | match | 1.137 at ss_cold, with hr_gmeq |
+| hr_gmeq | 4814 | no violation | match | |
+
+Both planted faults were caught: a swapped drain in the n pair's layout by LVS, and the p-pair
+replica's well tied to VDD in hr_bias by the gm spread row.
+
+The testmode bench in the same run, with the counter's RTL co-simulated in Icarus at 40 MHz
+CLK. The same bench with the counter in kit cells (`make testmode-cells`, tt only) read the
+same COUNT of 129, with an error of -7.72 %.
 
 | Corner | COUNT | Inferred delay (ns) | Direct delay (ns) | Error (%) | Level-down rise / fall (ns) |
 |---|---|---|---|---|---|
-| tt | 136 | 2.941 | 3.256 | -9.7 | 0.294 / 0.058 |
-| ss_hot | 102 | 3.922 | 4.379 | -10.4 | 0.472 / 0.125 |
-| ss_cold | 136 | 2.941 | 3.365 | -12.6 | 0.433 / 0.128 |
-| ff_cold | 168 | 2.381 | 2.607 | -8.7 | 0.192 / 0.024 |
+| tt | 129 | 3.101 | 3.361 | -7.7 | 0.293 / 0.059 |
+| ss_hot | 97 | 4.124 | 4.549 | -9.4 | 0.474 / 0.127 |
+| ss_cold | 131 | 3.053 | 3.447 | -11.4 | 0.434 / 0.132 |
+| ff_cold | 160 | 2.500 | 2.673 | -6.5 | 0.190 / 0.024 |
+| ff_hot | 115 | 3.478 | 3.653 | -4.8 | 0.227 / 0.031 |
+
+Saturation margins (VDS less VDSsat) from the delay bench in the same run, in mV. The p pair
+is read at VCM = 0.1 V, the fold sinks at 0.1 V and at VDD - 0.1 V, and the bottom cascodes
+at both.
+
+| Corner | p pair | Sinks at 0.1 V | Sinks at VDD - 0.1 V | Bottom cascodes |
+|---|---|---|---|---|
+| tt | 135 | 246 | 307 | 35 |
+| ss_hot | 149 | 115 | 191 | 51 |
+| ss_cold | 154 | 383 | 443 | 35 |
+| ff_cold | 126 | 291 | 343 | 36 |
+| ff_hot | 122 | 27 | 97 | 49 |
+
+The crossings beyond the five corners and the mismatch records are in `doc/crossings.rst`,
+the layout notes in `doc/layout.rst`, and each design failure with its fix in
+`doc/failures.rst`.
+
+![Layout of hr_gmeq (top) and hr_inpairs (bottom)](doc/layout.png)
 
 ## Use
 
@@ -80,18 +118,31 @@ The main job, the delay bench at the typical corner:
 
     make delay
 
-The tests, as CI runs them (builds the counter netlist, runs the measurement and logic tests,
-then `signoff run` on every configuration in `signoff/` and prints `signoff/pending`):
+The tests, as CI runs them (builds the counter netlist, the co-simulation object and the core's
+GDS, runs the measurement and logic tests, then `signoff run` on every configuration in
+`signoff/` and prints `signoff/pending`):
 
     make test
+
+Other targets, none of them run in CI:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws hr_inpairs and hr_gmeq in Magic into `build/layout/` |
+| `make layout-png` | writes `doc/layout.png` from the built GDS |
+| `make rules` | the LU.b and wide-metal spacing script on the core's GDS |
+| `make crossings` | each block's shortest bench at ten crossing corners, written to `doc/crossings.rst` |
+| `make mismatch` | 40-sample runs of gm spread and delay ratio at tt and of the offset at ss_hot and ff_hot, written to `doc/crossings.rst` |
+| `make testmode-cells` | the testmode bench with the counter in kit cells at tt (about half an hour) |
 
 ## Tools
 
 The project needs the sign-off command `signoff`, which runs every bench at the corners of
 `signoff/homrail.limits.toml` and judges each figure. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. It also needs ngspice, Yosys with read_slang, Icarus Verilog, Python 3
-with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff/pending`. It also needs ngspice, Yosys with read_slang, Icarus Verilog, Magic,
+Netgen, KLayout with its Python module, Python 3 with pytest, and the IHP SG13G2 kit under
+`$PDK_ROOT`.
 
 ## Ports
 
@@ -117,8 +168,9 @@ with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top levels in `homrail.spice` |
-| `bench/` | ngspice decks, one a row family, and `measure.py` for the waveform measures |
-| `rtl/` | the counter in SystemVerilog, its Yosys script and the netlist writer |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurements and the counter's reset test |
-| `doc/` | the design review table, the notes on design failures and the tool notes |
+| `bench/` | ngspice decks, one a row family, `measure.py` for the waveform measures, and the crossings and mismatch records |
+| `layout/` | the Magic Tcl scripts of the core, the rule script and the picture script |
+| `rtl/` | the counter in SystemVerilog, its Yosys script, the netlist writer and the co-simulation wrapper |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the measurements, the rule script and the co-simulated counter, the counter's reset test and the planted faults |
+| `doc/` | the design review table, the design failures, the crossings, the layout notes and the tool notes |
