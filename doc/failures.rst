@@ -203,3 +203,8 @@ Test-mode run too long for CI
    is kept as ``make testmode-cells`` and is run at tt only. On the closed circuit with the
    extracted core it read 129 in 28.7 minutes (error -7.72 %), and the co-simulated counter
    read the same 129 in a signoff run.
+
+Crossings record without the enable figures
+   The first ``make crossings`` marked every enable run as failed, because the record read
+   figures only from the deck's log and the enable bench prints its figure from its post
+   script. The record now reads the post script's log too, with a test for each case.
