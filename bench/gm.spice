@@ -67,6 +67,11 @@ echo "vcm_at_min_v = $&vcm_at_min_v"
 echo "in_hi_ua = $&in_hi_ua"
 echo "ip_lo_ua = $&ip_lo_ua"
 echo "vmon_v = $vmon_v"
+
+* CURVE FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata gm_curve.dat gmus
 .endc
 
 .end

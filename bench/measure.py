@@ -126,6 +126,17 @@ def enable_case(path, vddl, expect_high):
     return valid_time(times, out, rises[0], low, high)
 
 
+def enable_extra_edges(path, vddl, expect_high):
+    """OUT edges after EN rises beyond the one, or none, that the final level needs."""
+    data = read_wrdata(path, ["time", "v(en)", "v(out)"])
+    times, en, out = data["time"], data["v(en)"], data["v(out)"]
+    rises = [t for t, sense in crossings(times, en, vddl / 2) if sense > 0]
+    if len(rises) != 1:
+        raise MeasureError(f"{path}: {len(rises)} EN rising edges, one expected")
+    edges = [t for t, _ in crossings(times, out, vddl / 2) if t > rises[0]]
+    return max(0, len(edges) - (1 if expect_high else 0))
+
+
 # FUNCTION
 def decision_errors(times, vid, out, en, vddl):
     """Count wrong, missing and extra OUT decisions against the differential input."""
@@ -201,13 +212,16 @@ def main(argv):
                 print(f"{name} = {value}")
         else:
             worst = 0.0
+            extra = 0
             for vcm in ("lo", "mid", "hi"):
                 for sign, high in (("pos", True), ("neg", False)):
                     path = os.path.join(folder, f"enable_{vcm}_{sign}.dat")
                     t_valid = enable_case(path, vddl, high) * 1e9
                     print(f"t_valid_{vcm}_{sign}_ns = {t_valid:.4g}")
                     worst = max(worst, t_valid)
+                    extra += enable_extra_edges(path, vddl, high)
             print(f"t_valid_ns = {worst:.4g}")
+            print(f"out_extra_edges = {extra}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

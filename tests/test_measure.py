@@ -82,12 +82,55 @@ def test_enable_main_takes_worst_case(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["t_valid_ns"]) == pytest.approx(700, abs=3)
     assert float(printed["t_valid_lo_pos_ns"]) == pytest.approx(400, abs=3)
+    # each low case starts high here and falls once after EN
+    assert printed["out_extra_edges"] == "3"
 
 
 def test_enable_missing_case_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDL", str(VDDL))
     assert measure.main(["measure.py", "enable"]) == 1
+
+
+def test_extra_edges_clean_rise(tmp_path):
+    times, en, out = enable_wave(300e-9)
+    path = tmp_path / "e.dat"
+    write(path, ["time", "v(en)", "v(out)"], zip(times, en, out))
+    assert measure.enable_extra_edges(str(path), VDDL, True) == 0
+
+
+def test_extra_edges_glitch_counts_two(tmp_path):
+    times, en, out = enable_wave(100e-9, glitch=1.6e-6)
+    path = tmp_path / "e.dat"
+    write(path, ["time", "v(en)", "v(out)"], zip(times, en, out))
+    assert measure.enable_extra_edges(str(path), VDDL, True) == 2
+
+
+def test_extra_edges_low_case_pulse(tmp_path):
+    times = grid(3e-6, 1e-9)
+    en = [VDDL if t >= 1e-6 else 0.0 for t in times]
+    out = [VDDL if 1.1e-6 <= t < 1.15e-6 else 0.0 for t in times]
+    path = tmp_path / "e.dat"
+    write(path, ["time", "v(en)", "v(out)"], zip(times, en, out))
+    assert measure.enable_extra_edges(str(path), VDDL, False) == 2
+    assert measure.enable_extra_edges(str(path), VDDL, True) == 1
+
+
+def test_extra_edges_before_enable_not_counted(tmp_path):
+    times = grid(3e-6, 1e-9)
+    en = [VDDL if t >= 1e-6 else 0.0 for t in times]
+    out = [VDDL if 0.5e-6 <= t < 0.6e-6 else 0.0 for t in times]
+    path = tmp_path / "e.dat"
+    write(path, ["time", "v(en)", "v(out)"], zip(times, en, out))
+    assert measure.enable_extra_edges(str(path), VDDL, False) == 0
+
+
+def test_extra_edges_no_enable_edge_fails(tmp_path):
+    times = grid(3e-6, 1e-9)
+    path = tmp_path / "e.dat"
+    write(path, ["time", "v(en)", "v(out)"], zip(times, [0.0] * len(times), [0.0] * len(times)))
+    with pytest.raises(measure.MeasureError):
+        measure.enable_extra_edges(str(path), VDDL, False)
 
 
 # FUNCTION

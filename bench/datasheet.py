@@ -1,0 +1,148 @@
+"""Writes the datasheet's electrical table from one signoff run of signoff/homrail.toml."""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossings import RecordError, read_figures  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DOC = ROOT / "doc" / "datasheet.rst"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+MARK = ".. section: electrical"
+
+CORE = "extracted core"
+# label, source, unit, limit, view; a source is ("row", NAME) from the values, or
+# ("log", BENCH, FIGURE) from each corner's bench log
+PARAMETERS = [
+    ("Propagation delay, VCM = 0.1 V", ("row", "delay_vcm_lo"), "ns", "10 max", CORE),
+    ("Propagation delay, VCM = VDD/2", ("row", "delay_vcm_mid"), "ns", "10 max", CORE),
+    ("Propagation delay, VCM = VDD - 0.1 V", ("row", "delay_vcm_hi"), "ns", "10 max", CORE),
+    ("Delay ratio over the three VCMs", ("row", "delay_ratio"), "", "1.4 max", CORE),
+    ("Offset sigma, VCM = 0.1 V, 40 samples", ("row", "offset_vcm_lo"), "mV", "5 max", CORE),
+    ("Offset sigma, VCM = VDD/2, 40 samples", ("row", "offset_vcm_mid"), "mV", "5 max", CORE),
+    ("Offset sigma, VCM = VDD - 0.1 V, 40 samples", ("row", "offset_vcm_hi"), "mV", "5 max", CORE),
+    ("Systematic offset, largest of three VCMs", ("row", "offset_systematic"), "mV", "5 max", CORE),
+    ("Hysteresis, VCM = VDD/2", ("log", "offset", "hys_mid_mv"), "mV", "", CORE),
+    ("Supply current, normal mode", ("row", "supply_current"), "uA", "400 max", CORE),
+    ("Enable time, EN to valid OUT", ("row", "enable_time"), "ns", "1000 max", CORE),
+    ("Extra OUT edges before valid, six cases", ("log", "enable", "out_extra_edges"), "", "",
+     CORE),
+    ("Test-mode COUNT, 40 MHz CLK, VCM = VDD/2", ("log", "testmode", "count"), "", "", CORE),
+    ("Test-mode delay error", ("row", "testmode_error"), "%", "-20 to 20", CORE),
+    ("Summed gm, least over VCM", ("log", "gm", "gm_min_us"), "uS", "", CORE),
+    ("Summed gm spread over VCM", ("row", "gm_spread"), "", "1.15 max", CORE),
+    ("Equalizer phase margin, worst VCM", ("row", "equalizer_stability"), "deg", "45 min", CORE),
+    ("Decision errors, whole circuit", ("row", "function"), "", "0", CORE),
+    ("Model delay error, VCM = VDD/2", ("row", "model_agreement"), "%", "-15 to 15",
+     "model against extracted core"),
+]
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{where}: {text}")
+    return value
+
+
+def read_values(path):
+    """Row name to {corner: value}; a sampled row is filed under its corner."""
+    if not path.is_file():
+        raise RecordError(f"no values at {path}")
+    values = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise RecordError(f"{path}: no row, where and value columns")
+        for line in reader:
+            if not line["value"]:
+                continue
+            corner = line["where"].split(",")[0].strip()
+            if corner not in CORNERS:
+                raise RecordError(f"{path}: unknown corner in {line['where']!r}")
+            values.setdefault(line["row"], {})[corner] = number(line["value"], f"{path} {line['row']}")
+    return values
+
+
+def spread(by_corner):
+    """(least, typical, greatest) over the corners present; typical is tt."""
+    if "tt" not in by_corner:
+        raise RecordError("no typical-corner value")
+    figures = list(by_corner.values())
+    if len(figures) == 1:
+        return None, by_corner["tt"], None
+    return min(figures), by_corner["tt"], max(figures)
+
+
+def collect(run):
+    values = read_values(run / "spec" / "values.csv")
+    table = []
+    for label, source, unit, limit, view in PARAMETERS:
+        if source[0] == "row":
+            if source[1] not in values:
+                raise RecordError(f"row {source[1]} has no value in this run")
+            by_corner = values[source[1]]
+        else:
+            _, bench, figure = source
+            by_corner = {}
+            for corner in CORNERS:
+                log = run / "spec" / bench / corner / "run.log"
+                post = run / "spec" / bench / corner / "post.log"
+                figures = read_figures(log)
+                if figure not in figures and post.is_file():
+                    figures.update(read_figures(post))
+                if figure not in figures:
+                    raise RecordError(f"{bench} at {corner}: {figure} not printed")
+                by_corner[corner] = figures[figure]
+        table.append((label, spread(by_corner), unit, limit, view))
+    return table
+
+
+def shown(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def rst_table(table):
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Parameter", "     - Min", "     - Typ", "     - Max", "     - Unit",
+             "     - Limit", "     - View"]
+    for label, (least, typical, greatest), unit, limit, view in table:
+        lines += [f"   * - {label}", f"     - {shown(least)}", f"     - {shown(typical)}",
+                  f"     - {shown(greatest)}", f"     - {unit}", f"     - {limit}", f"     - {view}"]
+    return "\n".join(lines)
+
+
+def replace_section(text, body):
+    start, end = f"{MARK}\n", f"{MARK} end\n"
+    if text.count(start) != 1 or text.count(end) != 1:
+        raise RecordError("the datasheet needs exactly one electrical section mark and its end")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    return f"{head}{start}\n{body}\n\n{end}{tail}"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="a signoff run folder of signoff/homrail.toml")
+    parser.add_argument("--made", required=True, help="the run, as the datasheet names it")
+    args = parser.parse_args()
+    try:
+        table = collect(args.run)
+        body = (f"{args.made}. Min and max span the five corners, and typ is tt. Rows run at tt "
+                f"alone give typ only.\n\n{rst_table(table)}")
+        DOC.write_text(replace_section(DOC.read_text(), body))
+    except RecordError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import datasheet  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write_values(path, lines):
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_spread_known_answer_both_orders(tmp_path):
+    rising = write_values(tmp_path / "a.csv", ["d,tt,4.5,ns,schematic", "d,ss_hot,7.0,ns,schematic",
+                                               "d,ff_cold,3.6,ns,schematic"])
+    falling = write_values(tmp_path / "b.csv", ["d,ff_cold,3.6,ns,schematic", "d,ss_hot,7.0,ns,schematic",
+                                                "d,tt,4.5,ns,schematic"])
+    for path in (rising, falling):
+        assert datasheet.spread(datasheet.read_values(path)["d"]) == (3.6, 4.5, 7.0)
+
+
+def test_sampled_row_files_under_its_corner(tmp_path):
+    path = write_values(tmp_path / "v.csv", ['o,"tt, sigma of 40 samples",3.07,mV,schematic'])
+    assert datasheet.spread(datasheet.read_values(path)["o"]) == (None, 3.07, None)
+
+
+def test_negative_values_keep_their_sign(tmp_path):
+    path = write_values(tmp_path / "v.csv", ["e,tt,-7.7,pct,schematic", "e,ss_cold,-11.4,pct,schematic",
+                                             "e,ff_hot,-4.8,pct,schematic"])
+    assert datasheet.spread(datasheet.read_values(path)["e"]) == (-11.4, -7.7, -4.8)
+
+
+def test_garbled_value_fails(tmp_path):
+    path = write_values(tmp_path / "v.csv", ["d,tt,4.5ns,ns,schematic"])
+    with pytest.raises(datasheet.RecordError):
+        datasheet.read_values(path)
+
+
+def test_unknown_corner_fails(tmp_path):
+    path = write_values(tmp_path / "v.csv", ["d,nokit_tt,4.5,ns,schematic"])
+    with pytest.raises(datasheet.RecordError):
+        datasheet.read_values(path)
+
+
+def test_missing_file_and_typical_fail(tmp_path):
+    with pytest.raises(datasheet.RecordError):
+        datasheet.read_values(tmp_path / "none.csv")
+    with pytest.raises(datasheet.RecordError):
+        datasheet.spread({"ss_hot": 1.0})
+
+
+def test_missing_row_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    write_values(tmp_path / "spec" / "values.csv", ["delay_vcm_lo,tt,4.5,ns,schematic"])
+    with pytest.raises(datasheet.RecordError):
+        datasheet.collect(tmp_path)
+
+
+def test_section_replaced_once():
+    text = "head\n.. section: electrical\nold\n.. section: electrical end\ntail\n"
+    assert datasheet.replace_section(text, "new") == (
+        "head\n.. section: electrical\n\nnew\n\n.. section: electrical end\ntail\n")
+    with pytest.raises(datasheet.RecordError):
+        datasheet.replace_section("no marks\n", "new")
