@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS = hr_inpairs hr_gmeq
 
-.PHONY: all rtl layout layout-png test-rtl test-python signoff delay crossings mismatch rules testmode-cells test clean
+.PHONY: all rtl layout layout-png flow test-rtl test-python signoff delay crossings mismatch rules testmode-cells test clean
 
 all: rtl
 
@@ -40,6 +40,10 @@ layout-png: doc/layout.png
 
 doc/layout.png: layout/picture.py $(CORE_CELLS:%=build/layout/%.gds)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/picture.py build/layout $@
+
+# COUNTER THROUGH THE KIT'S OPENROAD FLOW
+flow:
+	bash flow/run.sh
 
 # OWN TESTS
 test-rtl:
