@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS = hr_inpairs hr_gmeq
 
-.PHONY: all rtl layout layout-png flow test-rtl test-python signoff delay crossings mismatch rules testmode-cells test clean
+.PHONY: all rtl layout layout-png flow flow-png test-rtl test-python signoff delay crossings mismatch rules testmode-cells test clean
 
 all: rtl
 
@@ -44,6 +44,10 @@ doc/layout.png: layout/picture.py $(CORE_CELLS:%=build/layout/%.gds)
 # COUNTER THROUGH THE KIT'S OPENROAD FLOW
 flow:
 	bash flow/run.sh
+
+# The picture needs the GDS of a finished flow run.
+flow-png:
+	$(PYTHON_EXE) flow/picture.py build/flow/results/ihp-sg13g2/hr_counter/base/6_final.gds doc/counter_layout.png
 
 # OWN TESTS
 test-rtl:
