@@ -112,6 +112,42 @@ the layout notes in `doc/layout.rst`, and each design failure with its fix in
 
 ![Layout of hr_gmeq (top) and hr_inpairs (bottom)](doc/layout.png)
 
+## Counter layout
+
+The counter (`rtl/hr_counter.sv`) is placed and routed by the kit's stock OpenROAD flow on
+the ihp-sg13g2 platform (`make flow`, which runs `flow/run.sh`). The slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners are loaded in every stage, so the flow repairs
+setup and hold at both. The constraints are in `flow/hr_counter.sdc`:
+
+- CLK at 20 ns and OUT at 2.5 ns, in asynchronous clock groups.
+- COUNT and OVF are held 0.5 ns before the next OUT edge, and DONE, MEAS and RST_N 4 ns
+  from CLK.
+- Cell and net delays are derated by 0.95 early and 1.05 late.
+
+The slack at each corner is read with `report_checks` on the final database and its
+extracted parasitics. The figures below come from the flow bench in
+`signoff run signoff/homrail.toml --only spec --items 'flow_*'` on commit 263d306
+(2026-12-25), whose flow took 98 s on two cores.
+
+| Figure | Value |
+|---|---|
+| Die | 116.5 um x 116.5 um, core 6,439 um2 |
+| Cells | 176 (33 flip-flops, 13 clock-tree cells, 24 repair buffers), 2,992 um2, without the 986 fill cells |
+| Utilisation | 46.5 % of the core |
+| Detailed-routing violations | 0 (111 after the first pass) |
+
+| Corner | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|
+| slow | 0.706 | 0.274 |
+| fast | 1.612 | 0.116 |
+
+The worst setup path is the 12-bit increment in the OUT domain at the slow corner, and the
+worst hold path is the MEAS synchroniser at the fast corner. The flow's own DRC and LVS were
+not run on this layout (its `make lvs` fails as installed), and signoff does not time it.
+The picture is drawn by `flow/picture.py` from the run's GDS (`make flow-png`).
+
+![Routed hr_counter](doc/counter_layout.png)
+
 ## Use
 
 The main job, the delay bench at the typical corner:
@@ -133,6 +169,8 @@ Other targets, none of them run in CI:
 | `make rules` | the LU.b and wide-metal spacing script on the core's GDS |
 | `make crossings` | each block's shortest bench at ten crossing corners, written to `doc/crossings.rst` |
 | `make mismatch` | 40-sample runs of gm spread and delay ratio at tt and of the offset at ss_hot and ff_hot, written to `doc/crossings.rst` |
+| `make flow` | the counter through the kit's OpenROAD flow into `build/flow/`, then its route and slack figures |
+| `make flow-png` | writes `doc/counter_layout.png` from the flow's GDS |
 | `make testmode-cells` | the testmode bench with the counter in kit cells at tt (about half an hour) |
 
 ## Tools
@@ -141,8 +179,8 @@ The project needs the sign-off command `signoff`, which runs every bench at the 
 `signoff/homrail.limits.toml` and judges each figure. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. It also needs ngspice, Yosys with read_slang, Icarus Verilog, Magic,
-Netgen, KLayout with its Python module, Python 3 with pytest, and the IHP SG13G2 kit under
-`$PDK_ROOT`.
+Netgen, KLayout with its Python module, OpenROAD with the kit's stock flow in `$FLOW_HOME`,
+Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Ports
 
