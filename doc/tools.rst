@@ -87,3 +87,22 @@ ngspice control language
   and ``--samples 0`` for nominal work.
 - A node inside a subcircuit can be named on an element line at the top level
   (``e1 out 0 xcomp.gp 0 1``), which the delay bench uses for its probe copies.
+
+OpenROAD flow
+-------------
+
+- The stock flow's own timing reports give one worst setup slack over both corners together
+  (``report_worst_slack``), and ``report_worst_slack -corner`` stops with STA-0562 in this
+  build. ``flow/slack.tcl`` therefore runs ``report_checks -scenes CORNER`` for each corner
+  and check on the final database.
+- ``report_checks`` prints and returns an empty string, so ``puts [report_checks ...]``
+  writes nothing. Redirect it with ``>> FILE`` instead.
+- ``make -f $FLOW_HOME/Makefile ... run RUN_SCRIPT=SCRIPT`` runs a script of our own in
+  OpenROAD with the flow's variables set, which ``load_design`` from the flow's ``load.tcl``
+  needs.
+- ``set_timing_derate`` in our SDC survives into every stage's written SDC, down to
+  ``6_final.sdc``.
+- Global routing warns "more than one clock found. Skipping sdc update" (FLW-0010) with
+  two clocks. It concerns only a reference SDC that the flow writes for its own tuning.
+- With the platform's own routing tracks, detailed routing of the counter went from 111
+  violations to none in four passes, 42 s in all on two cores.
