@@ -24,6 +24,7 @@ module hr_counter (
     logic       back_seen;
     logic [2:0] wait_cycles;
     logic       waiting;
+    logic       hold;           // keeps the OUT domain's window flag clear once DONE is up
     logic [1:0] window_sync;    // OUT domain
     logic       window_out;
 
@@ -40,6 +41,7 @@ module hr_counter (
             back_seen     <= 1'b0;
             wait_cycles   <= '0;
             waiting       <= 1'b0;
+            hold          <= 1'b0;
             done          <= 1'b0;
         end else begin
             meas_sync <= {meas_sync[1:0], meas};
@@ -54,6 +56,7 @@ module hr_counter (
             end else if (clear) begin
                 window        <= 1'b1;
                 window_cycles <= '0;
+                hold          <= 1'b0;
             end else if (window) begin
                 window_cycles <= window_cycles + 5'd1;
                 if (back)
@@ -67,10 +70,13 @@ module hr_counter (
                 wait_cycles <= wait_cycles + 3'd1;
                 if (back)
                     back_seen <= 1'b1;
-                // A dead loop never returns the flag, so give up after four cycles.
-                if ((back_seen && !back) || wait_cycles == 3'd3) begin
+                // Once the flag has come back, DONE waits for it to fall, however slow OUT is.
+                // A dead loop never returns it, so give up after four cycles, and hold the
+                // OUT domain's flag clear so that a late OUT edge cannot count after DONE.
+                if (back_seen ? !back : (!back && wait_cycles == 3'd3)) begin
                     waiting <= 1'b0;
                     done    <= 1'b1;
+                    hold    <= 1'b1;
                 end
             end
         end
@@ -80,8 +86,11 @@ module hr_counter (
     // The clear comes from a flip-flop, so it is glitch-free as an asynchronous reset.
     wire out_rst_n = rst_n & ~clear;
 
-    always_ff @(posedge out or negedge out_rst_n) begin
-        if (!out_rst_n)
+    // HOLD falls on the same CLK edge as CLEAR, so this reset is glitch-free too.
+    wire window_rst_n = out_rst_n & ~hold;
+
+    always_ff @(posedge out or negedge window_rst_n) begin
+        if (!window_rst_n)
             window_sync <= '0;
         else
             window_sync <= {window_sync[0], window};
