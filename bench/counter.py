@@ -9,7 +9,7 @@ VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 BUILD = ROOT / "build" / "cocotb"
 SEED = 20261225
 
-# Every case of tests/cocotb/test_counter.py, as the results file names them. A case missing
+# Every case of tests/cocotb/counter_cases.py, as the results file names them. A case missing
 # from the results, or one not listed here, fails the run.
 CASES = [
     *(f"loop_count/freq_mhz={freq}" for freq in ("60.0", "97.3", "150.0", "233.6", "300.0", "375.0")),
@@ -87,7 +87,7 @@ def run():
         log_file=BUILD / "build.log",
     )
     runner.test(
-        test_module="test_counter",
+        test_module="counter_cases",
         test_dir=ROOT / "tests" / "cocotb",
         hdl_toplevel="homrail",
         build_dir=BUILD,
@@ -104,6 +104,10 @@ def main():
     try:
         results = run()
     except (Exception, SystemExit) as error:
+        for log in ("build.log", "test.log"):
+            if (BUILD / log).exists():
+                print("".join((BUILD / log).read_text(errors="replace").splitlines(True)[-20:]),
+                      file=sys.stderr)
         print(f"counter bench did not run: {error}", file=sys.stderr)
         return 1
 
