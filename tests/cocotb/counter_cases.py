@@ -12,7 +12,6 @@ MID = VDD / 2
 SWING = 0.1
 WINDOW = 32
 FULL = 4095
-TEST_STEP = 0.05
 
 # The window lasts exactly 32 CLK periods, and OUT edges land anywhere within it, so the
 # RTL count is the floor or the ceiling of 32 CLK periods times the loop frequency. A
@@ -252,31 +251,37 @@ async def slow_loop(dut, freq_mhz):
 
 
 # TEST MODE
-async def step_delay(bench, step):
+async def step_delays(bench, step, offset):
+    # Each edge follows an underdrive equal to the step, as in the loop, and VCM stays at MID.
     dut = bench.dut
-    dut.inp.value = MID - step
-    await Timer(300, unit="ns")
-    delays = []
-    for level, edge in ((MID + step, RisingEdge), (MID - step, FallingEdge)):
-        dut.inp.value = level
+    delays = {}
+    for name, sign, edge in (("set", 1, None), ("fall", -1, FallingEdge), ("rise", 1, RisingEdge)):
+        difference = offset + sign * step
+        dut.inp.value = MID + difference / 2
+        dut.inn.value = MID - difference / 2
         start = get_sim_time("ps")
-        timer = Timer(100, unit="ns")
-        fired = await First(edge(dut.out), timer)
-        if not bench.check(fired is not timer, f"OUT missed the {edge.__name__} for a {step} V step"):
-            return None
-        delays.append(get_sim_time("ps") - start)
+        if edge is not None:
+            timer = Timer(100, unit="ns")
+            fired = await First(edge(dut.out), timer)
+            if not bench.check(fired is not timer, f"OUT missed its {name} for a {step:.4f} V step"):
+                return None
+            delays[name] = get_sim_time("ps") - start
         await Timer(300, unit="ns")
-    return delays
+    return delays["rise"], delays["fall"]
 
 
 @cocotb.test()
 async def test_mode(dut):
     bench = Bench(dut)
     await bench.start()
-    delays = await step_delay(bench, TEST_STEP)
+    step = float(dut.K_LOOP.value) * VDD
+    offset = float(dut.VOS.value)
+    delays = await step_delays(bench, step, offset)
     if delays is not None:
         rise, fall = delays
-        dut._log.info(f"model delay for the loop's step: rise {rise} ps, fall {fall} ps")
+        dut._log.info(f"model delay for a {1e3 * step:.1f} mV step: rise {rise:.0f} ps, fall {fall:.0f} ps")
+        dut.inn.value = MID
+        dut.inp.value = MID
         dut.tm.value = 1
         await Timer(500, unit="ns")
         count, ovf = await bench.measure("test mode")
