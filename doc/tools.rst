@@ -87,3 +87,27 @@ ngspice control language
   and ``--samples 0`` for nominal work.
 - A node inside a subcircuit can be named on an element line at the top level
   (``e1 out 0 xcomp.gp 0 1``), which the delay bench uses for its probe copies.
+
+cocotb
+------
+
+The counter bench runs cocotb 2.1.0 with Icarus 13 through ``cocotb_tools.runner``.
+
+- The model's ``input real`` ports take values from cocotb directly
+  (``dut.inp.value = 1.65``), so the bench needs no wrapper. A real module parameter reads as
+  ``float(dut.K_LOOP.value)``.
+- ``cocotb.parametrize`` names each case ``NAME/ARGUMENT=VALUE`` in the results file
+  (``slow_loop/freq_mhz=1.1``), and the driver lists the cases by those names.
+- The runner raises ``RuntimeError`` when the simulator exits non-zero, and the results file
+  may then be missing or short. Under pytest (``PYTEST_CURRENT_TEST`` set) it reads the
+  results itself and exits, so the driver is never run from pytest.
+- pytest collects every ``test_*.py`` under ``tests/``, and a cocotb module named that way
+  fails collection wherever cocotb is not installed. The cases are in
+  ``tests/cocotb/counter_cases.py``.
+
+signoff
+-------
+
+- ``signoff run --only faults`` first reruns every spec row on a clean copy, four jobs at a
+  time and the offset's 40 samples included, before it plants any fault. To try one fault,
+  apply its patch to a scratch copy and run ``signoff sim`` on its bench there.

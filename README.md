@@ -112,6 +112,44 @@ the layout notes in `doc/layout.rst`, and each design failure with its fix in
 
 ![Layout of hr_gmeq (top) and hr_inpairs (bottom)](doc/layout.png)
 
+## Counter bench
+
+The counter is checked around the model by a self-checking cocotb testbench,
+`tests/cocotb/counter_cases.py`. `bench/counter.py` builds the model and `rtl/hr_counter.sv` in
+Icarus, runs every case with the fixed seed 20261225 and prints `failures`, the number of failed
+cases, which the counter_bench row holds to zero. It exits non-zero when the build or the
+simulation fails, or when the results file is missing, cannot be read, or lacks a case. The
+supplies are real voltages (VDD 3.3 V, VDDL 1.2 V, IBIAS 10 uA), INP is driven as a square wave
+of +-100 mV about INN at mid-rail, and the counter counts the model's own OUT.
+
+The window lasts exactly 32 CLK periods and OUT edges fall anywhere within it, so in RTL COUNT
+is the floor or the ceiling of 32 f_OUT / f_CLK, and every count is held to within one of that
+figure. In silicon a metastable synchroniser could add one more count at either end, which RTL
+does not model.
+
+| Case | Stimulus | Check | COUNT |
+|---|---|---|---|
+| loop_count | loops of 60, 97.3, 150, 233.6, 300 and 375 MHz, 40 MHz CLK | within one of 32 f_OUT / f_CLK, no OVF | 48, 78, 120, 187, 240, 300 |
+| slow_clock | 375 MHz loop, 5 MHz CLK | 2,400 within one, no OVF | 2400 |
+| saturation | 375 MHz loop, 2.5 MHz CLK (4,800 edges) | 4095 held, OVF high | 4095 |
+| two_windows | 100 MHz, then 300 MHz | each window within one | 80, 240 |
+| meas_within_window | second MEAS 12 CLK cycles into the window, 200 MHz | DONE at least 32 cycles after the second MEAS, a whole window counted | 160 |
+| reset_within_window | RST_N low 12 cycles into the window, 200 MHz | COUNT, OVF and DONE cleared and staying so, next window within one | 0, then 160 |
+| dead_loop | EN low after a 300 MHz window | DONE rises, COUNT 0, no OVF | 240, then 0 |
+| slow_loop | loops of 15, 7, 3 and 1.1 MHz, two windows each | within one, COUNT unchanged for three loop periods after DONE | 12 and 12, 6 and 6, 2 and 3, 0 and 0 |
+| test_mode | TM high, INN at mid-rail | within one of 32 CLK periods over the model's rise plus fall delay for the loop's step | 177 against 177.6 |
+
+Every window also checks that DONE is low after MEAS and that COUNT, OVF and DONE stay still
+for 20 CLK cycles and three loop periods after DONE rises. The test-mode case first measures
+the model's two delays for a step of +-K_LOOP VDD about its offset at INN's common mode, each
+after an underdrive of the same size, as in the loop.
+
+Our run, on the model's first cut with its scratch tt parameters, passed all 17 cases in
+under 3 s (2.04 and 2.46 ns for the loop's step). The slow_loop cases failed on the counter
+as it was before, since DONE rose on the four-cycle timeout while OUT was still counting. The
+planted fault (a window one CLK cycle short), applied to a scratch copy, failed 12 cases with
+the reset test still passing.
+
 ## Use
 
 The main job, the delay bench at the typical corner:
@@ -142,7 +180,8 @@ The project needs the sign-off command `signoff`, which runs every bench at the 
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. It also needs ngspice, Yosys with read_slang, Icarus Verilog, Magic,
 Netgen, KLayout with its Python module, Python 3 with pytest, and the IHP SG13G2 kit under
-`$PDK_ROOT`.
+`$PDK_ROOT`. The counter bench needs cocotb 2.1.0, which `.ci/run` installs in a venv under
+`build/venv`, where `bench/counter.py` finds it.
 
 ## Ports
 
@@ -172,5 +211,5 @@ Netgen, KLayout with its Python module, Python 3 with pytest, and the IHP SG13G2
 | `layout/` | the Magic Tcl scripts of the core, the rule script and the picture script |
 | `rtl/` | the counter in SystemVerilog, its Yosys script, the netlist writer and the co-simulation wrapper |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurements, the rule script and the co-simulated counter, the counter's reset test and the planted faults |
+| `tests/` | tests of the measurements, the rule script, the counter bench's driver and the co-simulated counter, the counter's reset test, its cocotb bench and the planted faults |
 | `doc/` | the design review table, the design failures, the crossings, the layout notes and the tool notes |
