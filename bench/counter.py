@@ -19,6 +19,7 @@ CASES = [
     "meas_within_window",
     "reset_within_window",
     "dead_loop",
+    "stalled_loop",
     *(f"slow_loop/freq_mhz={freq}" for freq in ("15.0", "7.0", "3.0", "1.1")),
     "test_mode",
 ]

@@ -122,8 +122,8 @@ class Bench:
         await self.hold_after_done(label, count, ovf)
         return count, ovf
 
-    def expect_count(self, label, count, freq_mhz, clk_ps=None):
-        expected = WINDOW * (clk_ps or self.clk_ps) * 1e-6 * freq_mhz
+    def expect_count(self, label, count, freq_mhz):
+        expected = WINDOW * self.clk_ps * 1e-6 * freq_mhz
         self.dut._log.info(f"{label}: COUNT {count}, expected {expected:.2f}")
         if count is None:
             return
@@ -136,7 +136,6 @@ class Bench:
         count, ovf = await self.measure(label)
         self.expect_count(label, count, freq_mhz)
         self.check(ovf == 0, f"{label}: OVF {ovf}")
-        return count
 
 
 # LOOP RATES AT 40 MHZ
@@ -153,8 +152,7 @@ async def loop_count(dut, freq_mhz):
 async def slow_clock(dut):
     bench = Bench(dut, clk_mhz=5.0)
     await bench.start()
-    count = await bench.loop_window("375 MHz loop, 5 MHz CLK", 375.0)
-    dut._log.info(f"COUNT {count} at 5 MHz CLK")
+    await bench.loop_window("375 MHz loop, 5 MHz CLK", 375.0)
     bench.finish()
 
 
@@ -236,6 +234,26 @@ async def dead_loop(dut):
     count, ovf = await bench.measure("EN low")
     bench.check(count == 0, f"EN low: COUNT {count}, expected 0")
     bench.check(ovf == 0, f"EN low: OVF {ovf}")
+    bench.finish()
+
+
+# A loop that stops after returning the flag leaves a count that a restart would still move.
+@cocotb.test()
+async def stalled_loop(dut):
+    bench = Bench(dut)
+    await bench.start()
+    bench.run_loop(200.0)
+    await Timer(200, unit="ns")
+
+    await bench.pulse_meas()
+    await ClockCycles(dut.clk, 12)
+    dut.en.value = 0
+    await ClockCycles(dut.clk, WINDOW + 40)
+    bench.check(bench.read("done") == 0, "DONE rose over a loop that stopped inside the window")
+
+    dut.en.value = 1
+    await Timer(2, unit="us")
+    await bench.loop_window("window after the loop restarted", 200.0)
     bench.finish()
 
 

@@ -136,6 +136,7 @@ does not model.
 | meas_within_window | second MEAS 12 CLK cycles into the window, 200 MHz | DONE at least 32 cycles after the second MEAS, a whole window counted | 160 |
 | reset_within_window | RST_N low 12 cycles into the window, 200 MHz | COUNT, OVF and DONE cleared and staying so, next window within one | 0, then 160 |
 | dead_loop | EN low after a 300 MHz window | DONE rises, COUNT 0, no OVF | 240, then 0 |
+| stalled_loop | EN low 12 cycles into a 200 MHz window, then high again | DONE stays low for 72 cycles, next window within one | 160 |
 | slow_loop | loops of 15, 7, 3 and 1.1 MHz, two windows each | within one, COUNT unchanged for three loop periods after DONE | 12 and 12, 6 and 6, 2 and 3, 0 and 0 |
 | test_mode | TM high, INN at mid-rail | within one of 32 CLK periods over the model's rise plus fall delay for the loop's step | 177 against 177.6 |
 
@@ -144,11 +145,17 @@ for 20 CLK cycles and three loop periods after DONE rises. The test-mode case fi
 the model's two delays for a step of +-K_LOOP VDD about its offset at INN's common mode, each
 after an underdrive of the same size, as in the loop.
 
-Our run, on the model's first cut with its scratch tt parameters, passed all 17 cases in
-under 3 s (2.04 and 2.46 ns for the loop's step). The slow_loop cases failed on the counter
-as it was before, since DONE rose on the four-cycle timeout while OUT was still counting. The
-planted fault (a window one CLK cycle short), applied to a scratch copy, failed 12 cases with
-the reset test still passing.
+DONE rises once the window flag returned from the OUT domain has fallen. Only when the flag
+never came back does it rise four CLK cycles after the window closes, and the OUT domain's
+flag is then held clear until the next window, so a dead loop reads 0. A loop that stops
+after returning the flag leaves DONE low until the next MEAS or RST_N, because a restart
+would still move COUNT.
+
+Our run, on the model's first cut with its scratch tt parameters, passed all 18 cases in
+under 3 s (2.04 and 2.46 ns for the loop's step). On the counter as it was before, the four
+slow_loop cases and stalled_loop failed, since DONE rose on the four-cycle timeout while the
+OUT domain could still count. The planted fault (a window one CLK cycle short), applied to a
+scratch copy, failed 13 cases with the reset test still passing.
 
 ## Use
 
