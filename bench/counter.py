@@ -68,13 +68,14 @@ def ensure_cocotb():
 def run():
     from cocotb_tools.runner import get_runner
 
+    results = BUILD / "results.xml"
+    for stale in (results, BUILD / "build.log", BUILD / "test.log"):
+        stale.unlink(missing_ok=True)
+
     sources = [ROOT / "model" / "homrail.sv", ROOT / "rtl" / "hr_counter.sv"]
     for source in sources:
         if not source.exists():
             sys.exit(f"missing source {source.relative_to(ROOT)}")
-
-    results = BUILD / "results.xml"
-    results.unlink(missing_ok=True)
 
     runner = get_runner("icarus")
     runner.build(
