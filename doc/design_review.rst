@@ -84,9 +84,10 @@ Plan review
        under DONE.
      - medium
      - MEAS clears COUNT and OVF. The window flag returns to the CLK domain and DONE
-       waits for it or a timeout, so a dead loop reads 0. COUNT saturates with OVF.
-     - counter reset test; counter bench cases are listed as pending until the
-       bench exists.
+       waits for it to fall, or times out when it never came back, so a dead loop reads
+       0. COUNT saturates with OVF.
+     - counter reset test; counter bench (dead_loop, two_windows, saturation,
+       slow_loop, stalled_loop).
    * - 9
      - ff_cold. The test-mode transient with about 1,200 PSP devices over 2.5 us of
        10 MHz CLK needs 13 to 22 minutes a corner.

@@ -161,6 +161,20 @@ OUT high during power-up
    the EN pin itself now gates the OUT driver in the VDDL domain, and the same run then
    counts no decision error.
 
+Counter
+-------
+
+DONE before the last count of a slow loop
+   In the cocotb counter bench, loops of 15, 7, 3 and 1.1 MHz at 40 MHz CLK changed COUNT
+   after DONE rose, and DONE also rose over a loop that stopped inside the window. The
+   four-cycle timeout fired whatever the returned window flag did, while the OUT side
+   needs two OUT edges to close its window, which take longer than four CLK cycles below
+   about CLK/2. DONE now waits for the returned flag to fall whenever it has come back.
+   Only a flag that never came back times out, and a new flip-flop (hold) then clears the
+   OUT side's window flag until the next window, so a late edge cannot count. A dead loop
+   still reads 0 with DONE. A loop that stops after returning the flag leaves DONE low
+   until MEAS or RST_N.
+
 Benches
 -------
 
