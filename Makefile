@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS = hr_inpairs hr_gmeq
 
-.PHONY: all rtl layout layout-png flow flow-png test-rtl test-python signoff delay crossings mismatch rules testmode-cells test clean
+.PHONY: all rtl layout layout-png flow flow-png characterise plots datasheet test-rtl test-python signoff delay crossings mismatch rules testmode-cells test clean
 
 all: rtl
 
@@ -77,6 +77,22 @@ crossings: rtl layout
 
 mismatch: rtl layout
 	$(PYTHON) bench/crossings.py mismatch --jobs $(JOBS)
+
+# DATASHEET
+# The plots need matplotlib, which CI does not install: point PLOT_PYTHON at a Python that has it.
+PLOT_PYTHON ?= $(PYTHON)
+SIGNOFF_RUN ?= build/signoff/homrail
+
+characterise: rtl layout
+	$(PYTHON) bench/sweeps.py
+	$(PYTHON) bench/characterise.py --jobs $(JOBS)
+
+plots: layout-png
+	$(PLOT_PYTHON) bench/plots.py build/characterise
+
+# Fills the electrical table of doc/datasheet.rst from a whole signoff run, named by RUN_NAME.
+datasheet:
+	$(PYTHON) bench/datasheet.py $(SIGNOFF_RUN) --made "$(RUN_NAME)"
 
 # The testmode bench with the counter in kit cells takes about half an hour at one corner.
 testmode-cells: rtl

@@ -12,7 +12,7 @@ from crossings import RecordError, read_figures  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc" / "datasheet.rst"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
-MARK = ".. section: electrical"
+MARK = ".. section: {}"
 
 CORE = "extracted core"
 # label, source, unit, limit, view; a source is ("row", NAME) from the values, or
@@ -119,10 +119,50 @@ def rst_table(table):
     return "\n".join(lines)
 
 
-def replace_section(text, body):
-    start, end = f"{MARK}\n", f"{MARK} end\n"
+def simple_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    def line(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
+
+
+def testmode_table(run):
+    rows = []
+    for corner in CORNERS:
+        figures = read_figures(run / "spec" / "testmode" / corner / "run.log")
+        try:
+            rows.append([corner, f"{figures['count']:.0f}", f"{figures['t_inferred_ns']:.3f}",
+                         f"{figures['t_direct_ns']:.3f}", f"{figures['err_pct']:.1f}",
+                         f"{figures['tld_rise_ns']:.3f}"])
+        except KeyError as missing:
+            raise RecordError(f"testmode at {corner}: {missing} not printed") from None
+    return simple_table(["Corner", "COUNT", "Inferred delay (ns)", "Direct delay (ns)", "Error (%)",
+                         "Level-down rise (ns)"], rows)
+
+
+def vcm_table(runs):
+    """Least, greatest and ratio of the worse-edge delay over the sweep, loop and fixed tail."""
+    rows = []
+    for corner in CORNERS:
+        log = runs / f"vcm_sweep.{corner}" / "spec" / "vcm_sweep" / corner / "run.log"
+        figures = read_figures(log)
+        row = [corner]
+        for tag in ("loop", "fixed"):
+            delays = [value for name, value in figures.items()
+                      if name.startswith(f"tpd_{tag}_") and name.endswith("_ns")]
+            if len(delays) < 2:
+                raise RecordError(f"vcm_sweep at {corner}: fewer than two {tag} delays")
+            row += [f"{min(delays):.2f} to {max(delays):.2f}", f"{max(delays) / min(delays):.3f}"]
+        rows.append(row)
+    return simple_table(["Corner", "Loop (ns)", "Loop ratio", "Fixed tail (ns)", "Fixed-tail ratio"],
+                        rows)
+
+
+def replace_section(text, body, name="electrical"):
+    start, end = f"{MARK.format(name)}\n", f"{MARK.format(name)} end\n"
     if text.count(start) != 1 or text.count(end) != 1:
-        raise RecordError("the datasheet needs exactly one electrical section mark and its end")
+        raise RecordError(f"the datasheet needs exactly one {name} section mark and its end")
     head, rest = text.split(start)
     _, tail = rest.split(end)
     return f"{head}{start}\n{body}\n\n{end}{tail}"
@@ -132,12 +172,22 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="a signoff run folder of signoff/homrail.toml")
     parser.add_argument("--made", required=True, help="the run, as the datasheet names it")
+    parser.add_argument("--characterise", type=Path, default=ROOT / "build" / "characterise",
+                        help="the folder that make characterise writes")
     args = parser.parse_args()
     try:
         table = collect(args.run)
         body = (f"{args.made}. Min and max span the five corners, and typ is tt. Rows run at tt "
                 f"alone give typ only.\n\n{rst_table(table)}")
-        DOC.write_text(replace_section(DOC.read_text(), body))
+        text = replace_section(DOC.read_text(), body)
+        body = f"{args.made}, testmode bench:\n\n{testmode_table(args.run)}"
+        text = replace_section(text, body, "testmode")
+        stamp = args.characterise / "commit"
+        if not stamp.is_file():
+            raise RecordError(f"no {stamp}: run make characterise first")
+        body = (f"make characterise at commit {stamp.read_text().strip()}, bench vcm_sweep, worse "
+                f"edge over the eleven common modes:\n\n{vcm_table(args.characterise)}")
+        DOC.write_text(replace_section(text, body, "vcm"))
     except RecordError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -67,3 +67,28 @@ def test_section_replaced_once():
         "head\n.. section: electrical\n\nnew\n\n.. section: electrical end\ntail\n")
     with pytest.raises(datasheet.RecordError):
         datasheet.replace_section("no marks\n", "new")
+
+
+def write_testmode(run, corner, count, error):
+    folder = run / "spec" / "testmode" / corner
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"count = {count}\nt_inferred_ns = 3.1\nt_direct_ns = 3.36\n"
+                                    f"err_pct = {error}\ntld_rise_ns = 0.29\n")
+
+
+def test_testmode_table_rows_in_corner_order(tmp_path):
+    for corner, count in zip(datasheet.CORNERS, (129, 97, 131, 160, 115)):
+        write_testmode(tmp_path, corner, count, -7.7)
+    rows = datasheet.testmode_table(tmp_path).splitlines()[3:8]
+    assert [row.split()[:2] for row in rows] == [["tt", "129"], ["ss_hot", "97"], ["ss_cold", "131"],
+                                                 ["ff_cold", "160"], ["ff_hot", "115"]]
+    assert rows[0].split()[4] == "-7.7"
+
+
+def test_testmode_table_missing_figure_fails(tmp_path):
+    for corner in datasheet.CORNERS:
+        write_testmode(tmp_path, corner, 129, -7.7)
+    log = tmp_path / "spec" / "testmode" / "ss_cold" / "run.log"
+    log.write_text(log.read_text().replace("count = 129\n", ""))
+    with pytest.raises(datasheet.RecordError):
+        datasheet.testmode_table(tmp_path)

@@ -1,0 +1,167 @@
+homrail datasheet
+=================
+
+homrail is a continuous-time comparator macro with rail-to-rail inputs for the
+current-sense and zero-cross paths of a buck converter, on IHP SG13G2 sg13_hv devices. It
+runs from 3.0 to 3.6 V and -40 to 125 C, drives a 1.2 V output, and decides a 20 mV
+overdrive in 10 ns or less anywhere between the rails. The delay stays nearly the same over
+the input common mode, because a square-root translinear loop sets the n-pair tail from what
+the p pair keeps, so sqrt(In*Kn) + sqrt(Ip*Kp) and with it the summed gm barely move with
+VCM. In test mode the comparator closes into an oscillator whose half-period is one
+propagation delay, and a small counter in kit standard cells measures it against the tester's
+clock, so a tester needs no nanosecond timing.
+
+Block diagram
+-------------
+
+::
+
+    INP --+--[TG]--gp--+-----------------+
+    INN --+--[TG]--gn--+                 |
+          |            |  hr_inpairs     |  n pair, p pair
+          |  hr_tmloop |     | tails     |
+          |  (rppd     |  hr_gmeq: monitor -> Ip -> square-root loop -> In
+          |  dividers) |     | drains    |
+          |     ^      |  hr_fcgain (folded cascode, clamped) -- vo
+          |     |      |  hr_outbuf: 3.3 V inverters --+--> out_hv, outb_hv
+          |     +------+---------------- out_hv, outb_hv
+          |                level-down, lv buffer ---------> OUT (1.2 V, 100 fF)
+    IBIAS ---> hr_bias (mirrors, cascode gates, EN gating)
+    EN, TM --> hr_lvlup x2 (1.2 V -> 3.3 V)
+    CLK, RST_N, MEAS --> hr_counter (sg13g2_stdcell) <-- OUT --> COUNT[11:0], OVF, DONE
+
+Ports
+-----
+
+==============  ==============  =========  =================================================
+Port            Domain          Direction  Function
+==============  ==============  =========  =================================================
+VDD             3.0 to 3.6 V    supply     analog supply
+VDDL            1.08 to 1.32 V  supply     level-down, OUT and counter
+VSS             0 V             ground     shared by both domains
+INP, INN        0 to VDD        input      comparator inputs; in test mode INN sets the
+                                           common mode
+IBIAS           about 1 V       input      10 uA reference current sunk into the pin
+EN              VDDL logic      input      high enables; low turns every current off and
+                                           holds OUT low
+TM              VDDL logic      input      high closes the test loop
+OUT             VDDL logic      output     high when INP > INN, rated for 100 fF
+CLK             VDDL logic      input      tester clock, 5 to 50 MHz
+RST_N           VDDL logic      input      asynchronous counter reset, active low
+MEAS            VDDL logic      input      a rising edge clears COUNT and OVF and starts a
+                                           window of 32 CLK cycles
+COUNT[11:0]     VDDL logic      output     OUT rising edges in the window, held at 4095
+OVF             VDDL logic      output     high when the window saw more than 4095 edges
+DONE            VDDL logic      output     high while COUNT holds a finished window
+==============  ==============  =========  =================================================
+
+Ratings and operating conditions
+--------------------------------
+
+======================  =======  =======  =======  ==========================================
+Condition               Min      Typ      Max      Note
+======================  =======  =======  =======  ==========================================
+VDD                     3.0 V    3.3 V    3.6 V
+VDDL                    1.08 V   1.2 V    1.32 V   the kit's 1.2 V cells, plus and minus 10%
+Temperature             -40 C    27 C     125 C
+INP, INN                VSS               VDD      delay rows hold from 0.1 V to VDD - 0.1 V
+IBIAS                            10 uA             sunk from the pin; no other value simulated
+OUT load                                  100 fF
+CLK                     5 MHz    40 MHz   50 MHz   40 MHz in the test-mode bench
+======================  =======  =======  =======  ==========================================
+
+These are the conditions under which the figures below were simulated. No stress beyond them
+was simulated, so no absolute maximum ratings are added to those of the kit's sg13_hv devices
+and 1.2 V standard cells, which govern.
+
+Electrical characteristics
+--------------------------
+
+The delay is the time from the differential input at the pins crossing zero to OUT crossing
+VDDL/2, for a 20 mV overdrive after a 100 mV underdrive, with 1 kOhm in series with each
+input and 100 fF on OUT. The worse of the rising and falling edges is given. The five corners
+are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C) and
+ff_hot (3.6 V, 125 C). The core (hr_inpairs and hr_gmeq) is simulated from its extracted
+layout with capacitance, and every other block from its schematic with junction areas and
+estimated wire loads.
+
+.. section: electrical
+.. section: electrical end
+
+Delay against common mode
+-------------------------
+
+.. image:: delay_vcm.png
+
+The sweep holds the delay bench's step at eleven common modes from 0.1 V to VDD - 0.1 V
+(``make characterise``, bench ``vcm_sweep``). The same run carries a second comparator, a
+bench fixture in ``bench/fixtures/``, which is the product with the square-root loop taken
+out and the n tail held at I0 (60 uA) by six unit sinks. The p tail and its VCM monitor are
+the product's in both.
+
+.. section: vcm
+.. section: vcm end
+
+The loop holds the delay flat to within about 2% from 0.1 V to about 1.9 V, where the fixed
+tail runs 5 to 7% faster because both pairs conduct at full current. The larger step sits at
+the handover to the n pair alone, above about 2 V, where both versions slow by about 15%.
+That step comes from the folded cascode's path for the n pair rather than from the summed
+gm, so the loop is worth a flat delay below the handover and little above it.
+
+Delay against overdrive
+-----------------------
+
+.. image:: delay_overdrive.png
+
+The delay at mid-rail after a 100 mV underdrive, for overdrives of 2 to 200 mV
+(``make characterise``, bench ``overdrive``, at tt and ss_hot).
+
+Summed gm and offset
+--------------------
+
+.. image:: gm_vcm.png
+
+.. image:: offset_tt.png
+
+The summed gm of both pairs with the equalizer, loaded by the folded cascode, over the whole
+input range at the five corners (bench ``gm``), and the input offset of 40 fixed-seed
+mismatch samples at tt (bench ``offset``), both from ``make characterise``.
+
+Enable
+------
+
+EN is a 1.2 V input and is level-shifted to 3.3 V inside the macro. With EN low every current
+is off and OUT is held low by a gate in the VDDL domain. After EN rises, the bias and the
+square-root loop settle, and OUT is valid within the enable time of the table above.
+
+OUT can toggle before it is valid. In the enable bench of the run above, OUT made one high
+pulse in each of the six cases (two extra edges a case) at every corner, whatever the input
+polarity. At tt it rose 125 to 140 ns after EN and fell about 60 ns later, and then settled
+to the input's sign. The pulse comes from the fold node and the inverters passing through
+their trip point while the bias comes up, and the OUT gate is released by EN at once. A
+system must ignore OUT for the enable time after EN rises.
+
+Test mode
+---------
+
+With TM and EN high, the input gates open and two rppd dividers return the 3.3 V output to
+the comparator's gates as a step of k VDD (k = 0.015, about 50 mV) about INN, so the
+comparator oscillates and each half-period is one propagation delay for that step. INN sets
+the common mode. MEAS starts a window of 32 CLK cycles in which the counter counts OUT's
+rising edges. When DONE rises, the tester reads COUNT and infers the delay as
+
+    t_pd = 32 T_CLK / (2 COUNT) = 16 T_CLK / COUNT
+
+which is 400 ns / COUNT at 40 MHz CLK. One count is the resolution, under 1% at the counts
+below. The loop is closed at the 3.3 V outputs, so the inferred delay lacks the level-down
+stage and reads low against the direct delay from the pins to OUT for the same step. The
+specification holds that error within 20%.
+
+.. section: testmode
+.. section: testmode end
+
+COUNT is 12 bits wide, so CLK down to 5 MHz still counts the fastest rated loop
+(375 MHz, 2,400 counts) without OVF. A loop slower than CLK/2 is counted in full, and DONE
+waits for the window flag to return from the OUT domain. A dead loop reads 0 with DONE after
+four CLK cycles. A loop that stops after returning the flag leaves DONE low until the next
+MEAS or RST_N.
