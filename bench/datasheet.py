@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import math
 import sys
 from pathlib import Path
@@ -159,6 +160,39 @@ def vcm_table(runs):
                         rows)
 
 
+FLOW_REPORT = Path("logs") / "ihp-sg13g2" / "hr_counter" / "base" / "6_report.json"
+FLOW_KEYS = {"die": "finish__design__die__area", "core": "finish__design__core__area",
+             "cells": "finish__design__instance__count__stdcell",
+             "flops": "finish__design__instance__count__class:sequential_cell",
+             "utilisation": "finish__design__instance__utilization"}
+
+
+def flow_text(run, flow):
+    figures = {}
+    log = run / "spec" / "flow" / "tt" / "command.log"
+    for name, value in read_figures(log).items():
+        figures[name] = value
+    wanted = ["route_violations"] + [f"{check}_slack_{corner}_ns" for check in ("setup", "hold")
+                                     for corner in ("slow", "fast")]
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise RecordError(f"flow: {', '.join(missing)} not printed")
+    report = flow / FLOW_REPORT
+    try:
+        metrics = json.loads(report.read_text())
+        area = {key: float(metrics[name]) for key, name in FLOW_KEYS.items()}
+    except (OSError, ValueError, KeyError) as error:
+        raise RecordError(f"flow report {report}: {error}") from None
+    rows = [[corner, f"{figures[f'setup_slack_{corner}_ns']:.3f}",
+             f"{figures[f'hold_slack_{corner}_ns']:.3f}"] for corner in ("slow", "fast")]
+    return (f"The counter is placed and routed by the kit's stock OpenROAD flow (CLK at 20 ns, OUT "
+            f"at 2.5 ns, a 5% derate, slow and fast corners). In the run above it takes "
+            f"{area['cells']:.0f} cells ({area['flops']:.0f} flip-flops) on a core of "
+            f"{area['core']:.0f} um2 at {100 * area['utilisation']:.1f}% utilisation, in a die of "
+            f"{area['die']:.0f} um2, with {figures['route_violations']:.0f} routing violations.\n\n"
+            + simple_table(["Corner", "Setup slack (ns)", "Hold slack (ns)"], rows))
+
+
 def replace_section(text, body, name="electrical"):
     start, end = f"{MARK.format(name)}\n", f"{MARK.format(name)} end\n"
     if text.count(start) != 1 or text.count(end) != 1:
@@ -174,7 +208,10 @@ def main():
     parser.add_argument("--made", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--characterise", type=Path, default=ROOT / "build" / "characterise",
                         help="the folder that make characterise writes")
+    parser.add_argument("--flow", type=Path, help="the flow's work folder (default: beside the run)")
     args = parser.parse_args()
+    if args.flow is None:
+        args.flow = args.run.resolve().parents[2] / "build" / "flow"
     try:
         table = collect(args.run)
         body = (f"{args.made}. Min and max span the five corners, and typ is tt. Rows run at tt "
@@ -187,7 +224,9 @@ def main():
             raise RecordError(f"no {stamp}: run make characterise first")
         body = (f"make characterise at commit {stamp.read_text().strip()}, bench vcm_sweep, worse "
                 f"edge over the eleven common modes:\n\n{vcm_table(args.characterise)}")
-        DOC.write_text(replace_section(text, body, "vcm"))
+        text = replace_section(text, body, "vcm")
+        body = flow_text(args.run, args.flow)
+        DOC.write_text(replace_section(text, body, "flow"))
     except RecordError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

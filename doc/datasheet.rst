@@ -165,3 +165,46 @@ COUNT is 12 bits wide, so CLK down to 5 MHz still counts the fastest rated loop
 waits for the window flag to return from the OUT domain. A dead loop reads 0 with DONE after
 four CLK cycles. A loop that stops after returning the flag leaves DONE low until the next
 MEAS or RST_N.
+
+Layout
+------
+
+.. image:: layout.png
+
+The input pairs and the equalizer (hr_inpairs and hr_gmeq) are drawn in Magic by Tcl
+scripts from the kit's sg13_hv device generators, clean in the kit's KLayout DRC and matched
+in netgen LVS, and every figure above uses their extracted capacitance. Every other analog
+block is simulated from its schematic with junction areas and estimated wire loads, and is
+not drawn yet.
+
+==========  ==========  ========================================================
+Cell        Area (um2)  Matching
+==========  ==========  ========================================================
+hr_inpairs  579         n and p pairs each ABBA, with a dummy finger at each end
+hr_gmeq     4814        monitor AABABAA, square-root devices ABBA, tail sources
+                        interleaved with the other pbias sources
+==========  ==========  ========================================================
+
+The areas come from ``signoff/core.toml`` in the run above. Every N+ area outside a well
+lies within 13 um of a substrate tie, and the project's rule script finds no LU.b and no
+wide-metal spacing violation. ``doc/layout.rst`` gives the plan of the cells.
+
+.. section: flow
+.. section: flow end
+
+.. image:: counter_layout.png
+
+Integration
+-----------
+
+================================  ==============================================================
+File                              Use
+================================  ==============================================================
+``spice/homrail.spice``           the macro's netlist (``homrail``, with ``hr_comparator``), which
+                                  includes the blocks in ``spice/``
+``xschem/homrail.sym``            xschem symbol of ``homrail``; set the instance's ``netlist``
+                                  to the path of ``spice/homrail.spice``
+``model/homrail.sv``              real-number SystemVerilog model with the same ports, for chip
+                                  simulations in Icarus
+``rtl/hr_counter.sv``             the counter, which the model instantiates
+================================  ==============================================================

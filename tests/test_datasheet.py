@@ -92,3 +92,36 @@ def test_testmode_table_missing_figure_fails(tmp_path):
     log.write_text(log.read_text().replace("count = 129\n", ""))
     with pytest.raises(datasheet.RecordError):
         datasheet.testmode_table(tmp_path)
+
+
+def write_flow(run, flow, metrics):
+    folder = run / "spec" / "flow" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(
+        "route_violations = 0\nsetup_slack_slow_ns = 0.7064\nsetup_slack_fast_ns = 1.612\n"
+        "hold_slack_slow_ns = 0.2743\nhold_slack_fast_ns = 0.1161\n")
+    report = flow / datasheet.FLOW_REPORT
+    report.parent.mkdir(parents=True)
+    report.write_text(datasheet.json.dumps(metrics))
+
+
+FLOW_METRICS = {"finish__design__die__area": 13582.7, "finish__design__core__area": 6439.31,
+                "finish__design__instance__count__stdcell": 176,
+                "finish__design__instance__count__class:sequential_cell": 33,
+                "finish__design__instance__utilization": 0.464638}
+
+
+def test_flow_text_known_figures(tmp_path):
+    write_flow(tmp_path / "run", tmp_path / "flow", FLOW_METRICS)
+    text = datasheet.flow_text(tmp_path / "run", tmp_path / "flow")
+    assert "176 cells (33 flip-flops)" in text and "46.5% utilisation" in text
+    assert "slow    0.706             0.274" in text
+    assert "fast    1.612             0.116" in text
+
+
+def test_flow_text_missing_metric_fails(tmp_path):
+    metrics = dict(FLOW_METRICS)
+    del metrics["finish__design__core__area"]
+    write_flow(tmp_path / "run", tmp_path / "flow", metrics)
+    with pytest.raises(datasheet.RecordError):
+        datasheet.flow_text(tmp_path / "run", tmp_path / "flow")
