@@ -40,6 +40,23 @@ module homrail #(
     parameter real ITAIL_14 = `HR_ITAIL_14,
     parameter real ITAIL_15 = `HR_ITAIL_15,
     parameter real ITAIL_16 = `HR_ITAIL_16,
+    parameter real TAU_MIRROR_0  = `HR_TAU_MIRROR_0,      // s, fold mirror gate node, R times C
+    parameter real TAU_MIRROR_1  = `HR_TAU_MIRROR_1,
+    parameter real TAU_MIRROR_2  = `HR_TAU_MIRROR_2,
+    parameter real TAU_MIRROR_3  = `HR_TAU_MIRROR_3,
+    parameter real TAU_MIRROR_4  = `HR_TAU_MIRROR_4,
+    parameter real TAU_MIRROR_5  = `HR_TAU_MIRROR_5,
+    parameter real TAU_MIRROR_6  = `HR_TAU_MIRROR_6,
+    parameter real TAU_MIRROR_7  = `HR_TAU_MIRROR_7,
+    parameter real TAU_MIRROR_8  = `HR_TAU_MIRROR_8,
+    parameter real TAU_MIRROR_9  = `HR_TAU_MIRROR_9,
+    parameter real TAU_MIRROR_10 = `HR_TAU_MIRROR_10,
+    parameter real TAU_MIRROR_11 = `HR_TAU_MIRROR_11,
+    parameter real TAU_MIRROR_12 = `HR_TAU_MIRROR_12,
+    parameter real TAU_MIRROR_13 = `HR_TAU_MIRROR_13,
+    parameter real TAU_MIRROR_14 = `HR_TAU_MIRROR_14,
+    parameter real TAU_MIRROR_15 = `HR_TAU_MIRROR_15,
+    parameter real TAU_MIRROR_16 = `HR_TAU_MIRROR_16,
     parameter real VOS       = `HR_VOS,         // V, systematic input offset
     parameter real TAU_IN    = `HR_TAU_IN,      // s, input network with the bench's 1 kOhm source
 
@@ -90,34 +107,54 @@ module homrail #(
         endcase
     endfunction
 
+    function automatic real tau_point(input integer k);
+        case (k)
+            0: tau_point = TAU_MIRROR_0;    1: tau_point = TAU_MIRROR_1;    2: tau_point = TAU_MIRROR_2;
+            3: tau_point = TAU_MIRROR_3;    4: tau_point = TAU_MIRROR_4;    5: tau_point = TAU_MIRROR_5;
+            6: tau_point = TAU_MIRROR_6;    7: tau_point = TAU_MIRROR_7;    8: tau_point = TAU_MIRROR_8;
+            9: tau_point = TAU_MIRROR_9;    10: tau_point = TAU_MIRROR_10;  11: tau_point = TAU_MIRROR_11;
+            12: tau_point = TAU_MIRROR_12;  13: tau_point = TAU_MIRROR_13;  14: tau_point = TAU_MIRROR_14;
+            15: tau_point = TAU_MIRROR_15;  default: tau_point = TAU_MIRROR_16;
+        endcase
+    endfunction
+
+    function automatic real table_point(input integer which, input integer k);
+        case (which)
+            0: table_point = gm_point(k);
+            1: table_point = itail_point(k);
+            default: table_point = tau_point(k);
+        endcase
+    endfunction
+
     // Linear between table points, held at the end points outside the table.
-    function automatic real table_at(input real vcm, input bit tail);
+    localparam integer GM = 0, ITAIL = 1, TAU = 2;
+
+    function automatic real table_at(input integer which, input real vcm);
         real position, share;
         integer k;
         position = (vcm - VCM_FIRST) / VCM_STEP;
         if (position <= 0.0)
-            return tail ? itail_point(0) : gm_point(0);
+            return table_point(which, 0);
         if (position >= 16.0)
-            return tail ? itail_point(16) : gm_point(16);
+            return table_point(which, 16);
         k = $rtoi(position);
         share = position - k;
-        if (tail)
-            return itail_point(k) * (1.0 - share) + itail_point(k + 1) * share;
-        return gm_point(k) * (1.0 - share) + gm_point(k + 1) * share;
+        return table_point(which, k) * (1.0 - share) + table_point(which, k + 1) * share;
     endfunction
 
     // FOLD CURRENT
     // The pairs' tails bound the current that can be steered into the fold.
     function automatic real fold_current(input real vid, input real vcm);
         real gm, limit;
-        gm = table_at(vcm, 1'b0);
-        limit = table_at(vcm, 1'b1);
+        gm = table_at(GM, vcm);
+        limit = table_at(ITAIL, vcm);
         return limit * $tanh(gm * vid / limit);
     endfunction
 
     // EDGE DELAY
-    // vo leaves from where the underdrive held it (at most the clamp swing) and is charged by
-    // the overdrive's fold current against R_FOLD; the input network and the output path add.
+    // vo leaves from where the underdrive held it, at most the clamp swing, and the overdrive's
+    // fold current charges C_FOLD back to the first inverter's threshold. Half of that current
+    // comes through the mirror and arrives TAU_MIRROR late, which costs half of TAU_MIRROR.
     function automatic real edge_delay(input real overdrive, input real underdrive,
                                        input real vcm, input bit rising);
         real drive, start, swing, fold, network;
@@ -126,7 +163,7 @@ module homrail #(
         start = fold_current(underdrive, vcm) * R_FOLD;
         if (start > swing)
             start = swing;
-        fold = R_FOLD * C_FOLD * $ln(1.0 + start / (drive * R_FOLD));
+        fold = C_FOLD * start / drive + 0.5 * table_at(TAU, vcm);
         network = TAU_IN * $ln(1.0 + underdrive / overdrive);
         return network + fold + (rising ? T_OUT_RISE : T_OUT_FALL);
     endfunction

@@ -1,0 +1,109 @@
+homrail model: fold output node, input network, output path and enable at mid-rail
+
+* SUPPLIES AND CONTROL
+* The DC values serve the operating points, the ramps the transient.
+vvdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+vvddl vddl 0 dc {vddl} pwl(0 0 100n {vddl})
+ven en_s 0 dc {vddl} pwl(0 0 150n 0 150.2n {vddl})
+ren en_s en 50
+vtm tm_s 0 0
+rtm tm_s tm 50
+
+* BIAS CURRENT
+ib vdd ibias 10u
+rib ibias 0 10meg
+cib ibias 0 1p
+
+* INPUTS
+* vdiff is the differential input at the sources. Underdrive from 500 ns, the rising step at
+* 650 ns, overdrive the other way from 850 ns and the falling step at 1000 ns.
+vcm cm 0 {vdd/2}
+vdiff d 0 dc 0 pwl(0 0.02 500n 0.02 500.2n -0.1 650n -0.1 650.2n 0.02 850n 0.02
++ 850.2n 0.1 1000n 0.1 1000.2n -0.02)
+esp inp_s cm d 0 0.5
+esn inn_s cm d 0 -0.5
+rsp inp_s inp 1k
+rsn inn_s inn 1k
+
+* BLOCKS
+xlven en en_hv enb_hv vddl vdd 0 hr_lvlup
+xlvtm tm tm_hv tmb_hv vddl vdd 0 hr_lvlup
+xbias ibias en_hv enb_hv nbias pbias ncas pcas vdd 0 hr_bias
+xtm inp inn gp gn out_hv outb_hv tm_hv tmb_hv en_hv enb_hv vdd 0 hr_tmloop
+xpairs gp gn tailn tailp ndp ndm pdp pdm vdd 0 hr_inpairs
+xgmeq tailp tailn loop loop nbias pbias en_hv enb_hv vdd 0 hr_gmeq
+xfold ndp ndm pdp pdm vo nbias pbias ncas pcas en_hv enb_hv vdd 0 hr_fcgain
+xout vo en en_hv enb_hv out_hv outb_hv out vdd vddl 0 hr_outbuf
+xwires gp gn tailn tailp ndp ndm pdp pdm vo out_hv outb_hv 0 hr_wires
+cout out 0 100f
+
+* PROBE CURRENT INTO VO
+* Zero except in the AC run that reads the node's admittance.
+iprobe 0 vo dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vo xfold.vm inp inn gp gn out en vddl d
+
+* CLAMP SWINGS
+* vo against the first inverter's threshold (its replica vm) with 100 mV either way.
+op
+alter vdiff dc = -0.1
+op
+let swing_rise = v(xfold.vm) - v(vo)
+echo "swing_rise_v = $&swing_rise"
+alter vdiff dc = 0.1
+op
+let swing_fall = v(vo) - v(xfold.vm)
+echo "swing_fall_v = $&swing_fall"
+
+* OFFSET
+dc vdiff -5m 5m 10u
+let vov = v(vo) - v(xfold.vm)
+meas dc vos_v when vov=0 cross=1
+set vos = "$&vos_v"
+echo "vos_v = $vos"
+alter vdiff dc = $vos
+op
+let vov_op = v(vo) - v(xfold.vm)
+echo "vov_at_offset_v = $&vov_op"
+
+* FOLD NODE ADMITTANCE
+alter @iprobe[acmag] = 1
+ac lin 1 1k 1k
+let z_low_re = real(v(vo))
+let z_low_im = imag(v(vo))
+echo "z_low_re = $&z_low_re"
+echo "z_low_im = $&z_low_im"
+ac lin 1 20meg 20meg
+let z_high_re = real(v(vo))
+let z_high_im = imag(v(vo))
+echo "z_high_re = $&z_high_re"
+echo "z_high_im = $&z_high_im"
+
+* INPUT NETWORK
+* Transfer from the pins to the pair gates, differential.
+alter @iprobe[acmag] = 0
+alter @vdiff[acmag] = 1
+ac lin 1 100meg 100meg
+let h_in = (v(gp) - v(gn)) / (v(inp) - v(inn))
+let h_in_re = real(h_in)
+let h_in_im = imag(h_in)
+echo "h_in_re = $&h_in_re"
+echo "h_in_im = $&h_in_im"
+alter @vdiff[acmag] = 0
+
+* STEPS
+* The transient starts from the DC values, so they go back to the ramps' values at time zero.
+alter vvdd dc = 0
+alter vvddl dc = 0
+alter ven dc = 0
+alter vdiff dc = 0.02
+tran 0.05n 1150n
+let vin = v(inp) - v(inn)
+let vov = v(vo) - v(xfold.vm)
+wrdata model_fold.dat vin vov v(out) v(en) v(vddl)
+.endc
+
+.end
