@@ -189,7 +189,7 @@ module homrail #(
         logic sign;
 
         if (loop_on) begin
-            vid = out ? -K_LOOP * vdd : K_LOOP * vdd;
+            vid = (out ? -K_LOOP * vdd : K_LOOP * vdd) - VOS;
             vcm = inn;
         end else begin
             vid = inp - inn - VOS;
