@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS = hr_inpairs hr_gmeq
 
-.PHONY: all rtl layout layout-png test-rtl test-python signoff delay crossings mismatch rules testmode-cells test clean
+.PHONY: all rtl layout layout-png test-rtl test-python signoff delay model crossings mismatch rules testmode-cells test clean
 
 all: rtl
 
@@ -60,6 +60,12 @@ signoff: rtl layout
 
 delay: rtl layout
 	signoff sim signoff/homrail.toml delay --corner tt
+
+# MODEL PARAMETERS
+# The committed tt include comes from the model bench's own block runs at tt.
+model: rtl layout
+	signoff sim signoff/homrail.toml model --corner tt --out build/signoff/model_tt
+	$(PYTHON) model/params.py build/signoff/model_tt/spec/model/tt model/homrail_tt.svh
 
 # RECORDS OUTSIDE CI
 JOBS ?= 3
