@@ -87,3 +87,23 @@ ngspice control language
   and ``--samples 0`` for nominal work.
 - A node inside a subcircuit can be named on an element line at the top level
   (``e1 out 0 xcomp.gp 0 1``), which the delay bench uses for its probe copies.
+- A vector made by ``let`` or ``meas`` belongs to the plot that is current, and the next
+  analysis makes a new plot current, so ``$&name`` then finds nothing. The model bench echoes
+  each value, or copies it into a variable (``set vos = "$&vos_v"``), before the next analysis.
+- ``c`` is a built-in constant (the speed of light), so ``let c = ...`` followed by
+  ``$&c`` prints 2.99792e8.
+- A source with both a DC value and a PWL (``dc {vdd} pwl(0 0 100n {vdd})``) starts a
+  transient from its DC value, with the note "dc value used for op instead of transient
+  time=0 value". The model bench's fold run sets the DC values back to the ramps' time-zero
+  values before its transient.
+- ``save`` limits the vectors of operating points too: ``v(vdd)`` after ``op`` is not
+  there unless saved.
+
+Icarus Verilog
+--------------
+
+- Icarus 13 stops on an unpacked array parameter ("sorry: unpacked array parameters are not
+  supported yet"), so the model's tables over VCM are seventeen scalar parameters each,
+  read through a ``case``.
+- ``table`` and ``expect`` are SystemVerilog keywords. Used as names they give a cascade
+  of syntax errors that also reaches files compiled after the one at fault.
