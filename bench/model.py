@@ -37,6 +37,8 @@ def run_deck(name, folder, header, netlist):
     with open(log) as handle:
         text = handle.read()
     errors = [line for line in text.splitlines() if re.match(r"^\s*Error", line)]
+    # An operating point that converged only as a transient leaves latches undecided.
+    errors += [line for line in text.splitlines() if re.search(r"transient op", line, re.I)]
     if result.returncode != 0 or errors:
         raise BenchError(f"{name}: ngspice failed ({errors[0].strip() if errors else result.returncode}); see {log}")
     return text
@@ -178,7 +180,7 @@ def main():
     middle = params.GRID // 2
     figures.update({
         "gm_mid_us": values[f"GM_{middle}"] * 1e6,
-        "tau_mirror_mid_ns": values[f"TAU_MIRROR_{middle}"] * 1e9,
+        "t_fold_mid_ns": values[f"T_FOLD_{middle}"] * 1e9,
         "r_fold_kohm": values["R_FOLD"] * 1e-3,
         "c_fold_ff": values["C_FOLD"] * 1e15,
         "swing_rise_mv": values["SWING_RISE"] * 1e3,

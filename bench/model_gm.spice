@@ -10,8 +10,8 @@ venb enb_hv 0 0
 
 * INPUTS
 vcm cm 0 0
-vdp pin cm 0.5m
-vdn cm nin 0.5m
+vdp pin cm dc 0.5m ac 0.5
+vdn cm nin dc 0.5m ac 0.5
 rp pin gp 1k
 rn nin gn 1k
 
@@ -23,8 +23,10 @@ vpdp pdp_p pdp 0
 vpdm pdm_p pdm 0
 xfold ndp ndm pdp pdm vo nbias pbias ncas pcas en_hv enb_hv vdd 0 hr_fcgain
 
-* PROBE CURRENT INTO THE FOLD MIRROR GATE
-imirror 0 xfold.mg dc 0 ac 1
+* AC SHORT AT VO
+* Leaves vo at its own DC level and takes the fold's output current in the AC run.
+vshort vo vo_ac 0
+cshort vo_ac 0 1u
 
 * BLOCKS
 xbias ibias en_hv enb_hv nbias pbias ncas pcas vdd 0 hr_bias
@@ -34,7 +36,7 @@ xgmeq tailp tailn loop loop nbias pbias en_hv enb_hv vdd 0 hr_gmeq
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd cm i(vndp) i(vndm) i(vpdp) i(vpdm) xfold.mg
+save vdd cm i(vndp) i(vndm) i(vpdp) i(vpdm) gp gn i(vshort)
 op
 let vdd_v = v(vdd)
 set vdd_v = "$&vdd_v"
@@ -52,8 +54,9 @@ let itail = dc1.i(vpdp) + dc1.i(vpdm) - dc1.i(vndp) - dc1.i(vndm)
 wrdata model_gm.dat dplus dminus itail
 echo "vdd_v = $vdd_v"
 
-* MIRROR GATE ADMITTANCE
-* Seventeen common modes from 0.1 V to VDD - 0.1 V, no differential input.
+* FOLD OUTPUT CURRENT
+* Transfer from the gates to the current into vo at seventeen common modes from 0.1 V to
+* VDD - 0.1 V, no differential input. Its phase gives the current's delay.
 alter vdp dc = 0
 alter vdn dc = 0
 set k = 0
@@ -61,11 +64,11 @@ repeat 17
   let vcm_k = 0.1 + $k * ($vdd_v - 0.2) / 16
   set vcm_k = "$&vcm_k"
   alter vcm dc = $vcm_k
-  ac lin 1 20meg 20meg
-  let ymg = 1 / v(xfold.mg)
-  let gmg = real(ymg)
-  let cmg = imag(ymg) / (2 * pi * 20e6)
-  echo "mirror $vcm_k $&gmg $&cmg"
+  ac lin 1 10meg 10meg
+  let h = i(vshort) / (v(gp) - v(gn))
+  let h_re = real(h)
+  let h_im = imag(h)
+  echo "fold $vcm_k $&h_re $&h_im"
   let next = $k + 1
   set k = "$&next"
 end

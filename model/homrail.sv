@@ -40,25 +40,25 @@ module homrail #(
     parameter real ITAIL_14 = `HR_ITAIL_14,
     parameter real ITAIL_15 = `HR_ITAIL_15,
     parameter real ITAIL_16 = `HR_ITAIL_16,
-    parameter real TAU_MIRROR_0  = `HR_TAU_MIRROR_0,      // s, fold mirror gate node, R times C
-    parameter real TAU_MIRROR_1  = `HR_TAU_MIRROR_1,
-    parameter real TAU_MIRROR_2  = `HR_TAU_MIRROR_2,
-    parameter real TAU_MIRROR_3  = `HR_TAU_MIRROR_3,
-    parameter real TAU_MIRROR_4  = `HR_TAU_MIRROR_4,
-    parameter real TAU_MIRROR_5  = `HR_TAU_MIRROR_5,
-    parameter real TAU_MIRROR_6  = `HR_TAU_MIRROR_6,
-    parameter real TAU_MIRROR_7  = `HR_TAU_MIRROR_7,
-    parameter real TAU_MIRROR_8  = `HR_TAU_MIRROR_8,
-    parameter real TAU_MIRROR_9  = `HR_TAU_MIRROR_9,
-    parameter real TAU_MIRROR_10 = `HR_TAU_MIRROR_10,
-    parameter real TAU_MIRROR_11 = `HR_TAU_MIRROR_11,
-    parameter real TAU_MIRROR_12 = `HR_TAU_MIRROR_12,
-    parameter real TAU_MIRROR_13 = `HR_TAU_MIRROR_13,
-    parameter real TAU_MIRROR_14 = `HR_TAU_MIRROR_14,
-    parameter real TAU_MIRROR_15 = `HR_TAU_MIRROR_15,
-    parameter real TAU_MIRROR_16 = `HR_TAU_MIRROR_16,
+    parameter real T_FOLD_0  = `HR_T_FOLD_0,      // s, delay of the fold's output current
+    parameter real T_FOLD_1  = `HR_T_FOLD_1,
+    parameter real T_FOLD_2  = `HR_T_FOLD_2,
+    parameter real T_FOLD_3  = `HR_T_FOLD_3,
+    parameter real T_FOLD_4  = `HR_T_FOLD_4,
+    parameter real T_FOLD_5  = `HR_T_FOLD_5,
+    parameter real T_FOLD_6  = `HR_T_FOLD_6,
+    parameter real T_FOLD_7  = `HR_T_FOLD_7,
+    parameter real T_FOLD_8  = `HR_T_FOLD_8,
+    parameter real T_FOLD_9  = `HR_T_FOLD_9,
+    parameter real T_FOLD_10 = `HR_T_FOLD_10,
+    parameter real T_FOLD_11 = `HR_T_FOLD_11,
+    parameter real T_FOLD_12 = `HR_T_FOLD_12,
+    parameter real T_FOLD_13 = `HR_T_FOLD_13,
+    parameter real T_FOLD_14 = `HR_T_FOLD_14,
+    parameter real T_FOLD_15 = `HR_T_FOLD_15,
+    parameter real T_FOLD_16 = `HR_T_FOLD_16,
     parameter real VOS       = `HR_VOS,         // V, systematic input offset
-    parameter real TAU_IN    = `HR_TAU_IN,      // s, input network with the bench's 1 kOhm source
+    parameter real TAU_IN    = `HR_TAU_IN,      // s, pins to the pair gates
 
     // FOLD OUTPUT NODE
     parameter real R_FOLD     = `HR_R_FOLD,     // Ohm
@@ -107,14 +107,14 @@ module homrail #(
         endcase
     endfunction
 
-    function automatic real tau_point(input integer k);
+    function automatic real delay_point(input integer k);
         case (k)
-            0: tau_point = TAU_MIRROR_0;    1: tau_point = TAU_MIRROR_1;    2: tau_point = TAU_MIRROR_2;
-            3: tau_point = TAU_MIRROR_3;    4: tau_point = TAU_MIRROR_4;    5: tau_point = TAU_MIRROR_5;
-            6: tau_point = TAU_MIRROR_6;    7: tau_point = TAU_MIRROR_7;    8: tau_point = TAU_MIRROR_8;
-            9: tau_point = TAU_MIRROR_9;    10: tau_point = TAU_MIRROR_10;  11: tau_point = TAU_MIRROR_11;
-            12: tau_point = TAU_MIRROR_12;  13: tau_point = TAU_MIRROR_13;  14: tau_point = TAU_MIRROR_14;
-            15: tau_point = TAU_MIRROR_15;  default: tau_point = TAU_MIRROR_16;
+            0: delay_point = T_FOLD_0;    1: delay_point = T_FOLD_1;    2: delay_point = T_FOLD_2;
+            3: delay_point = T_FOLD_3;    4: delay_point = T_FOLD_4;    5: delay_point = T_FOLD_5;
+            6: delay_point = T_FOLD_6;    7: delay_point = T_FOLD_7;    8: delay_point = T_FOLD_8;
+            9: delay_point = T_FOLD_9;    10: delay_point = T_FOLD_10;  11: delay_point = T_FOLD_11;
+            12: delay_point = T_FOLD_12;  13: delay_point = T_FOLD_13;  14: delay_point = T_FOLD_14;
+            15: delay_point = T_FOLD_15;  default: delay_point = T_FOLD_16;
         endcase
     endfunction
 
@@ -122,12 +122,12 @@ module homrail #(
         case (which)
             0: table_point = gm_point(k);
             1: table_point = itail_point(k);
-            default: table_point = tau_point(k);
+            default: table_point = delay_point(k);
         endcase
     endfunction
 
     // Linear between table points, held at the end points outside the table.
-    localparam integer GM = 0, ITAIL = 1, TAU = 2;
+    localparam integer GM = 0, ITAIL = 1, DELAY = 2;
 
     function automatic real table_at(input integer which, input real vcm);
         real position, share;
@@ -153,8 +153,8 @@ module homrail #(
 
     // EDGE DELAY
     // vo leaves from where the underdrive held it, at most the clamp swing, and the overdrive's
-    // fold current charges C_FOLD back to the first inverter's threshold. Half of that current
-    // comes through the mirror and arrives TAU_MIRROR late, which costs half of TAU_MIRROR.
+    // fold current charges C_FOLD back to the first inverter's threshold. The current reaches vo
+    // T_FOLD late on average, through the cascodes and the mirror.
     function automatic real edge_delay(input real overdrive, input real underdrive,
                                        input real vcm, input bit rising);
         real drive, start, swing, fold, network;
@@ -163,7 +163,7 @@ module homrail #(
         start = fold_current(underdrive, vcm) * R_FOLD;
         if (start > swing)
             start = swing;
-        fold = C_FOLD * start / drive + 0.5 * table_at(TAU, vcm);
+        fold = C_FOLD * start / drive + table_at(DELAY, vcm);
         network = TAU_IN * $ln(1.0 + underdrive / overdrive);
         return network + fold + (rising ? T_OUT_RISE : T_OUT_FALL);
     endfunction
@@ -181,7 +181,7 @@ module homrail #(
     wire loop_on = tm && en;
 
     // Both inputs can change in one time step, so decide once they have.
-    always @(inp, inn, loop_on, out, en)
+    always @(inp, inn, vdd, loop_on, out, en)
         evaluate <= ~evaluate;
 
     always @(evaluate) begin : decide

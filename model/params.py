@@ -10,7 +10,7 @@ import measure  # noqa: E402
 GRID = 17                  # common modes in the model's tables
 GRID_FIRST = 0.1           # V, the specification's lowest VCM
 GM_DIFF = 2e-3             # V, between the gm run's +1 mV and -1 mV sweeps
-MIRROR_FREQ = 20e6         # Hz, of the mirror gate's AC run
+FOLD_CURRENT_FREQ = 10e6   # Hz, of the fold output current's AC run
 FOLD_FREQ_LOW = 1e3        # Hz, fold node resistance
 FOLD_FREQ_HIGH = 20e6      # Hz, fold node capacitance
 INPUT_FREQ = 100e6         # Hz, pin to gate transfer
@@ -67,29 +67,32 @@ def gm_table(path, vdd):
     return points, gm_points, tail_points
 
 
-def mirror_table(text, vdd):
-    """Time constant of the fold mirror's gate node at each grid point, from its admittance."""
+def fold_delay_table(text, vdd):
+    """Delay of the fold's output current at each grid point, from the phase of its transfer."""
     rows = []
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0] == "mirror":
+        if fields and fields[0] == "fold":
             if len(fields) != 4:
-                raise ParamError(f"garbled mirror line: {line.strip()}")
+                raise ParamError(f"garbled fold line: {line.strip()}")
             try:
                 rows.append([float(f) for f in fields[1:]])
             except ValueError:
-                raise ParamError(f"garbled mirror line: {line.strip()}")
+                raise ParamError(f"garbled fold line: {line.strip()}")
     points = grid(vdd)
     if len(rows) != len(points):
-        raise ParamError(f"{len(rows)} mirror lines, {len(points)} expected")
-    taus = []
-    for (vcm, conductance, capacitance), point in zip(rows, points):
+        raise ParamError(f"{len(rows)} fold lines, {len(points)} expected")
+    delays = []
+    for (vcm, real, imag), point in zip(rows, points):
         if abs(vcm - point) > 1e-3:
-            raise ParamError(f"mirror line at {vcm} V, {point:.4f} V expected")
-        if conductance <= 0 or capacitance <= 0:
-            raise ParamError(f"mirror node at {vcm} V: G {conductance}, C {capacitance}")
-        taus.append(capacitance / conductance)
-    return taus
+            raise ParamError(f"fold line at {vcm} V, {point:.4f} V expected")
+        if real <= 0:
+            raise ParamError(f"fold current at {vcm} V has the wrong sign")
+        delay = -imag / real / (2 * math.pi * FOLD_CURRENT_FREQ)
+        if delay <= 0:
+            raise ParamError(f"fold current at {vcm} V leads its input")
+        delays.append(delay)
+    return delays
 
 
 # FOLD NODE
@@ -159,7 +162,7 @@ def extract(folder, vdd, vddl):
         fold_log = handle.read()
 
     points, gm, tail = gm_table(os.path.join(folder, "model_gm.dat"), vdd)
-    taus = mirror_table(gm_log, vdd)
+    delays = fold_delay_table(gm_log, vdd)
 
     fold = log_figures(fold_log, FOLD_NAMES)
     if min(fold["swing_rise_v"], fold["swing_fall_v"]) <= 0:
@@ -177,7 +180,7 @@ def extract(folder, vdd, vddl):
     for k in range(GRID):
         params[f"ITAIL_{k}"] = tail[k]
     for k in range(GRID):
-        params[f"TAU_MIRROR_{k}"] = taus[k]
+        params[f"T_FOLD_{k}"] = delays[k]
     params.update({
         "VOS": fold["vos_v"],
         "TAU_IN": tau_in,

@@ -192,27 +192,32 @@ def test_gm_table_missing_column(tmp_path):
         params.gm_table(str(path), 3.3)
 
 
-def mirror_log(vdd, conductance, capacitance, skip=None):
+def fold_log(vdd, delay, gm=340e-6, skip=None):
+    """The gm run's fold lines for a current that lags its input by delay(vcm)."""
     lines = []
     for k, v in enumerate(params.grid(vdd)):
         if k != skip:
-            lines.append(f"mirror {v:.6g} {conductance(v):.6g} {capacitance:.6g}")
+            h = gm * cmath.exp(-2j * math.pi * params.FOLD_CURRENT_FREQ * delay(v))
+            lines.append(f"fold {v:.6g} {h.real:.9g} {h.imag:.9g}")
     return "\n".join(lines) + "\n"
 
 
-def test_mirror_table_known_answer():
-    taus = params.mirror_table(mirror_log(3.3, lambda v: 1e-3 if v < 2 else 5e-4, 5e-13), 3.3)
-    assert taus[0] == pytest.approx(0.5e-9)
-    assert taus[-1] == pytest.approx(1.0e-9)
+def test_fold_delay_table_known_answer():
+    delays = params.fold_delay_table(fold_log(3.3, lambda v: 0.6e-9 if v < 2 else 0.95e-9), 3.3)
+    assert delays[0] == pytest.approx(0.6e-9, rel=2e-3)
+    assert delays[8] == pytest.approx(0.6e-9, rel=2e-3)
+    assert delays[-1] == pytest.approx(0.95e-9, rel=5e-3)
 
 
-def test_mirror_table_missing_and_garbled():
+def test_fold_delay_table_missing_garbled_and_leading():
     with pytest.raises(params.ParamError):
-        params.mirror_table(mirror_log(3.3, lambda v: 1e-3, 5e-13, skip=4), 3.3)
+        params.fold_delay_table(fold_log(3.3, lambda v: 0.6e-9, skip=4), 3.3)
     with pytest.raises(params.ParamError):
-        params.mirror_table(mirror_log(3.3, lambda v: 1e-3, 5e-13).replace("mirror 0.1 ", "mirror 0.1 x", 1), 3.3)
+        params.fold_delay_table(fold_log(3.3, lambda v: 0.6e-9).replace("fold 0.1 ", "fold 0.1 x", 1), 3.3)
     with pytest.raises(params.ParamError):
-        params.mirror_table(mirror_log(3.3, lambda v: 1e-3, -5e-13), 3.3)
+        params.fold_delay_table(fold_log(3.3, lambda v: -0.6e-9), 3.3)
+    with pytest.raises(params.ParamError):
+        params.fold_delay_table(fold_log(3.3, lambda v: 0.6e-9, gm=-340e-6), 3.3)
 
 
 # FOLD RUN

@@ -14,7 +14,7 @@ KNOWN = {"VOS": 0.0, "TAU_IN": 0.0, "R_FOLD": 1e9, "C_FOLD": 100e-15, "SWING_RIS
          "SWING_FALL": 0.3, "T_OUT_RISE": 1e-9, "T_OUT_FALL": 2e-9, "T_ENABLE": 100e-9}
 KNOWN.update({f"GM_{k}": 100e-6 for k in range(17)})
 KNOWN.update({f"ITAIL_{k}": 1.0 for k in range(17)})
-KNOWN.update({f"TAU_MIRROR_{k}": 0.0 for k in range(17)})
+KNOWN.update({f"T_FOLD_{k}": 0.0 for k in range(17)})
 
 BENCH = """
 `timescale 1ns / 1ps
