@@ -112,6 +112,62 @@ the layout notes in `doc/layout.rst`, and each design failure with its fix in
 
 ![Layout of hr_gmeq (top) and hr_inpairs (bottom)](doc/layout.png)
 
+## Model
+
+`model/homrail.sv` is a real-number SystemVerilog model of the macro for chip simulations. It
+has the macro's ports, runs in Icarus 13 (`iverilog -g2012 -I model`), and drives the counter's
+RTL from its own OUT. OUT follows the sign of INP - INN, less the systematic offset, after a
+delay that the model works out for each edge from its equations. The delay is a transport delay,
+so OUT also follows an input that changes faster than it. EN low holds OUT low, and OUT is valid
+once the enable time has passed after EN rises. With TM high the model closes the loop through
+the test divider's step of k VDD (k = 0.015 in hr_tmloop) about INN, so the loop's half-period
+is one delay for that step.
+
+The delay of an edge is the sum of three parts:
+
+- the input network, tau_in ln(1 + Vud/Vod), for an overdrive Vod after an underdrive Vud;
+- the fold output node vo, C dV / I(Vod) + t_fold, where I(V) = Itail tanh(gm V / Itail) is
+  the current that the pairs steer into the fold, dV is the smaller of I(Vud) R and the clamp
+  swing, and t_fold is the mean delay with which that current reaches vo through the
+  cascodes and the fold's mirror;
+- the output path from vo at the first inverter's threshold to OUT at VDDL/2.
+
+gm, Itail and t_fold are tables over VCM, so the delay moves with VCM as the pairs hand over.
+Every parameter comes from block runs of the model bench (`bench/model.py`) at the same corner,
+and `make model` writes the committed tt values to `model/homrail_tt.svh`.
+
+| Parameter | Block run | tt |
+|---|---|---|
+| gm and In + Ip, 17 VCMs | hr_inpairs with hr_gmeq, loaded by hr_fcgain, DC sweep of VCM at +-1 mV | 327 to 354 uS, 47 to 61 uA |
+| t_fold, 17 VCMs | the same circuit with vo shorted for AC, phase of the current into vo against the gates at 10 MHz | 0.61 ns below 1.9 V, 0.95 ns above 2.4 V |
+| R and C of vo | the comparator's blocks at mid-rail, admittance of vo at 1 kHz and 20 MHz, at the offset | 33.0 kOhm, 39.1 fF |
+| clamp swing before a rising and a falling OUT | the same, vo against the inverter's replica threshold with -100 and +100 mV | 203, 258 mV |
+| systematic offset | the same, DC sweep to vo at the threshold | 0.04 mV |
+| tau_in | the same, pin-to-gate transfer at 100 MHz | 81 ps |
+| output path, rising and falling | the same, transient of 20 mV after 100 mV | 2.48, 2.45 ns |
+| enable time | the same, transient of EN rising with +20 mV | 220 ns |
+
+The model bench then runs the model in Icarus and the transistors (hr_comparator, the delay
+bench's circuit) on the delay bench's step at the three VCMs. Its run at tt (`signoff sim
+signoff/homrail.toml model --corner tt`, the core extracted, every other block as its schematic)
+took 2 minutes 21 seconds on one thread and gave:
+
+| Delay, worse edge | VCM = 0.1 V | VCM = VDD/2 | VCM = VDD - 0.1 V | Ratio over VCM |
+|---|---|---|---|---|
+| model | 4.692 ns | 4.669 ns | 5.099 ns | 1.094 |
+| transistors | 4.453 ns | 4.475 ns | 5.259 ns | 1.181 |
+
+The model's delay at mid-rail is 4.3 % longer than the transistors' (model_agreement, limit
++-15 %), 5.4 % longer at 0.1 V and 3.0 % shorter near VDD. Its ratio over VCM (1.09) stays below
+the transistors' (1.18), because the clamp swings, the fold node and the output path are
+characterised at mid-rail only. The model leaves IBIAS and the supply levels aside, except VDD
+in the test loop's step.
+
+The planted slip in the n tail mirror's diode (`tests/faults/ntail_diode_wide.patch`) takes the
+n pair's tail to 9.4 uA and its gm to 99 uS near VDD in the gm run. In a patched copy the model
+bench read a model delay ratio of 1.79 (the own row model_delay_ratio allows 1.4) and 1.53 on
+the transistors, and signoff judged model_delay_ratio missed.
+
 ## Use
 
 The main job, the delay bench at the typical corner:
@@ -131,6 +187,7 @@ Other targets, none of them run in CI:
 | `make layout` | draws hr_inpairs and hr_gmeq in Magic into `build/layout/` |
 | `make layout-png` | writes `doc/layout.png` from the built GDS |
 | `make rules` | the LU.b and wide-metal spacing script on the core's GDS |
+| `make model` | the model bench at tt, and the model's tt parameters from its block runs |
 | `make crossings` | each block's shortest bench at ten crossing corners, written to `doc/crossings.rst` |
 | `make mismatch` | 40-sample runs of gm spread and delay ratio at tt and of the offset at ss_hot and ff_hot, written to `doc/crossings.rst` |
 | `make testmode-cells` | the testmode bench with the counter in kit cells at tt (about half an hour) |
@@ -170,7 +227,8 @@ Netgen, KLayout with its Python module, Python 3 with pytest, and the IHP SG13G2
 | `spice/` | one hand-written subcircuit a block, and the top levels in `homrail.spice` |
 | `bench/` | ngspice decks, one a row family, `measure.py` for the waveform measures, and the crossings and mismatch records |
 | `layout/` | the Magic Tcl scripts of the core, the rule script and the picture script |
+| `model/` | the real-number model, its generated tt parameters and their generator |
 | `rtl/` | the counter in SystemVerilog, its Yosys script, the netlist writer and the co-simulation wrapper |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurements, the rule script and the co-simulated counter, the counter's reset test and the planted faults |
+| `tests/` | tests of the measurements, the model and its bench, the rule script and the co-simulated counter, the counter's reset test and the planted faults |
 | `doc/` | the design review table, the design failures, the crossings, the layout notes and the tool notes |
