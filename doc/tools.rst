@@ -48,6 +48,19 @@ The testmode bench runs the counter's RTL in Icarus through the XSPICE model d_c
   with failed measures in the others. Under signoff either way is a failed run, the first
   after the bench's time-out.
 
+signoff
+-------
+
+- ``--only`` takes check groups (``spec``, ``faults`` and the like), never a row.
+- ``signoff run --only faults`` starts, beside each fault, a clean run of the specification
+  with an empty item list (``--only =spec --items=``), which ran the delay bench that no
+  fault's row uses. We stopped it, since that amounts to a whole run. The model fault was
+  judged instead by ``--only =spec --items=model_delay_ratio`` in a patched copy, and the
+  clean row by ``--items=model_agreement``. A comma list in ``--items`` judged nothing.
+- A fault whose bench crashes is no catch. The first slip tried for the model, a narrow
+  cascode-bias diode in hr_bias, left the n pair with no gain near VDD, so the transistors
+  never switched there and the model bench stopped without a figure.
+
 KLayout
 -------
 
