@@ -48,7 +48,6 @@ save vo xfold.vm inp inn gp gn out en vddl d
 
 * CLAMP SWINGS
 * vo against the first inverter's threshold (its replica vm) with 100 mV either way.
-op
 alter vdiff dc = -0.1
 op
 let swing_rise = v(xfold.vm) - v(vo)
