@@ -48,6 +48,19 @@ The testmode bench runs the counter's RTL in Icarus through the XSPICE model d_c
   with failed measures in the others. Under signoff either way is a failed run, the first
   after the bench's time-out.
 
+signoff
+-------
+
+- ``--only`` takes check groups (``spec``, ``faults`` and the like), never a row.
+- ``signoff run --only faults`` starts, beside each fault, a clean run of the specification
+  with an empty item list (``--only =spec --items=``), which ran the delay bench that no
+  fault's row uses. We stopped it, since that amounts to a whole run. The model fault was
+  judged instead by ``--only =spec --items=model_delay_ratio`` in a patched copy, and the
+  clean row by ``--items=model_agreement``. A comma list in ``--items`` judged nothing.
+- A fault whose bench crashes is no catch. The first slip tried for the model, a narrow
+  cascode-bias diode in hr_bias, left the n pair with no gain near VDD, so the transistors
+  never switched there and the model bench stopped without a figure.
+
 KLayout
 -------
 
@@ -87,6 +100,17 @@ ngspice control language
   and ``--samples 0`` for nominal work.
 - A node inside a subcircuit can be named on an element line at the top level
   (``e1 out 0 xcomp.gp 0 1``), which the delay bench uses for its probe copies.
+- A vector made by ``let`` or ``meas`` belongs to the plot that is current, and the next
+  analysis makes a new plot current, so ``$&name`` then finds nothing. The model bench echoes
+  each value, or copies it into a variable (``set vos = "$&vos_v"``), before the next analysis.
+- ``c`` is a built-in constant (the speed of light), so ``let c = ...`` followed by
+  ``$&c`` prints 2.99792e8.
+- A source with both a DC value and a PWL (``dc {vdd} pwl(0 0 100n {vdd})``) starts a
+  transient from its DC value, with the note "dc value used for op instead of transient
+  time=0 value". The model bench's fold run sets the DC values back to the ramps' time-zero
+  values before its transient.
+- ``save`` limits the vectors of operating points too: ``v(vdd)`` after ``op`` is not
+  there unless saved.
 
 OpenROAD flow
 -------------
@@ -124,9 +148,11 @@ The counter bench runs cocotb 2.1.0 with Icarus 13 through ``cocotb_tools.runner
   fails collection wherever cocotb is not installed. The cases are in
   ``tests/cocotb/counter_cases.py``.
 
-signoff
--------
+Icarus Verilog
+--------------
 
-- ``signoff run --only faults`` first reruns every spec row on a clean copy, four jobs at a
-  time and the offset's 40 samples included, before it plants any fault. To try one fault,
-  apply its patch to a scratch copy and run ``signoff sim`` on its bench there.
+- Icarus 13 stops on an unpacked array parameter ("sorry: unpacked array parameters are not
+  supported yet"), so the model's tables over VCM are seventeen scalar parameters each,
+  read through a ``case``.
+- ``table`` and ``expect`` are SystemVerilog keywords. Used as names they give a cascade
+  of syntax errors that also reaches files compiled after the one at fault.
