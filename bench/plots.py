@@ -140,9 +140,12 @@ def plot_offset(runs, made, out):
     values = offset_samples(runs, "tt")
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
     labels = {"lo": "VCM = 0.1 V", "mid": "VCM = VDD/2", "hi": "VCM = VDD - 0.1 V"}
+    every = [value for key in labels for value in values[key]]
+    low, high = min(every), max(every)
+    edges = [low + (high - low) * i / 16 for i in range(17)]
     for key, label in labels.items():
         sigma = statistics.stdev(values[key])
-        axes.hist(values[key], bins=12, histtype="step", linewidth=1.5,
+        axes.hist(values[key], bins=edges, histtype="step", linewidth=1.5,
                   label=f"{label}, sigma {sigma:.2f} mV")
     axes.set_xlabel("input offset (mV)")
     axes.set_ylabel("samples")
