@@ -160,6 +160,21 @@ def vcm_table(runs):
                         rows)
 
 
+def model_table(run):
+    figures = read_figures(run / "spec" / "model" / "tt" / "command.log")
+    try:
+        rows = [[view] + [f"{figures[f'{prefix}_{vcm}_ns']:.3f}" for vcm in ("lo", "mid", "hi")]
+                + [f"{figures[f'{prefix}_ratio']:.3f}"]
+                for view, prefix in (("model", "tpd"), ("transistors", "tran"))]
+        error = figures["err_pct"]
+    except KeyError as missing:
+        raise RecordError(f"model: {missing} not printed") from None
+    return (f"The model's delay at mid-rail is {error:+.1f}% against the transistors' "
+            f"(model_agreement, within 15%).\n\n"
+            + simple_table(["Delay, worse edge (ns)", "VCM = 0.1 V", "VCM = VDD/2", "VCM = VDD - 0.1 V",
+                            "Ratio"], rows))
+
+
 FLOW_REPORT = Path("logs") / "ihp-sg13g2" / "hr_counter" / "base" / "6_report.json"
 FLOW_KEYS = {"die": "finish__design__die__area", "core": "finish__design__core__area",
              "cells": "finish__design__instance__count__stdcell",
@@ -225,6 +240,8 @@ def main():
         body = (f"make characterise at commit {stamp.read_text().strip()}, bench vcm_sweep, worse "
                 f"edge over the eleven common modes:\n\n{vcm_table(args.characterise)}")
         text = replace_section(text, body, "vcm")
+        body = f"{args.made}, model bench at tt:\n\n{model_table(args.run)}"
+        text = replace_section(text, body, "model")
         body = flow_text(args.run, args.flow)
         DOC.write_text(replace_section(text, body, "flow"))
     except RecordError as error:

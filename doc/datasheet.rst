@@ -166,6 +166,36 @@ waits for the window flag to return from the OUT domain. A dead loop reads 0 wit
 four CLK cycles. A loop that stops after returning the flag leaves DONE low until the next
 MEAS or RST_N.
 
+Model
+-----
+
+``model/homrail.sv`` is a real-number SystemVerilog model of the macro with the same ports,
+for chip simulations in Icarus. It instantiates the counter's RTL on its own OUT. OUT follows
+the sign of INP - INN, less the systematic offset, after a delay worked out for each edge:
+
+    t_pd = tau_in ln(1 + Vud/Vod) + C dV / I(Vod) + t_fold(VCM) + t_out
+
+Here I(V) = Itail tanh(gm V / Itail) is the current that the pairs steer into the fold, dV is
+the smaller of I(Vud) R and the clamp swing at the fold output, t_fold is the delay with which
+that current reaches the output node, and t_out is the output path from the first inverter
+to OUT. gm, Itail and t_fold are tables over VCM. Every parameter comes from block runs of the
+model bench (``bench/model.py``) at the same corner, and ``make model`` writes the tt values
+to ``model/homrail_tt.svh``. EN low holds OUT low, OUT is valid after the enable time, and TM
+closes the loop through the step of k VDD, so the model oscillates with a half-period of one
+delay.
+
+.. section: model
+.. section: model end
+
+At tt the output path is about 2.5 ns of the 4.5 ns delay, which is why the delay moves
+much less than the summed gm does. The model's own ratio over VCM stays below the
+transistors', because the clamp swings, the fold node and the output path are read at
+mid-rail only, so the model is within about 6% of the transistors at each of the three common
+modes and no closer. It leaves IBIAS and the supply levels aside, except VDD in the test
+loop's step. Its test loop is closed at OUT, so in test mode it counts fewer periods than the
+transistors, whose loop is closed before the level-down (109 against 129 at tt, 40 MHz CLK,
+in the counter bench and the testmode bench of the run above).
+
 Layout
 ------
 
@@ -208,3 +238,19 @@ File                              Use
                                   simulations in Icarus
 ``rtl/hr_counter.sv``             the counter, which the model instantiates
 ================================  ==============================================================
+
+Open items
+----------
+
+These are listed in ``signoff/pending`` with their best figures, and none of them is a row of
+the specification:
+
+- The stretch delay of 6 ns is missed at ss_hot (6.95 ns). Seven sizings of the fold sinks and
+  cascodes are recorded in the design failures, and the one that met it raised the offset sigma
+  to 4.74 mV.
+- The stretch offset sigma of 3 mV is missed at VCM = 0.1 V and VDD/2 (3.07 and 3.05 mV).
+- Our own gm-spread limit of 1.15 is missed at the crossing fs_cold (1.152).
+
+The other analog blocks are not drawn yet, so the macro has no top-level layout and no total
+area. The model's output path delay does not move with overdrive or VCM, and OUT is not
+blanked between EN rising and the end of the enable time.

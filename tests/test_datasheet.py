@@ -125,3 +125,18 @@ def test_flow_text_missing_metric_fails(tmp_path):
     write_flow(tmp_path / "run", tmp_path / "flow", metrics)
     with pytest.raises(datasheet.RecordError):
         datasheet.flow_text(tmp_path / "run", tmp_path / "flow")
+
+
+def test_model_table_known_figures(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(
+        "err_pct = 4.3279\ntpd_lo_ns = 4.692\ntpd_mid_ns = 4.669\ntpd_hi_ns = 5.099\n"
+        "tran_lo_ns = 4.4533\ntran_mid_ns = 4.4753\ntran_hi_ns = 5.2586\ntpd_ratio = 1.094\n"
+        "tran_ratio = 1.1808\n")
+    text = datasheet.model_table(tmp_path)
+    assert "+4.3%" in text
+    assert "model                   4.692        4.669        5.099              1.094" in text
+    (folder / "command.log").write_text("err_pct = -4.3\n")
+    with pytest.raises(datasheet.RecordError):
+        datasheet.model_table(tmp_path)
