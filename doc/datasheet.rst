@@ -102,11 +102,14 @@ the product's in both.
 .. section: vcm
 .. section: vcm end
 
-The loop holds the delay flat to within about 2% from 0.1 V to about 1.9 V, where the fixed
-tail runs 5 to 7% faster because both pairs conduct at full current. The larger step sits at
-the handover to the n pair alone, above about 2 V, where both versions slow by about 15%.
-That step comes from the folded cascode's path for the n pair rather than from the summed
-gm, so the loop is worth a flat delay below the handover and little above it.
+Below about 1.9 V the loop holds the delay within 3% (4.45 to 4.56 ns at tt), where the
+fixed tail runs up to 5% faster at tt and 7% at ss_hot, because both pairs then conduct at full
+current. Above about 2 V, where the n pair works alone, both versions slow by about 15%. The
+summed gm there is within 6% of its mid-range value (bench gm), so that step is not set by the
+gm. The model bench's block runs show part of its cause: the delay with which the pairs'
+current reaches the fold output rises from 0.61 ns below 1.9 V to 0.95 ns above 2.4 V at tt.
+The loop is therefore worth a flat delay below the handover, and it brings the ratio over the
+sweep from about 1.25 to 1.18.
 
 Delay against overdrive
 -----------------------

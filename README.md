@@ -274,6 +274,9 @@ Other targets, none of them run in CI:
 | `make flow` | the counter through the kit's OpenROAD flow into `build/flow/`, then its route and slack figures |
 | `make flow-png` | writes `doc/counter_layout.png` from the flow's GDS |
 | `make testmode-cells` | the testmode bench with the counter in kit cells at tt (about half an hour) |
+| `make characterise` | the datasheet sweeps (delay against VCM with the fixed-tail fixture, delay against overdrive, gm, offset samples) into `build/characterise/` |
+| `make plots` | the datasheet's plots in `doc/` from those sweeps (`PLOT_PYTHON` must have matplotlib) |
+| `make datasheet` | the datasheet's tables from a whole signoff run (`SIGNOFF_RUN`, named by `RUN_NAME`) and the sweeps |
 
 ## Tools
 
@@ -310,10 +313,12 @@ finds it.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top levels in `homrail.spice` |
-| `bench/` | ngspice decks, one a row family, `measure.py` for the waveform measures, and the crossings and mismatch records |
+| `bench/` | ngspice decks, one a row family, `measure.py` for the waveform measures, the model and counter bench drivers, the crossings and mismatch records, the datasheet sweeps (typed out by `sweeps.py`) with the fixed-tail fixture in `fixtures/`, and the datasheet's plot and table writers |
 | `layout/` | the Magic Tcl scripts of the core, the rule script and the picture script |
 | `model/` | the real-number model, its generated tt parameters and their generator |
+| `flow/` | the counter's OpenROAD configuration, SDC, run script, slack script, report reader and picture script |
 | `rtl/` | the counter in SystemVerilog, its Yosys script, the netlist writer and the co-simulation wrapper |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements, the model and its bench, the rule script, the counter bench's driver and the co-simulated counter, the counter's reset test, its cocotb bench and the planted faults |
-| `doc/` | the design review table, the design failures, the crossings, the layout notes and the tool notes |
+| `xschem/` | the macro's symbol for integrators |
+| `doc/` | the datasheet and its plots, the design review table, the design failures, the crossings, the layout notes and the tool notes |
