@@ -161,6 +161,29 @@ OUT high during power-up
    the EN pin itself now gates the OUT driver in the VDDL domain, and the same run then
    counts no decision error.
 
+Model
+-----
+
+A linear RC at the fold output
+   vo's resistance at the threshold is 33 kOhm, set by the two idling clamps, and its
+   capacitance is 39 fF. Taken as a linear RC, a hand calculation from the model bench's fold
+   run gave a rising delay about 17% short at tt (3.46 ns against 4.18 ns on the
+   transistors). This was a calculation, not a bench run. In the model, R now only limits how
+   far the underdrive pushes vo, and vo slews at C dV / I.
+
+The mirror's time constant alone missed the VCM dependence
+   The fold mirror gate's time constant was 0.54 ns at mid-rail and 0.94 ns near VDD. With
+   half of it as the fold's delay, the model bench read -3.2% at mid-rail but -12% near VDD at
+   tt (model ratio 1.065 against 1.181). The model now takes the fold current's own measured
+   delay at vo (0.61 ns and 0.96 ns), which gave +4.3% at mid-rail and -3.0% near VDD.
+
+A first model fault that the bench could not judge
+   The first slip planted for the model, xmcp2 in hr_bias drawn 0.5 um wide, left the n pair
+   without drain headroom (gm 24 uS at 3.2 V in the gm run). The transistors never switched
+   near VDD and the model bench stopped without a figure, which is no catch. Widths of 0.7 and
+   1 um left gm at 178 and 317 uS, too little to move the model past 1.4. The slip planted
+   now is a wide n-tail diode (xmnd) in hr_gmeq, in the schematic and the layout script.
+
 Counter
 -------
 
