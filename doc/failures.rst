@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each note gives what failed in a simulation, why, and what we changed. Notes under the
-first headings come from closing the five corners and drawing the core, the rest from the
-first cut. All were seen on the schematic at tt unless a corner or view is named.
+Each note gives what failed in a simulation, why, and what we changed. Notes under Corners
+come from closing the five corners and drawing the core, those under Model and Counter from
+the model bench and the cocotb counter bench, and the rest from the first cut. All were seen
+on the schematic at tt unless a corner or view is named.
 
 Corners
 -------
