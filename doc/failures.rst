@@ -175,7 +175,7 @@ A linear RC at the fold output
 The mirror's time constant alone missed the VCM dependence
    The fold mirror gate's time constant was 0.54 ns at mid-rail and 0.94 ns near VDD. With
    half of it as the fold's delay, the model bench read -3.2% at mid-rail but -12% near VDD at
-   tt (model ratio 1.065 against 1.181). The model now takes the fold current's own measured
+   tt on the extracted core (model ratio 1.065 against 1.181). The model now takes the fold current's own measured
    delay at vo (0.61 ns and 0.96 ns), which gave +4.3% at mid-rail and -3.0% near VDD.
 
 A first model fault that the bench could not judge
