@@ -226,12 +226,16 @@ the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other blo
 
 .. section: crossings end
 
-Every block works at every crossing, and every locked row holds there. Two of our own figures
-miss:
+In the run above every block works at every crossing, and every locked row holds there. Two
+of our own figures missed:
 
-- The gm spread is 1.152 at fs_cold against our 1.15. A lower n tail clamp moved the miss to
-  sf_cold in a scratch run, since the skewed processes shift the n pair's gm against the p
-  pair's further than the loop corrects. The case is listed in ``signoff/pending``.
+- The gm spread was 1.152 at fs_cold against our 1.15. The tables above are from before the
+  M3 offset current was lowered from about 0.7 to 0.67 uA (xmoff 7.3 um long, see "gm spread
+  at the skewed cold crossings" in the design failures). After that change the gm bench alone
+  was run again at every crossing and at the lock's five corners (``signoff sim``, extracted
+  core), and the spread met 1.15 everywhere: 1.146 at fs_cold and 1.147 at sf_cold, the two
+  closest. ``make crossings`` was not run again, so the loop, delay and enable rows above
+  were not repeated at the crossings.
 - The stretch delay (6 ns) misses wherever ss_hot's does, at the hot crossings with slow
   pMOS or low supply, up to 6.95 ns at ss_hot_bcs. It is a stretch row and gates nothing.
 
@@ -361,4 +365,5 @@ Under mismatch the delay ratio at tt reached 1.399 in one sample of 40, against 
 specification's 1.4 on nominal devices, and the longest delay of any sample was 7.2 ns. An
 offset of a few mV takes a fair part of a 20 mV overdrive, so the delay rows are only as
 robust as the offset. The gm spread exceeds our 1.15 in some samples (up to 1.203), which
-the nominal row does not see.
+the nominal row does not see. The mismatch run is from before the M3 offset change and was
+not repeated.

@@ -60,9 +60,9 @@ gm bench with ideal fold nodes
 
 Square-root loop that overshot in the handover
    The pairs' gm goes roughly as I^0.65 here, not as the square root, and In rose about
-   8 uA early, which gave a 12 to 21 % bump in the summed gm. The M3 offset current is now
-   about 0.7 uA (xmoff 7 um long), M4 is 2 um wide and the n tail clamp is 65 uA. The
-   largest spread is 1.134 at ff_cold on the schematic.
+   8 uA early, which gave a 12 to 21 % bump in the summed gm. The M3 offset current was set
+   to about 0.7 uA (xmoff 7 um long, lowered later for the crossings), M4 to 2 um wide and
+   the n tail clamp to 65 uA. The largest spread was then 1.134 at ff_cold on the schematic.
 
 Margin probes lost on the extracted core
    The delay bench read the p pair's VDS and VDSsat from its devices, which are renumbered
@@ -70,6 +70,34 @@ Margin probes lost on the extracted core
    copies one finger of each side, held at the pair's own terminal voltages by buffers that
    draw nothing from the macro, and reads the margin from the copy. On the schematic the
    copy and the pair's own device gave the same 188.3 mV at tt.
+
+gm spread at the skewed cold crossings
+   ``make crossings`` put the gm spread at 1.152 at fs_cold (fs, 3.6 V, -40 C) against our
+   1.15, with sf_cold at 1.145 (extracted core). At fs_cold the smallest gm is a dip where
+   Ip has fallen by 7 uA before In starts, and the largest is the bump that follows. At
+   sf_cold the n-pair end is 6 % below the p-pair end, and that end against the same bump
+   sets the spread. The loop sets In through the Kn/Kp of its own devices, which moves the
+   wrong way for the pairs' gm at the skewed processes, so a change of the loop trades
+   fs_cold against sf_cold. Two changes of one size each were tried:
+
+   ===  =========================================  ============  =======  =============  ========================
+   Try  Change                                     fs_cold       sf_cold  Worst lock     Run, view
+   ===  =========================================  ============  =======  =============  ========================
+   1    lower n tail clamp                         not recorded  1.160    not recorded   scratch run, schematic
+   2    xmoff 7.3 um long instead of 7 um, offset  1.146         1.147    1.139 ss_cold  gm at 15 corners,
+        about 0.67 uA instead of 0.7                                                     extracted core
+   ===  =========================================  ============  =======  =============  ========================
+
+   A smaller offset lets In start earlier, which lifts the fs_cold dip from 359.5 to
+   363.2 uS, and it raises the bump by 2 uS and the n end at sf_cold by 1.4 uS. The length
+   came from a square-law fit of In against Ip to the baseline gm curves of the fifteen
+   corners on the schematic, which put the best single change of the offset near 0.67 uA.
+   Try 2 is the design. The gm spread now meets 1.15 at the lock's five corners and at every corner of
+   ``bench/crossings.toml``, but by less than 0.004 at fs_cold and sf_cold.
+   ``signoff run signoff/core.toml`` passed (DRC, LVS, extraction, gm at five corners), the
+   phase margin of the loop is 59.8 deg at tt and 59.4 deg at ss_cold, and the delay bench
+   gave a worst delay of 5.23 ns and a ratio of 1.191 at ss_cold, and 5.26 ns and 1.181 at tt
+   (each ``signoff sim``, extracted core). A third change was not needed and was not made.
 
 Input stage and equalizer
 -------------------------

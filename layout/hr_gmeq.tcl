@@ -8,7 +8,7 @@ set size(ib)   {pmos  7      2     1   2}
 set size(cli)  {pmos  3.5    2     1   1}
 set size(clo)  {pmos  3.5    2     1   1}
 set size(id)   {pmos  1.75   2     1   1}
-set size(off)  {pmos  1.75   7     1   1}
+set size(off)  {pmos  1.75   7.3   1   1}
 set size(rd)   {pmos  2      2     1   1}
 set size(pd)   {pmos  7      1     1   1}
 set size(pm)   {pmos  7      1     1   1}

@@ -58,7 +58,7 @@ xm3b dn y vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  
 * N TAIL MIRROR AND CLAMP
 * M3 carries a small offset more than the mirror. A larger one holds In off too long as Ip falls and
 * leaves a gm dip, since the pairs run nearer moderate inversion than square law.
-xmoff dn pbias vdd vdd sg13_hv_pmos w=1.75u l=7u as=0.595p ad=0.595p ps=4.18u pd=4.18u   $ about 0.7 uA offset, long quarter unit, sets where In starts
+xmoff dn pbias vdd vdd sg13_hv_pmos w=1.75u l=7.3u as=0.595p ad=0.595p ps=4.18u pd=4.18u   $ about 0.67 uA offset, long quarter unit, sets where In starts
 xmcli sn pbias vdd vdd sg13_hv_pmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u   $ half unit, matches the clamp drop
 xmpd dn dn sn vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u            $ at most 5 uA
 xmclo so pbias vdd vdd sg13_hv_pmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u   $ clamp, half unit, 5 uA
