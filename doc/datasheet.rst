@@ -245,14 +245,13 @@ File                              Use
 Open items
 ----------
 
-These are listed in ``signoff/pending`` with their best figures, and none of them is a row of
-the specification:
+Two stretch rows of the specification are missed. Both are listed in ``signoff/pending`` with
+their recorded attempts. A stretch row is printed and gates nothing.
 
 - The stretch delay of 6 ns is missed at ss_hot (6.95 ns). Seven sizings of the fold sinks and
   cascodes are recorded in the design failures, and the one that met it raised the offset sigma
   to 4.74 mV.
 - The stretch offset sigma of 3 mV is missed at VCM = 0.1 V and VDD/2 (3.07 and 3.05 mV).
-- Our own gm-spread limit of 1.15 is missed at the crossing fs_cold (1.152).
 
 The other analog blocks are not drawn yet, so the macro has no top-level layout and no total
 area. The model's output path delay does not move with overdrive or VCM, and OUT is not
