@@ -156,3 +156,15 @@ Icarus Verilog
   read through a ``case``.
 - ``table`` and ``expect`` are SystemVerilog keywords. Used as names they give a cascade
   of syntax errors that also reaches files compiled after the one at fault.
+
+make and the records
+--------------------
+
+- Two make targets started at once that both need ``rtl`` (``make model`` and
+  ``make crossings``) race on ``build/rtl/hr_counter.spice.tmp``, and one stops with "cannot
+  stat". Build ``rtl`` first, or start the second target after the first has passed it.
+- A ``meas`` result printed by ngspice itself (``vcm_at0  =  1e-01``) has more than one space
+  around the equals sign, so the record scripts' figure pattern skips it. The sweep decks
+  print the figures they need with ``echo``.
+- matplotlib is not on the machine and CI does not install it. ``make plots`` takes
+  ``PLOT_PYTHON``, a Python that has it (a venv with ``pip install matplotlib``).
