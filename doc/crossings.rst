@@ -19,7 +19,7 @@ The corners are in ``bench/crossings.toml``. Each block is covered by its shorte
 
 .. section: crossings
 
-`make crossings` on 2026-12-25, commit 9834643: each bench at each corner of
+`make crossings` on 2026-12-25, commit 1060a13: each bench at each corner of
 ``bench/crossings.toml`` as one run of ``signoff sim``, nominal devices, on
 the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other block. A status is signoff's own verdict on the row, and signoff words it
 "on the schematic" whenever any block of the run is a schematic.
@@ -34,45 +34,45 @@ the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other blo
      - gm_min_us
      - in_hi_ua
    * - ff_hot_lowv
-     - 1.09 (met)
-     - 272.2
-     - 58.41
+     - 1.092 (met)
+     - 273.2
+     - 58.8
    * - ss_hot_bcs
      - 1.098 (met)
-     - 255.5
-     - 55.68
+     - 256.5
+     - 56.06
    * - ss_cold_bcs
-     - 1.137 (met)
-     - 339.2
-     - 54.22
+     - 1.139 (met)
+     - 340.6
+     - 54.59
    * - ff_cold_wcs
-     - 1.13 (met)
-     - 377.7
-     - 61.49
+     - 1.125 (met)
+     - 381.3
+     - 61.87
    * - ff_hot_wcs
-     - 1.083 (met)
-     - 282.9
-     - 61.53
+     - 1.077 (met)
+     - 286
+     - 61.92
    * - sf_hot
-     - 1.122 (met)
-     - 258.5
-     - 55.82
+     - 1.119 (met)
+     - 259.5
+     - 56.21
    * - sf_cold
-     - 1.145 (met)
-     - 361.1
-     - 58.32
+     - 1.147 (met)
+     - 362.5
+     - 58.7
    * - fs_hot
-     - 1.098 (met)
-     - 263.3
-     - 58.17
+     - 1.092 (met)
+     - 266.2
+     - 58.56
    * - fs_cold
-     - 1.152 (missed)
-     - 359.5
-     - 61.02
+     - 1.146 (met)
+     - 363.2
+     - 61.4
    * - ss_cold_highv
-     - 1.126 (met)
-     - 355.2
-     - 57.99
+     - 1.127 (met)
+     - 356.6
+     - 58.37
 
 ``loop``
 
@@ -82,25 +82,25 @@ the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other blo
    * - Corner
      - equalizer_stability
    * - ff_hot_lowv
-     - 59.77 deg (met)
+     - 59.85 deg (met)
    * - ss_hot_bcs
-     - 60.82 deg (met)
+     - 60.87 deg (met)
    * - ss_cold_bcs
-     - 59.35 deg (met)
+     - 59.41 deg (met)
    * - ff_cold_wcs
-     - 60.41 deg (met)
+     - 60.57 deg (met)
    * - ff_hot_wcs
-     - 60.14 deg (met)
+     - 60.25 deg (met)
    * - sf_hot
-     - 59.68 deg (met)
+     - 59.73 deg (met)
    * - sf_cold
-     - 59.67 deg (met)
+     - 59.77 deg (met)
    * - fs_hot
-     - 60.08 deg (met)
+     - 60.16 deg (met)
    * - fs_cold
-     - 60.53 deg (met)
+     - 60.7 deg (met)
    * - ss_cold_highv
-     - 59.8 deg (met)
+     - 59.91 deg (met)
 
 ``delay``
 
@@ -117,7 +117,7 @@ the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other blo
      - tpd_max_ns
    * - ff_hot_lowv
      - 5.407 ns (met)
-     - 5.434 ns (met)
+     - 5.433 ns (met)
      - 6.215 ns (met)
      - 1.149 (met)
      - 6.215 ns (missed)
@@ -126,11 +126,11 @@ the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other blo
    * - ss_hot_bcs
      - 6.009 ns (met)
      - 6.107 ns (met)
-     - 6.947 ns (met)
+     - 6.945 ns (met)
      - 1.156 (met)
-     - 6.947 ns (missed)
+     - 6.945 ns (missed)
      - 1.156 (met)
-     - 6.947
+     - 6.945
    * - ss_cold_bcs
      - 4.421 ns (met)
      - 4.479 ns (met)
@@ -141,35 +141,35 @@ the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other blo
      - 5.228
    * - ff_cold_wcs
      - 3.627 ns (met)
-     - 3.632 ns (met)
-     - 4.386 ns (met)
-     - 1.209 (met)
-     - 4.386 ns (met)
-     - 1.209 (met)
-     - 4.386
+     - 3.631 ns (met)
+     - 4.388 ns (met)
+     - 1.21 (met)
+     - 4.388 ns (met)
+     - 1.21 (met)
+     - 4.388
    * - ff_hot_wcs
      - 5.075 ns (met)
      - 5.082 ns (met)
-     - 5.915 ns (met)
+     - 5.917 ns (met)
      - 1.166 (met)
-     - 5.915 ns (met)
+     - 5.917 ns (met)
      - 1.166 (met)
-     - 5.915
+     - 5.917
    * - sf_hot
      - 5.733 ns (met)
      - 5.776 ns (met)
-     - 6.58 ns (met)
-     - 1.148 (met)
-     - 6.58 ns (missed)
-     - 1.148 (met)
-     - 6.58
+     - 6.578 ns (met)
+     - 1.147 (met)
+     - 6.578 ns (missed)
+     - 1.147 (met)
+     - 6.578
    * - sf_cold
      - 3.871 ns (met)
      - 3.879 ns (met)
      - 4.642 ns (met)
-     - 1.206 (met)
+     - 1.205 (met)
      - 4.642 ns (met)
-     - 1.206 (met)
+     - 1.205 (met)
      - 4.642
    * - fs_hot
      - 5.625 ns (met)
@@ -182,19 +182,19 @@ the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other blo
    * - fs_cold
      - 3.813 ns (met)
      - 3.823 ns (met)
-     - 4.599 ns (met)
-     - 1.206 (met)
-     - 4.599 ns (met)
-     - 1.206 (met)
-     - 4.599
+     - 4.601 ns (met)
+     - 1.207 (met)
+     - 4.601 ns (met)
+     - 1.207 (met)
+     - 4.601
    * - ss_cold_highv
-     - 4.156 ns (met)
+     - 4.157 ns (met)
      - 4.172 ns (met)
-     - 4.951 ns (met)
-     - 1.194 (met)
-     - 4.951 ns (met)
-     - 1.194 (met)
-     - 4.951
+     - 4.952 ns (met)
+     - 1.193 (met)
+     - 4.952 ns (met)
+     - 1.193 (met)
+     - 4.952
 
 ``enable``
 
@@ -206,36 +206,32 @@ the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other blo
    * - ff_hot_lowv
      - 223.6 ns (met)
    * - ss_hot_bcs
-     - 239.1 ns (met)
+     - 239.2 ns (met)
    * - ss_cold_bcs
      - 224.7 ns (met)
    * - ff_cold_wcs
      - 211.8 ns (met)
    * - ff_hot_wcs
-     - 226.8 ns (met)
+     - 226.9 ns (met)
    * - sf_hot
      - 231.3 ns (met)
    * - sf_cold
-     - 216.8 ns (met)
+     - 216.9 ns (met)
    * - fs_hot
      - 231.2 ns (met)
    * - fs_cold
      - 219.2 ns (met)
    * - ss_cold_highv
-     - 228 ns (met)
+     - 228.1 ns (met)
 
 .. section: crossings end
 
-In the run above every block works at every crossing, and every locked row holds there. Two
-of our own figures missed:
+Every block works at every crossing, and every locked row holds there. The gm spread, which
+missed our 1.15 at fs_cold (1.152) before the M3 offset current was lowered from about 0.7 to
+0.67 uA (xmoff 7.3 um long, see "gm spread at the skewed cold crossings" in the design
+failures), now meets it everywhere, with 1.146 at fs_cold and 1.147 at sf_cold the closest.
+One of our own figures misses:
 
-- The gm spread was 1.152 at fs_cold against our 1.15. The tables above are from before the
-  M3 offset current was lowered from about 0.7 to 0.67 uA (xmoff 7.3 um long, see "gm spread
-  at the skewed cold crossings" in the design failures). After that change the gm bench alone
-  was run again at every crossing and at the lock's five corners (``signoff sim``, extracted
-  core), and the spread met 1.15 everywhere: 1.146 at fs_cold and 1.147 at sf_cold, the two
-  closest. ``make crossings`` was not run again, so the loop, delay and enable rows above
-  were not repeated at the crossings.
 - The stretch delay (6 ns) misses wherever ss_hot's does, at the hot crossings with slow
   pMOS or low supply, up to 6.95 ns at ss_hot_bcs. It is a stretch row and gates nothing.
 
