@@ -230,7 +230,7 @@ Every block works at every crossing, and every locked row holds there. The gm sp
 missed our 1.15 at fs_cold (1.152) before the M3 offset current was lowered from about 0.7 to
 0.67 uA (xmoff 7.3 um long, see "gm spread at the skewed cold crossings" in the design
 failures), now meets it everywhere, with 1.146 at fs_cold and 1.147 at sf_cold the closest.
-One of our own figures misses:
+One figure misses, a stretch row of the specification:
 
 - The stretch delay (6 ns) misses wherever ss_hot's does, at the hot crossings with slow
   pMOS or low supply, up to 6.95 ns at ss_hot_bcs. It is a stretch row and gates nothing.
