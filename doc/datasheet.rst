@@ -102,14 +102,15 @@ the product's in both.
 .. section: vcm
 .. section: vcm end
 
-Below about 1.9 V the loop holds the delay within 3% (4.45 to 4.56 ns at tt), where the
-fixed tail runs up to 5% faster at tt and 7% at ss_hot, because both pairs then conduct at full
-current. Above about 2 V, where the n pair works alone, both versions slow by about 15%. The
-summed gm there is within 6% of its mid-range value (bench gm), so that step is not set by the
-gm. The model bench's block runs show part of its cause: the delay with which the pairs'
-current reaches the fold output rises from 0.61 ns below 1.9 V to 0.95 ns above 2.4 V at tt.
-The loop is therefore worth a flat delay below the handover, and it brings the ratio over the
-sweep from about 1.25 to 1.18.
+With the loop, the delay below about 1.9 V stays within 3% at every corner (4.45 to 4.56 ns
+at tt). The fixed tail moves it there by up to 10% either way. It is 5 to 7% faster at tt,
+ss_hot, ss_cold and ff_hot, where both pairs conduct at full current, and up to 10% slower at
+ff_cold near 2.1 V. Above about 2 V, where the n pair works alone, both versions slow by 14 to
+21%. The summed gm there is within 6% of its mid-range value at tt (bench gm), so that step is
+not set by the gm. The model bench's block runs show part of its cause: the delay with which
+the pairs' current reaches the fold output rises from 0.61 ns below 1.9 V to 0.95 ns above
+2.4 V at tt. The loop is therefore worth a flat delay below the handover, and at every corner
+it brings the ratio over the sweep down from 1.24 to 1.27 with the fixed tail to 1.16 to 1.21.
 
 Delay against overdrive
 -----------------------
@@ -140,9 +141,9 @@ square-root loop settle, and OUT is valid within the enable time of the table ab
 OUT can toggle before it is valid. In the enable bench of the run above, OUT made one high
 pulse in each of the six cases (two extra edges a case) at every corner, whatever the input
 polarity. At tt it rose 125 to 140 ns after EN and fell about 60 ns later, and then settled
-to the input's sign. The pulse comes from the fold node and the inverters passing through
-their trip point while the bias comes up, and the OUT gate is released by EN at once. A
-system must ignore OUT for the enable time after EN rises.
+to the input's sign. The gate that holds OUT low is a NAND on EN itself in the VDDL domain, so
+OUT follows whatever the 3.3 V path does while the bias comes up. The bench does not show
+which node passes its trip point. A system must ignore OUT for the enable time after EN rises.
 
 Test mode
 ---------
@@ -165,8 +166,8 @@ specification holds that error within 20%.
 
 COUNT is 12 bits wide, so CLK down to 5 MHz still counts the fastest rated loop
 (375 MHz, 2,400 counts) without OVF. A loop slower than CLK/2 is counted in full, and DONE
-waits for the window flag to return from the OUT domain. A dead loop reads 0 with DONE after
-four CLK cycles. A loop that stops after returning the flag leaves DONE low until the next
+waits for the window flag to return from the OUT domain. A dead loop reads 0, and DONE rises
+four CLK cycles after the window closes. A loop that stops after returning the flag leaves DONE low until the next
 MEAS or RST_N.
 
 Model
