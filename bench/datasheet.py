@@ -4,11 +4,12 @@ import argparse
 import csv
 import json
 import math
+import textwrap
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from crossings import RecordError, read_figures  # noqa: E402
+from crossings import FIGURE_LINE, RecordError, read_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc" / "datasheet.rst"
@@ -72,6 +73,25 @@ def read_values(path):
     return values
 
 
+def bench_figures(folder):
+    """Figures of a deck's log and of its post script's log; one of them may print none."""
+    figures = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if not path.is_file():
+            continue
+        text = path.read_text(errors="replace")
+        if any(datasheet_line(line) for line in text.splitlines()):
+            figures.update(read_figures(path))
+    if not figures:
+        raise RecordError(f"{folder}: no figures printed")
+    return figures
+
+
+def datasheet_line(line):
+    return FIGURE_LINE.match(line.strip()) is not None
+
+
 def spread(by_corner):
     """(least, typical, greatest) over the corners present; typical is tt."""
     if "tt" not in by_corner:
@@ -94,11 +114,7 @@ def collect(run):
             _, bench, figure = source
             by_corner = {}
             for corner in CORNERS:
-                log = run / "spec" / bench / corner / "run.log"
-                post = run / "spec" / bench / corner / "post.log"
-                figures = read_figures(log)
-                if figure not in figures and post.is_file():
-                    figures.update(read_figures(post))
+                figures = bench_figures(run / "spec" / bench / corner)
                 if figure not in figures:
                     raise RecordError(f"{bench} at {corner}: {figure} not printed")
                 by_corner[corner] = figures[figure]
@@ -182,7 +198,7 @@ FLOW_KEYS = {"die": "finish__design__die__area", "core": "finish__design__core__
              "utilisation": "finish__design__instance__utilization"}
 
 
-def flow_text(run, flow):
+def flow_text(run, flow, made="run above"):
     figures = {}
     log = run / "spec" / "flow" / "tt" / "command.log"
     for name, value in read_figures(log).items():
@@ -200,12 +216,13 @@ def flow_text(run, flow):
         raise RecordError(f"flow report {report}: {error}") from None
     rows = [[corner, f"{figures[f'setup_slack_{corner}_ns']:.3f}",
              f"{figures[f'hold_slack_{corner}_ns']:.3f}"] for corner in ("slow", "fast")]
-    return (f"The counter is placed and routed by the kit's stock OpenROAD flow (CLK at 20 ns, OUT "
-            f"at 2.5 ns, a 5% derate, slow and fast corners). In the run above it takes "
+    return (textwrap.fill(
+            f"The counter is placed and routed by the kit's stock OpenROAD flow (CLK at 20 ns, OUT "
+            f"at 2.5 ns, a 5% derate, slow and fast corners). In the {made} it takes "
             f"{area['cells']:.0f} cells ({area['flops']:.0f} flip-flops) on a core of "
             f"{area['core']:.0f} um2 at {100 * area['utilisation']:.1f}% utilisation, in a die of "
-            f"{area['die']:.0f} um2, with {figures['route_violations']:.0f} routing violations.\n\n"
-            + simple_table(["Corner", "Setup slack (ns)", "Hold slack (ns)"], rows))
+            f"{area['die']:.0f} um2, with {figures['route_violations']:.0f} routing violations.", 96)
+            + "\n\n" + simple_table(["Corner", "Setup slack (ns)", "Hold slack (ns)"], rows))
 
 
 def replace_section(text, body, name="electrical"):
@@ -229,20 +246,21 @@ def main():
         args.flow = args.run.resolve().parents[2] / "build" / "flow"
     try:
         table = collect(args.run)
-        body = (f"{args.made}. Min and max span the five corners, and typ is tt. Rows run at tt "
-                f"alone give typ only.\n\n{rst_table(table)}")
+        body = textwrap.fill(f"{args.made}. Min and max span the five corners, and typ is tt. Rows run "
+                             f"at tt alone give typ only.", 96) + f"\n\n{rst_table(table)}"
         text = replace_section(DOC.read_text(), body)
         body = f"{args.made}, testmode bench:\n\n{testmode_table(args.run)}"
         text = replace_section(text, body, "testmode")
         stamp = args.characterise / "commit"
         if not stamp.is_file():
             raise RecordError(f"no {stamp}: run make characterise first")
-        body = (f"make characterise at commit {stamp.read_text().strip()}, bench vcm_sweep, worse "
-                f"edge over the eleven common modes:\n\n{vcm_table(args.characterise)}")
+        body = textwrap.fill(f"make characterise at commit {stamp.read_text().strip()}, bench vcm_sweep, "
+                             f"worse edge over the eleven common modes:", 96)
+        body += f"\n\n{vcm_table(args.characterise)}"
         text = replace_section(text, body, "vcm")
         body = f"{args.made}, model bench at tt:\n\n{model_table(args.run)}"
         text = replace_section(text, body, "model")
-        body = flow_text(args.run, args.flow)
+        body = flow_text(args.run, args.flow, args.made)
         DOC.write_text(replace_section(text, body, "flow"))
     except RecordError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -86,6 +86,154 @@ layout with capacitance, and every other block from its schematic with junction 
 estimated wire loads.
 
 .. section: electrical
+
+CI run of commit 5c792b7 (signoff run signoff/homrail.toml). Min and max span the five corners,
+and typ is tt. Rows run at tt alone give typ only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - View
+   * - Propagation delay, VCM = 0.1 V
+     - 3.621
+     - 4.453
+     - 6.02
+     - ns
+     - 10 max
+     - extracted core
+   * - Propagation delay, VCM = VDD/2
+     - 3.626
+     - 4.475
+     - 6.117
+     - ns
+     - 10 max
+     - extracted core
+   * - Propagation delay, VCM = VDD - 0.1 V
+     - 4.384
+     - 5.26
+     - 6.949
+     - ns
+     - 10 max
+     - extracted core
+   * - Delay ratio over the three VCMs
+     - 1.154
+     - 1.181
+     - 1.211
+     - 
+     - 1.4 max
+     - extracted core
+   * - Offset sigma, VCM = 0.1 V, 40 samples
+     - 
+     - 3.066
+     - 
+     - mV
+     - 5 max
+     - extracted core
+   * - Offset sigma, VCM = VDD/2, 40 samples
+     - 
+     - 3.052
+     - 
+     - mV
+     - 5 max
+     - extracted core
+   * - Offset sigma, VCM = VDD - 0.1 V, 40 samples
+     - 
+     - 2.924
+     - 
+     - mV
+     - 5 max
+     - extracted core
+   * - Systematic offset, largest of three VCMs
+     - 0.2724
+     - 0.2724
+     - 1.636
+     - mV
+     - 5 max
+     - extracted core
+   * - Hysteresis, VCM = VDD/2
+     - 0.9201
+     - 1.122
+     - 1.463
+     - mV
+     - 
+     - extracted core
+   * - Supply current, normal mode
+     - 
+     - 333.6
+     - 
+     - uA
+     - 400 max
+     - extracted core
+   * - Enable time, EN to valid OUT
+     - 211.7
+     - 224.7
+     - 239.2
+     - ns
+     - 1000 max
+     - extracted core
+   * - Extra OUT edges before valid, six cases
+     - 12
+     - 12
+     - 12
+     - 
+     - 
+     - extracted core
+   * - Test-mode COUNT, 40 MHz CLK, VCM = VDD/2
+     - 97
+     - 129
+     - 160
+     - 
+     - 
+     - extracted core
+   * - Test-mode delay error
+     - -11.41
+     - -7.709
+     - -4.739
+     - %
+     - -20 to 20
+     - extracted core
+   * - Summed gm, least over VCM
+     - 256.5
+     - 323.8
+     - 381.3
+     - uS
+     - 
+     - extracted core
+   * - Summed gm spread over VCM
+     - 1.079
+     - 1.105
+     - 1.139
+     - 
+     - 1.15 max
+     - extracted core
+   * - Equalizer phase margin, worst VCM
+     - 59.41
+     - 59.79
+     - 60.87
+     - deg
+     - 45 min
+     - extracted core
+   * - Decision errors, whole circuit
+     - 0
+     - 0
+     - 0
+     - 
+     - 0
+     - extracted core
+   * - Model delay error, VCM = VDD/2
+     - 
+     - 4.329
+     - 
+     - %
+     - -15 to 15
+     - model against extracted core
+
 .. section: electrical end
 
 Delay against common mode
@@ -100,6 +248,19 @@ out and the n tail held at I0 (60 uA) by six unit sinks. The p tail and its VCM 
 the product's in both.
 
 .. section: vcm
+
+make characterise at commit 11cfbc0, bench vcm_sweep, worse edge over the eleven common modes:
+
+=======  ============  ==========  ===============  ================
+Corner   Loop (ns)     Loop ratio  Fixed tail (ns)  Fixed-tail ratio
+=======  ============  ==========  ===============  ================
+tt       4.45 to 5.27  1.184       4.24 to 5.29     1.249
+ss_hot   6.02 to 6.97  1.157       5.62 to 6.98     1.242
+ss_cold  4.42 to 5.28  1.193       4.17 to 5.29     1.271
+ff_cold  3.62 to 4.39  1.212       3.46 to 4.40     1.271
+ff_hot   5.05 to 5.91  1.170       4.79 to 5.92     1.236
+=======  ============  ==========  ===============  ================
+
 .. section: vcm end
 
 With the loop, the delay below about 1.9 V stays within 3% at every corner (4.45 to 4.56 ns
@@ -138,12 +299,13 @@ EN is a 1.2 V input and is level-shifted to 3.3 V inside the macro. With EN low 
 is off and OUT is held low by a gate in the VDDL domain. After EN rises, the bias and the
 square-root loop settle, and OUT is valid within the enable time of the table above.
 
-OUT can toggle before it is valid. In the enable bench of the run above, OUT made one high
-pulse in each of the six cases (two extra edges a case) at every corner, whatever the input
-polarity. At tt it rose 125 to 140 ns after EN and fell about 60 ns later, and then settled
-to the input's sign. The gate that holds OUT low is a NAND on EN itself in the VDDL domain, so
-OUT follows whatever the 3.3 V path does while the bias comes up. The bench does not show
-which node passes its trip point. A system must ignore OUT for the enable time after EN rises.
+OUT can toggle before it is valid. In the enable bench of the CI run of commit 5c792b7, OUT
+made one high pulse in each of the six cases (two extra edges a case) at every corner,
+whatever the input polarity. At tt it rose 124 to 144 ns after EN and fell 52 to 67 ns later,
+and then settled to the input's sign (the bench's waveforms, read at VDDL/2). The gate that
+holds OUT low is a NAND on EN itself in the VDDL domain, so OUT follows whatever the 3.3 V
+path does while the bias comes up. The bench does not show which node passes its trip
+point. A system must ignore OUT for the enable time after EN rises.
 
 Test mode
 ---------
@@ -162,13 +324,26 @@ stage and reads low against the direct delay from the pins to OUT for the same s
 specification holds that error within 20%.
 
 .. section: testmode
+
+CI run of commit 5c792b7 (signoff run signoff/homrail.toml), testmode bench:
+
+=======  =====  ===================  =================  =========  ====================
+Corner   COUNT  Inferred delay (ns)  Direct delay (ns)  Error (%)  Level-down rise (ns)
+=======  =====  ===================  =================  =========  ====================
+tt       129    3.101                3.360              -7.7       0.293
+ss_hot   97     4.124                4.548              -9.3       0.474
+ss_cold  131    3.053                3.447              -11.4      0.434
+ff_cold  160    2.500                2.672              -6.4       0.190
+ff_hot   115    3.478                3.651              -4.7       0.227
+=======  =====  ===================  =================  =========  ====================
+
 .. section: testmode end
 
-COUNT is 12 bits wide, so CLK down to 5 MHz still counts the fastest rated loop
-(375 MHz, 2,400 counts) without OVF. A loop slower than CLK/2 is counted in full, and DONE
-waits for the window flag to return from the OUT domain. A dead loop reads 0, and DONE rises
-four CLK cycles after the window closes. A loop that stops after returning the flag leaves DONE low until the next
-MEAS or RST_N.
+COUNT is 12 bits wide, so CLK down to 5 MHz still counts the fastest rated loop (375 MHz,
+2,400 counts) without OVF. A loop slower than CLK/2 is counted in full, and DONE waits for the
+window flag to return from the OUT domain. A dead loop reads 0, and DONE rises four CLK cycles
+after the window closes. A loop that stops after returning the flag leaves DONE low until the
+next MEAS or RST_N.
 
 Model
 -----
@@ -189,6 +364,18 @@ closes the loop through the step of k VDD, so the model oscillates with a half-p
 delay.
 
 .. section: model
+
+CI run of commit 5c792b7 (signoff run signoff/homrail.toml), model bench at tt:
+
+The model's delay at mid-rail is +4.3% against the transistors' (model_agreement, within 15%).
+
+======================  ===========  ===========  =================  =====
+Delay, worse edge (ns)  VCM = 0.1 V  VCM = VDD/2  VCM = VDD - 0.1 V  Ratio
+======================  ===========  ===========  =================  =====
+model                   4.691        4.669        5.094              1.093
+transistors             4.453        4.475        5.260              1.181
+======================  ===========  ===========  =================  =====
+
 .. section: model end
 
 At tt the output path is about 2.5 ns of the 4.5 ns delay, which is why the delay moves
@@ -198,7 +385,7 @@ mid-rail only, so the model is within about 6% of the transistors at each of the
 modes and no closer. It leaves IBIAS and the supply levels aside, except VDD in the test
 loop's step. Its test loop is closed at OUT, so in test mode it counts fewer periods than the
 transistors, whose loop is closed before the level-down (109 against 129 at tt, 40 MHz CLK,
-in the counter bench and the testmode bench of the run above).
+in the counter bench and the testmode bench of the CI run of commit 5c792b7).
 
 Layout
 ------
@@ -219,14 +406,29 @@ hr_gmeq     4814        monitor AABABAA, square-root devices ABBA, tail sources
                         interleaved with the other pbias sources
 ==========  ==========  ========================================================
 
-The areas come from ``signoff/core.toml`` in the run above. Every N+ area outside a well
-lies within 13 um of a substrate tie, and the project's rule script finds no LU.b and no
-wide-metal spacing violation. ``doc/layout.rst`` gives the plan of the cells.
+The areas come from ``signoff/core.toml`` in the CI run of commit 5c792b7. Every N+ area
+outside a well lies within 13 um of a substrate tie, and the project's rule script finds no
+LU.b and no wide-metal spacing violation. ``doc/layout.rst`` gives the plan of the cells.
 
 .. section: flow
+
+The counter is placed and routed by the kit's stock OpenROAD flow (CLK at 20 ns, OUT at 2.5 ns,
+a 5% derate, slow and fast corners). In the CI run of commit 5c792b7 (signoff run
+signoff/homrail.toml) it takes 184 cells (34 flip-flops) on a core of 6592 um2 at 47.0%
+utilisation, in a die of 14022 um2, with 0 routing violations.
+
+======  ================  ===============
+Corner  Setup slack (ns)  Hold slack (ns)
+======  ================  ===============
+slow    0.592             0.276
+fast    1.613             0.116
+======  ================  ===============
+
 .. section: flow end
 
 .. image:: counter_layout.png
+
+The picture (``make flow-png``) is drawn from a ``make flow`` run of the same RTL outside CI.
 
 Integration
 -----------

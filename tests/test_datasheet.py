@@ -140,3 +140,12 @@ def test_model_table_known_figures(tmp_path):
     (folder / "command.log").write_text("err_pct = -4.3\n")
     with pytest.raises(datasheet.RecordError):
         datasheet.model_table(tmp_path)
+
+
+def test_bench_figures_from_the_post_log(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: homrail enable\nno figures here\n")
+    (tmp_path / "post.log").write_text("t_valid_ns = 224.6\nout_extra_edges = 12\n")
+    assert datasheet.bench_figures(tmp_path)["out_extra_edges"] == 12
+    (tmp_path / "post.log").write_text("nothing\n")
+    with pytest.raises(datasheet.RecordError):
+        datasheet.bench_figures(tmp_path)

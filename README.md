@@ -30,69 +30,76 @@ pairs, and every transistor row is simulated on their extracted layout.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 6fbe13c, on
-2026-12-25, with an empty HOME and the shared folder beside it. It took 6 minutes 56 seconds
-on 8 cores and 36.8 core-minutes in all, so about 19 minutes on a 2-core machine. It ran
-`signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on `signoff/homrail.toml`
-(SIGNOFF OPEN, with every open item in `signoff/pending`). The view of every transistor row
-is the extracted core (hr_inpairs and hr_gmeq, capacitance extracted) with every other block
-as its schematic, for which signoff words the status "on the schematic". The corners are tt
-(3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C) and
-ff_hot (3.6 V, 125 C). Worst is the figure at the corner or statistic under Where, and Least
-and Greatest span the corners. A row that is not measured is a part not built yet.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 5c792b7, on
+2026-12-25, with an empty HOME and the shared folder beside it. It took 12 minutes 49 seconds
+on 8 cores and 59.1 core-minutes in all, so about half an hour on a 2-core machine. It ran
+`signoff run` on `signoff/core.toml` and on `signoff/homrail.toml`, and both ended SIGNOFF
+PASS. The two stretch rows that miss gate nothing, and they stand in `signoff/pending` with
+their attempts. The view of every transistor row is the extracted core (hr_inpairs and
+hr_gmeq, capacitance extracted) with every other block as its schematic, for which signoff
+words the status "on the schematic". The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C),
+ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 125 C). Worst is the figure
+at the corner or statistic under Where, and Least and Greatest span the corners. Rows that no
+corner bears on (the model's, the counter's, the flow's and the layout rules) run once and
+are filed under tt. The datasheet (`doc/datasheet.rst`) gives the same run as minimum,
+typical and maximum figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| propagation delay at VCM = 0.1 V, 20 mV overdrive after 100 mV underdrive, 100 fF, worse edge | at most 10 | 6.0202 | ns | ss_hot | 3.6212 | 6.0202 | met | extracted core, schematic rest |
+| propagation delay at VCM = 0.1 V, 20 mV overdrive after 100 mV underdrive, 100 fF, worse edge | at most 10 | 6.0203 | ns | ss_hot | 3.6213 | 6.0203 | met | extracted core, schematic rest |
 | propagation delay at VCM = VDD/2, 20 mV overdrive after 100 mV underdrive, 100 fF, worse edge | at most 10 | 6.117 | ns | ss_hot | 3.626 | 6.117 | met | extracted core, schematic rest |
-| propagation delay at VCM = VDD - 0.1 V, 20 mV overdrive after 100 mV underdrive, 100 fF, worse edge | at most 10 | 6.95 | ns | ss_hot | 4.382 | 6.95 | met | extracted core, schematic rest |
-| largest over smallest delay across the three VCMs, for each output edge; the worse edge | at most 1.4 | 1.2101 |  | ff_cold | 1.1544 | 1.2101 | met | extracted core, schematic rest |
-| stretch: the longest of the six delays (three VCMs, two edges) | at most 6 | 6.95 | ns | ss_hot | 4.382 | 6.95 | missed (stretch) | extracted core, schematic rest |
-| input offset sigma at VCM = 0.1 V, 40 mismatch samples, no trim | at most 5 | 3.0654 | mV | tt, sigma of 40 samples | 3.0654 | 3.0654 | met | extracted core, schematic rest |
-| input offset sigma at VCM = VDD/2, 40 mismatch samples, no trim | at most 5 | 3.0514 | mV | tt, sigma of 40 samples | 3.0514 | 3.0514 | met | extracted core, schematic rest |
-| input offset sigma at VCM = VDD - 0.1 V, 40 mismatch samples, no trim | at most 5 | 2.9229 | mV | tt, sigma of 40 samples | 2.9229 | 2.9229 | met | extracted core, schematic rest |
-| stretch: input offset sigma at VCM = 0.1 V | at most 3 | 3.0654 | mV | tt, sigma of 40 samples | 3.0654 | 3.0654 | missed (stretch) | extracted core, schematic rest |
-| stretch: input offset sigma at VCM = VDD/2 | at most 3 | 3.0514 | mV | tt, sigma of 40 samples | 3.0514 | 3.0514 | missed (stretch) | extracted core, schematic rest |
-| stretch: input offset sigma at VCM = VDD - 0.1 V | at most 3 | 2.9229 | mV | tt, sigma of 40 samples | 2.9229 | 2.9229 | met (stretch) | extracted core, schematic rest |
-| static current in normal mode, VDD + VDDL + IBIAS, worst VCM and output state | at most 400 | 333.59 | uA | tt | 333.59 | 333.59 | met | extracted core, schematic rest |
-| from EN crossing VDDL/2 to OUT last entering its correct level, worst polarity and VCM | at most 1000 | 239.1 | ns | ss_hot | 211.7 | 239.1 | met | extracted core, schematic rest |
-| half of the counted test-mode period against the mean direct delay for the same step, mid-rail | at least -20, at most 20 | -11.406 | pct | ss_cold | -11.406 | -4.7782 | met | extracted core, schematic rest |
-| model delay against the transistors, 20 mV overdrive after 100 mV underdrive, mid-rail, worse edge | at least -15, at most 15 |  | pct |  |  |  | not measured | not built |
+| propagation delay at VCM = VDD - 0.1 V, 20 mV overdrive after 100 mV underdrive, 100 fF, worse edge | at most 10 | 6.949 | ns | ss_hot | 4.384 | 6.949 | met | extracted core, schematic rest |
+| largest over smallest delay across the three VCMs, for each output edge; the worse edge | at most 1.4 | 1.2106 |  | ff_cold | 1.1543 | 1.2106 | met | extracted core, schematic rest |
+| stretch: the longest of the six delays (three VCMs, two edges) | at most 6 | 6.949 | ns | ss_hot | 4.384 | 6.949 | missed (stretch) | extracted core, schematic rest |
+| input offset sigma at VCM = 0.1 V, 40 mismatch samples, no trim | at most 5 | 3.066 | mV | tt, sigma of 40 samples | 3.066 | 3.066 | met | extracted core, schematic rest |
+| input offset sigma at VCM = VDD/2, 40 mismatch samples, no trim | at most 5 | 3.0522 | mV | tt, sigma of 40 samples | 3.0522 | 3.0522 | met | extracted core, schematic rest |
+| input offset sigma at VCM = VDD - 0.1 V, 40 mismatch samples, no trim | at most 5 | 2.9243 | mV | tt, sigma of 40 samples | 2.9243 | 2.9243 | met | extracted core, schematic rest |
+| stretch: input offset sigma at VCM = 0.1 V | at most 3 | 3.066 | mV | tt, sigma of 40 samples | 3.066 | 3.066 | missed (stretch) | extracted core, schematic rest |
+| stretch: input offset sigma at VCM = VDD/2 | at most 3 | 3.0522 | mV | tt, sigma of 40 samples | 3.0522 | 3.0522 | missed (stretch) | extracted core, schematic rest |
+| stretch: input offset sigma at VCM = VDD - 0.1 V | at most 3 | 2.9243 | mV | tt, sigma of 40 samples | 2.9243 | 2.9243 | met (stretch) | extracted core, schematic rest |
+| static current in normal mode, VDD + VDDL + IBIAS, worst VCM and output state | at most 400 | 333.64 | uA | tt | 333.64 | 333.64 | met | extracted core, schematic rest |
+| from EN crossing VDDL/2 to OUT last entering its correct level, worst polarity and VCM | at most 1000 | 239.2 | ns | ss_hot | 211.7 | 239.2 | met | extracted core, schematic rest |
+| half of the counted test-mode period against the mean direct delay for the same step, mid-rail | at least -20, at most 20 | -11.411 | pct | ss_cold | -11.411 | -4.7391 | met | extracted core, schematic rest |
+| model delay against the transistors, 20 mV overdrive after 100 mV underdrive, mid-rail, worse edge | at least -15, at most 15 | 4.3289 | pct | tt | 4.3289 | 4.3289 | met | model against extracted core |
 | whole circuit, transistors: decisions in error, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | extracted core, schematic rest |
 | whole circuit, transistors: decisions in error, every corner | at most 0 | 0 |  | tt | 0 | 0 | met | extracted core, schematic rest |
-| phase margin of the square-root equalizer loop, worst VCM | at least 45 | 59.345 | deg | ss_cold | 59.345 | 60.821 | met | extracted core, schematic rest |
-| self-checking cocotb bench of the counter around the model: failed checks | at most 0 |  |  |  |  |  | not measured | not built |
+| phase margin of the square-root equalizer loop, worst VCM | at least 45 | 59.411 | deg | ss_cold | 59.411 | 60.871 | met | extracted core, schematic rest |
+| self-checking cocotb bench of the counter around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | model and RTL |
 | reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
-| counter through the kit's stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured | not built |
-| counter: worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| counter: worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| counter through the kit's stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed counter |
+| counter: worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.5918 | ns | tt | 0.5918 | 0.5918 | met | routed counter |
+| counter: worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1164 | ns | tt | 0.1164 | 0.1164 | met | routed counter |
 | N+ area outside a well farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | tt | 0 | 0 | met | layout |
 | spacing beside wide Metal1 to Metal5 and TopMetal2 lines | at most 0 | 0 |  | tt | 0 | 0 | met | layout |
-| largest over smallest summed gm of hr_inpairs with hr_gmeq, VCM swept rail to rail | at most 1.15 | 1.1371 |  | ss_cold | 1.083 | 1.1371 | met | extracted core, schematic rest |
-| largest over smallest delay over the three VCMs and the monitor reference, worse edge | at most 1.4 | 1.2101 |  | ff_cold | 1.1544 | 1.2101 | met | extracted core, schematic rest |
-| largest nominal input offset over the three VCMs, no mismatch, every corner | at most 5 | 1.6363 | mV | ff_hot | 0.27339 | 1.6363 | met | extracted core, schematic rest |
+| largest over smallest summed gm of hr_inpairs with hr_gmeq, VCM swept rail to rail | at most 1.15 | 1.1392 |  | ss_cold | 1.0793 | 1.1392 | met | extracted core, schematic rest |
+| largest over smallest delay over the three VCMs and the monitor reference, worse edge | at most 1.4 | 1.2106 |  | ff_cold | 1.1543 | 1.2106 | met | extracted core, schematic rest |
+| largest nominal input offset over the three VCMs, no mismatch, every corner | at most 5 | 1.6363 | mV | ff_hot | 0.27241 | 1.6363 | met | extracted core, schematic rest |
+| real-number model: largest over smallest delay across the three VCMs, for each output edge; the worse edge | at most 1.4 | 1.0934 |  | tt | 1.0934 | 1.0934 | met | model, block runs on extracted core |
 
 The drawn core in the same run (`signoff/core.toml`, extracted):
 
 | Cell | Area (um2) | DRC | LVS | gm spread, worst of five corners |
 |---|---|---|---|---|
-| hr_inpairs | 579 | no violation | match | 1.137 at ss_cold, with hr_gmeq |
+| hr_inpairs | 579 | no violation | match | 1.139 at ss_cold, with hr_gmeq |
 | hr_gmeq | 4814 | no violation | match | |
 
-Both planted faults were caught: a swapped drain in the n pair's layout by LVS, and the p-pair
-replica's well tied to VDD in hr_bias by the gm spread row.
+All four planted faults were caught: a swapped drain in the n pair's layout by LVS, the
+p-pair replica's well tied to VDD in hr_bias by the gm spread row (5.60 at ss_hot), a wide
+n-tail diode in hr_gmeq by the model's delay ratio (1.79 at tt), and a counter window one CLK
+cycle short by the counter bench (13 failed cases).
 
 The testmode bench in the same run, with the counter's RTL co-simulated in Icarus at 40 MHz
 CLK. The same bench with the counter in kit cells (`make testmode-cells`, tt only) read the
-same COUNT of 129, with an error of -7.72 %.
+same COUNT of 129 when it was last run, before the last change of the equalizer and of the
+counter, and it was not run again.
 
 | Corner | COUNT | Inferred delay (ns) | Direct delay (ns) | Error (%) | Level-down rise / fall (ns) |
 |---|---|---|---|---|---|
-| tt | 129 | 3.101 | 3.361 | -7.7 | 0.293 / 0.059 |
-| ss_hot | 97 | 4.124 | 4.549 | -9.4 | 0.474 / 0.127 |
+| tt | 129 | 3.101 | 3.360 | -7.7 | 0.293 / 0.059 |
+| ss_hot | 97 | 4.124 | 4.548 | -9.3 | 0.474 / 0.127 |
 | ss_cold | 131 | 3.053 | 3.447 | -11.4 | 0.434 / 0.132 |
-| ff_cold | 160 | 2.500 | 2.673 | -6.5 | 0.190 / 0.024 |
-| ff_hot | 115 | 3.478 | 3.653 | -4.8 | 0.227 / 0.031 |
+| ff_cold | 160 | 2.500 | 2.672 | -6.4 | 0.190 / 0.024 |
+| ff_hot | 115 | 3.478 | 3.651 | -4.7 | 0.227 / 0.031 |
 
 Saturation margins (VDS less VDSsat) from the delay bench in the same run, in mV. The p pair
 is read at VCM = 0.1 V, the fold sinks at 0.1 V and at VDD - 0.1 V, and the bottom cascodes
@@ -100,11 +107,11 @@ at both.
 
 | Corner | p pair | Sinks at 0.1 V | Sinks at VDD - 0.1 V | Bottom cascodes |
 |---|---|---|---|---|
-| tt | 135 | 246 | 307 | 35 |
-| ss_hot | 149 | 115 | 191 | 51 |
-| ss_cold | 154 | 383 | 443 | 35 |
-| ff_cold | 126 | 291 | 343 | 36 |
-| ff_hot | 122 | 27 | 97 | 49 |
+| tt | 135 | 246 | 307 | 34 |
+| ss_hot | 149 | 115 | 191 | 50 |
+| ss_cold | 154 | 383 | 443 | 34 |
+| ff_cold | 126 | 291 | 343 | 35 |
+| ff_hot | 122 | 27 | 98 | 48 |
 
 The crossings beyond the five corners and the mismatch records are in `doc/crossings.rst`,
 the layout notes in `doc/layout.rst`, and each design failure with its fix in
@@ -125,26 +132,25 @@ setup and hold at both. The constraints are in `flow/hr_counter.sdc`:
 - Cell and net delays are derated by 0.95 early and 1.05 late.
 
 The slack at each corner is read with `report_checks` on the final database and its
-extracted parasitics. The figures below come from the flow bench in
-`signoff run signoff/homrail.toml --only spec --items 'flow_*'` on commit 263d306
-(2026-12-25), whose flow took 98 s on two cores.
+extracted parasitics. The figures below come from the flow bench in the CI run of commit
+5c792b7, whose flow took 122 s.
 
 | Figure | Value |
 |---|---|
-| Die | 116.5 um x 116.5 um, core 6,439 um2 |
-| Cells | 176 (33 flip-flops, 13 clock-tree cells, 24 repair buffers), 2,992 um2, without the 986 fill cells |
-| Utilisation | 46.5 % of the core |
-| Detailed-routing violations | 0 (111 after the first pass) |
+| Die | 118.4 um x 118.4 um, core 6,592 um2 |
+| Cells | 184 (34 flip-flops, 12 clock-tree cells, 26 repair buffers), 3,101 um2, without the 994 fill cells |
+| Utilisation | 47.0 % of the core |
+| Detailed-routing violations | 0 (131 after the first pass) |
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| slow | 0.706 | 0.274 |
-| fast | 1.612 | 0.116 |
+| slow | 0.592 | 0.276 |
+| fast | 1.613 | 0.116 |
 
 The worst setup path is the 12-bit increment in the OUT domain at the slow corner, and the
-worst hold path is the MEAS synchroniser at the fast corner. The flow's own DRC and LVS were
-not run on this layout (its `make lvs` fails as installed), and signoff does not time it.
-The picture is drawn by `flow/picture.py` from the run's GDS (`make flow-png`).
+worst hold path is the window flag's synchroniser in the OUT domain at the fast corner. The
+flow's own DRC and LVS were not run on this layout (its `make lvs` fails as installed), and
+signoff does not time it. The picture is drawn by `flow/picture.py` from the run's GDS (`make flow-png`).
 
 ![Routed hr_counter](doc/counter_layout.png)
 
@@ -165,7 +171,7 @@ does not model.
 
 | Case | Stimulus | Check | COUNT |
 |---|---|---|---|
-| loop_count | loops of 60, 97.3, 150, 233.6, 300 and 375 MHz, 40 MHz CLK | within one of 32 f_OUT / f_CLK, no OVF | 48, 78, 120, 187, 240, 300 |
+| loop_count | loops of 60, 97.3, 150, 233.6, 300 and 375 MHz, 40 MHz CLK | within one of 32 f_OUT / f_CLK, no OVF | 48, 77, 120, 187, 240, 300 |
 | slow_clock | 375 MHz loop, 5 MHz CLK | 2,400 within one, no OVF | 2400 |
 | saturation | 375 MHz loop, 2.5 MHz CLK (4,800 edges) | 4095 held, OVF high | 4095 |
 | two_windows | 100 MHz, then 300 MHz | each window within one | 80, 240 |
@@ -174,7 +180,7 @@ does not model.
 | dead_loop | EN low after a 300 MHz window | DONE rises, COUNT 0, no OVF | 240, then 0 |
 | stalled_loop | EN low 12 cycles into a 200 MHz window, then high again | DONE stays low for 72 cycles, next window within one | 160 |
 | slow_loop | loops of 15, 7, 3 and 1.1 MHz, two windows each | within one, COUNT unchanged for three loop periods after DONE | 12 and 12, 6 and 6, 2 and 3, 0 and 0 |
-| test_mode | TM high, INN at mid-rail | within one of 32 CLK periods over the model's rise plus fall delay for the loop's step | 177 against 177.6 |
+| test_mode | TM high, INN at mid-rail | within one of 32 CLK periods over the model's rise plus fall delay for the loop's step | 109 against 109.0 |
 
 Every window also checks that DONE is low after MEAS and that COUNT, OVF and DONE stay still
 for 20 CLK cycles and three loop periods after DONE rises. The test-mode case first measures
@@ -187,11 +193,11 @@ flag is then held clear until the next window, so a dead loop reads 0. A loop th
 after returning the flag leaves DONE low until the next MEAS or RST_N, because a restart
 would still move COUNT.
 
-Our run, on the model's first cut with its scratch tt parameters, passed all 18 cases in
-under 3 s (2.04 and 2.46 ns for the loop's step). On the counter as it was before, the four
-slow_loop cases and stalled_loop failed, since DONE rose on the four-cycle timeout while the
-OUT domain could still count. The planted fault (a window one CLK cycle short), applied to a
-scratch copy, failed 13 cases with the reset test still passing.
+In the CI run of commit 5c792b7 the bench passed all 18 cases, with the model's tt
+parameters (3.62 and 3.72 ns for the loop's step). On the counter as it was before the hold
+flip-flop, the four slow_loop cases and stalled_loop failed in a scratch run, since DONE rose
+on the four-cycle timeout while the OUT domain could still count. The planted fault (a window
+one CLK cycle short) failed 13 cases in the same CI run, with the reset test still passing.
 
 ## Model
 
@@ -219,35 +225,36 @@ and `make model` writes the committed tt values to `model/homrail_tt.svh`.
 
 | Parameter | Block run | tt |
 |---|---|---|
-| gm and In + Ip, 17 VCMs | hr_inpairs with hr_gmeq, loaded by hr_fcgain, DC sweep of VCM at +-1 mV | 327 to 354 uS, 47 to 61 uA |
+| gm and In + Ip, 17 VCMs | hr_inpairs with hr_gmeq, loaded by hr_fcgain, DC sweep of VCM at +-1 mV | 328 to 355 uS, 47 to 61 uA |
 | t_fold, 17 VCMs | the same circuit with vo shorted for AC, phase of the current into vo against the gates at 10 MHz | 0.61 ns below 1.9 V, 0.95 ns above 2.4 V |
 | R and C of vo | the comparator's blocks at mid-rail, admittance of vo at 1 kHz and 20 MHz, at the offset | 33.0 kOhm, 39.1 fF |
 | clamp swing before a rising and a falling OUT | the same, vo against the inverter's replica threshold with -100 and +100 mV | 203, 258 mV |
 | systematic offset | the same, DC sweep to vo at the threshold | 0.04 mV |
 | tau_in | the same, pin-to-gate transfer at 100 MHz | 81 ps |
 | output path, rising and falling | the same, transient of 20 mV after 100 mV | 2.48, 2.45 ns |
-| enable time | the same, transient of EN rising with +20 mV | 220 ns |
+| enable time | the same, transient of EN rising with +20 mV | 221 ns |
 
 The model bench then runs the model in Icarus and the transistors (hr_comparator, the delay
-bench's circuit) on the delay bench's step at the three VCMs. Its run at tt (`signoff sim
-signoff/homrail.toml model --corner tt`, the core extracted, every other block as its schematic)
-took 2 minutes 21 seconds on one thread and gave:
+bench's circuit) on the delay bench's step at the three VCMs. Its run at tt in the CI run of
+commit 5c792b7 (the core extracted, every other block as its schematic), from which the
+parameters above also come, gave:
 
 | Delay, worse edge | VCM = 0.1 V | VCM = VDD/2 | VCM = VDD - 0.1 V | Ratio over VCM |
 |---|---|---|---|---|
-| model | 4.692 ns | 4.669 ns | 5.099 ns | 1.094 |
-| transistors | 4.453 ns | 4.475 ns | 5.259 ns | 1.181 |
+| model | 4.691 ns | 4.669 ns | 5.094 ns | 1.093 |
+| transistors | 4.453 ns | 4.475 ns | 5.260 ns | 1.181 |
 
 The model's delay at mid-rail is 4.3 % longer than the transistors' (model_agreement, limit
-+-15 %), 5.4 % longer at 0.1 V and 3.0 % shorter near VDD. Its ratio over VCM (1.09) stays below
++-15 %), 5.3 % longer at 0.1 V and 3.2 % shorter near VDD. Its ratio over VCM (1.09) stays below
 the transistors' (1.18), because the clamp swings, the fold node and the output path are
 characterised at mid-rail only. The model leaves IBIAS and the supply levels aside, except VDD
 in the test loop's step.
 
 The planted slip in the n tail mirror's diode (`tests/faults/ntail_diode_wide.patch`) takes the
-n pair's tail to 9.4 uA and its gm to 99 uS near VDD in the gm run. In a patched copy the model
-bench read a model delay ratio of 1.79 (the own row model_delay_ratio allows 1.4) and 1.53 on
-the transistors, and signoff judged model_delay_ratio missed.
+n pair's tail to 9.4 uA and its gm to 99 uS near VDD in the gm run (a patched scratch copy,
+which also read 1.53 on the transistors). In the CI run of commit 5c792b7 signoff's fault run
+read a model delay ratio of 1.79, against the 1.4 of our own row model_delay_ratio, and
+judged the fault caught.
 
 ## Use
 
