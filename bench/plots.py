@@ -81,8 +81,12 @@ def offset_samples(runs, corner):
 
 
 # PLOTS
-def footer(figure, text):
+def save(figure, text, path):
+    """Names the run at the foot of the figure and writes it."""
     figure.text(0.01, 0.01, text, fontsize=7, color="0.3")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
 
 
 def plot_vcm(runs, made, out):
@@ -98,10 +102,7 @@ def plot_vcm(runs, made, out):
     axes.set_title("Delay against VCM, 20 mV overdrive after 100 mV, 100 fF", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
-    footer(figure, f"{made}, bench vcm_sweep; {VIEW}; fixed-tail fixture schematic")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / "delay_vcm.png", dpi=100)
-    plt.close(figure)
+    save(figure, f"{made}, bench vcm_sweep; {VIEW}; fixed-tail fixture schematic", out / "delay_vcm.png")
 
 
 def plot_overdrive(runs, made, out):
@@ -114,10 +115,7 @@ def plot_overdrive(runs, made, out):
     axes.set_title("Delay against overdrive, mid-rail, 100 fF", fontsize=10)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8)
-    footer(figure, f"{made}, bench overdrive; {VIEW}")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / "delay_overdrive.png", dpi=100)
-    plt.close(figure)
+    save(figure, f"{made}, bench overdrive; {VIEW}", out / "delay_overdrive.png")
 
 
 def plot_gm(runs, made, out):
@@ -130,10 +128,7 @@ def plot_gm(runs, made, out):
     axes.set_title("Summed gm of both pairs with the equalizer", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    footer(figure, f"{made}, bench gm; {VIEW}")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / "gm_vcm.png", dpi=100)
-    plt.close(figure)
+    save(figure, f"{made}, bench gm; {VIEW}", out / "gm_vcm.png")
 
 
 def plot_offset(runs, made, out):
@@ -151,10 +146,7 @@ def plot_offset(runs, made, out):
     axes.set_ylabel("samples")
     axes.set_title(f"Input offset, {len(values['mid'])} mismatch samples at tt", fontsize=10)
     axes.legend(fontsize=8)
-    footer(figure, f"{made}, bench offset; {VIEW}")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / "offset_tt.png", dpi=100)
-    plt.close(figure)
+    save(figure, f"{made}, bench offset; {VIEW}", out / "offset_tt.png")
 
 
 def main():

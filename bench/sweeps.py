@@ -8,6 +8,16 @@ PERIOD_NS = 450
 EDGE_NS = 0.2
 
 
+SUPPLIES = """* SUPPLIES AND CONTROL
+vvdd vdd 0 pwl(0 0 100n {vdd})
+vvddl vddl 0 pwl(0 0 100n {vddl})
+ven en_s 0 pwl(0 0 150n 0 150.2n {vddl})
+ren en_s en 50
+vtm tm_s 0 0
+rtm tm_s tm 50
+"""
+
+
 def vcm(k):
     return f"vcm{k}"
 
@@ -81,14 +91,7 @@ def deck():
 
 {params}
 
-* SUPPLIES AND CONTROL
-vvdd vdd 0 pwl(0 0 100n {{vdd}})
-vvddl vddl 0 pwl(0 0 100n {{vddl}})
-ven en_s 0 pwl(0 0 150n 0 150.2n {{vddl}})
-ren en_s en 50
-vtm tm_s 0 0
-rtm tm_s tm 50
-
+{SUPPLIES}
 * BIAS CURRENTS
 ib vdd ibias 10u
 rib ibias 0 10meg
@@ -160,14 +163,7 @@ def overdrive_deck():
 
 .param vcm = {{vdd / 2}}
 
-* SUPPLIES AND CONTROL
-vvdd vdd 0 pwl(0 0 100n {{vdd}})
-vvddl vddl 0 pwl(0 0 100n {{vddl}})
-ven en_s 0 pwl(0 0 150n 0 150.2n {{vddl}})
-ren en_s en 50
-vtm tm_s 0 0
-rtm tm_s tm 50
-
+{SUPPLIES}
 * BIAS CURRENT
 ib vdd ibias 10u
 rib ibias 0 10meg
