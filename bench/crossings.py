@@ -55,6 +55,17 @@ def shown(path):
         return str(path)
 
 
+def number(text, where):
+    """A finite number, or a RecordError that names where it was read."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"{where} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{where} is {text}")
+    return value
+
+
 def read_figures(log_path):
     """Returns the "name = value" figures of one ngspice log; a garbled value fails."""
     path = Path(log_path)
@@ -66,13 +77,7 @@ def read_figures(log_path):
         if not match:
             continue
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise RecordError(f"{shown(path)}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{shown(path)}: {name} is {text}")
-        figures[name] = value
+        figures[name] = number(text, f"{shown(path)}: {name}")
     if not figures:
         raise RecordError(f"{shown(path)}: no figures printed")
     return figures

@@ -3,13 +3,12 @@
 import argparse
 import csv
 import json
-import math
 import textwrap
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from crossings import FIGURE_LINE, RecordError, read_figures  # noqa: E402
+from crossings import FIGURE_LINE, RecordError, number, read_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc" / "datasheet.rst"
@@ -42,16 +41,6 @@ PARAMETERS = [
     ("Model delay error, VCM = VDD/2", ("row", "model_agreement"), "%", "-15 to 15",
      "model against extracted core"),
 ]
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RecordError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise RecordError(f"{where}: {text}")
-    return value
 
 
 def read_values(path):
