@@ -70,10 +70,15 @@ delay: rtl layout
 	signoff sim signoff/homrail.toml delay --corner tt
 
 # MODEL PARAMETERS
-# The committed tt include comes from the model bench's own block runs at tt.
-model: rtl layout
-	signoff sim signoff/homrail.toml model --corner tt --out build/signoff/model_tt
-	$(PYTHON) model/params.py build/signoff/model_tt/spec/model/tt model/homrail_tt.svh
+# One parameter set a corner, each from the model bench's own block runs at that corner.
+MODEL_CORNERS = tt ss_hot ss_cold ff_cold ff_hot
+
+model: $(MODEL_CORNERS:%=model/homrail_%.svh)
+
+model/homrail_%.svh: rtl layout
+	signoff sim signoff/homrail.toml model --corner $* --out build/signoff/model_$*
+	$(PYTHON) model/params.py build/signoff/model_$*/spec/model/$* $@
+
 
 # RECORDS OUTSIDE CI
 JOBS ?= 3

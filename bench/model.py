@@ -11,10 +11,23 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import measure  # noqa: E402
 import params  # noqa: E402
 
-# Steps of the transistor deck, as placed in it: (common mode, rising step, falling step).
-TRAN_STEPS = [("lo", 650.2e-9, 850.2e-9), ("mid", 1100.2e-9, 1300.2e-9), ("hi", 1550.2e-9, 1750.2e-9)]
-TRAN_WINDOW_S = 100e-9
+# Steps of the transistor deck, as placed in it: (name, rising, start, window). The ramps cross
+# zero 100 ns after they start.
+TRAN_STEPS = [
+    ("lo", True, 650.2e-9, 100e-9), ("lo", False, 850.2e-9, 100e-9),
+    ("mid", True, 1100.2e-9, 100e-9), ("mid", False, 1300.2e-9, 100e-9),
+    ("hi", True, 1550.2e-9, 100e-9), ("hi", False, 1750.2e-9, 100e-9),
+    ("5mv", True, 2000.2e-9, 80e-9), ("5mv", False, 2160.2e-9, 80e-9),
+    ("100mv", True, 2320.2e-9, 80e-9), ("100mv", False, 2400.2e-9, 80e-9),
+    ("ramp", True, 2480e-9, 200e-9), ("ramp", False, 2720e-9, 200e-9),
+]
 COMMON_MODES = ["lo", "mid", "hi"]
+CASES = {"5mv": "err_5mv_pct", "mid": "err_pct", "100mv": "err_100mv_pct", "ramp": "err_ramp_pct"}
+
+# Replay of the pins into the model: a sample is kept when an input moves by this much or when
+# this long has passed, so the file stays small and the ramps stay smooth.
+REPLAY_STEP_V = 20e-6
+REPLAY_GAP_S = 1e-9
 
 
 class BenchError(Exception):
@@ -45,49 +58,83 @@ def run_deck(name, folder, header, netlist):
 
 
 # DELAYS
-def transistor_delays(path):
-    """Delay of each edge at each common mode, from the pins' crossing to OUT at VDDL/2."""
-    data = measure.read_wrdata(path, ["time", "vin", "v(out)", "v(vddl)"])
-    times, vin, out = data["time"], data["vin"], data["v(out)"]
-    half = measure.value_at(times, data["v(vddl)"], TRAN_STEPS[0][1]) / 2
+def read_tran(path):
+    return measure.read_wrdata(path, ["time", "vin", "v(out)", "v(vdd)", "v(vddl)", "v(en)", "v(inp)", "v(inn)"])
+
+
+def input_crossings(data):
+    """Time at which the pins' difference crosses zero for each step."""
+    found = {}
+    for name, rising, start, window in TRAN_STEPS:
+        crossing = params.first_crossing(data["time"], data["vin"], 0.0, rising, start - 1e-9, start + window)
+        if crossing is None:
+            raise BenchError(f"no input crossing for the {name} step at {start * 1e9:.1f} ns")
+        found[(name, rising)] = (crossing, start + window)
+    return found
+
+
+def transistor_delays(data, crossings):
+    """Delay of each step, from the pins' crossing to OUT at VDDL/2."""
+    times = data["time"]
+    half = measure.value_at(times, data["v(vddl)"], TRAN_STEPS[0][2]) / 2
     delays = {}
-    for name, rise, fall in TRAN_STEPS:
-        for rising, start in ((True, rise), (False, fall)):
-            delays[(name, rising)] = params.edge_delay(times, vin, out, half, start - 1e-9,
-                                                       start + TRAN_WINDOW_S, rising)
+    for key, (crossing, stop) in crossings.items():
+        edge = params.first_crossing(times, data["v(out)"], half, key[1], crossing, stop)
+        if edge is None:
+            raise BenchError(f"no transistor OUT edge after the {key[0]} step at {crossing * 1e9:.1f} ns")
+        delays[key] = edge - crossing
     return delays
 
 
-def model_delays(text):
-    """Delay of each step printed by the model's testbench, from the step to the OUT edge."""
-    steps, edges, ended = [], [], False
+def replay_lines(data):
+    """The pins, supplies and EN of the transistor run as lines for the model's testbench."""
+    lines, last = [], None
+    for k, t in enumerate(data["time"]):
+        en = 1 if data["v(en)"][k] > data["v(vddl)"][k] / 2 and data["v(vddl)"][k] > 0.5 else 0
+        row = (t, data["v(vdd)"][k], data["v(vddl)"][k], en, data["v(inp)"][k], data["v(inn)"][k])
+        if last is not None and k + 1 < len(data["time"]) and en == last[3] \
+                and t - last[0] < REPLAY_GAP_S \
+                and max(abs(row[i] - last[i]) for i in (1, 2, 4, 5)) < REPLAY_STEP_V:
+            continue
+        lines.append(f"{t * 1e9:.4f} {row[1]:.6f} {row[2]:.6f} {en} {row[4]:.7f} {row[5]:.7f}")
+        last = row
+    return lines
+
+
+def model_edges(text):
+    """OUT edges printed by the model's testbench, as (time, level)."""
+    edges, ended = [], False
     for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
+        if fields[0] == "error:":
+            raise BenchError(f"model testbench: {line.strip()}")
         try:
-            if fields[0] == "step" and len(fields) == 4:
-                steps.append((fields[1], float(fields[2]) * 1e-9, int(fields[3])))
-            elif fields[0] == "edge" and len(fields) == 3:
+            if fields[0] == "edge" and len(fields) == 3:
+                if fields[2] not in ("0", "1"):
+                    raise BenchError(f"model OUT unknown at {fields[1]} ns")
                 edges.append((float(fields[1]) * 1e-9, int(fields[2])))
             elif fields[0] == "end" and len(fields) == 2:
+                float(fields[1])
                 ended = True
-            elif fields[0] in ("step", "edge", "end"):
+            elif fields[0] in ("edge", "end"):
                 raise ValueError
         except ValueError:
             raise BenchError(f"garbled model line: {line.strip()}")
     if not ended:
         raise BenchError("the model's testbench did not reach its end")
+    return edges
+
+
+def model_delays(edges, crossings):
+    """Delay of each step, from the pins' crossing to the model's OUT edge of the right level."""
     delays = {}
-    for k, (name, time, level) in enumerate(steps):
-        stop = steps[k + 1][1] if k + 1 < len(steps) else float("inf")
-        hits = [t for t, value in edges if value == level and time <= t < stop]
+    for key, (crossing, stop) in crossings.items():
+        hits = [t for t, level in edges if level == (1 if key[1] else 0) and crossing <= t < stop]
         if not hits:
-            raise BenchError(f"no model OUT edge after the {name} step at {time * 1e9:.1f} ns")
-        delays[(name, level == 1)] = hits[0] - time
-    missing = [(n, r) for n in COMMON_MODES for r in (True, False) if (n, r) not in delays]
-    if missing:
-        raise BenchError(f"model steps missing: {missing}")
+            raise BenchError(f"no model OUT edge after the {key[0]} step at {crossing * 1e9:.1f} ns")
+        delays[key] = hits[0] - crossing
     return delays
 
 
@@ -111,23 +158,28 @@ def ratio(delays):
 
 
 # MODEL RUN
-def run_model(folder, param_values, corner, vdd, vddl):
-    """Writes the parameters beside a copy of the model and runs its testbench in Icarus."""
+def run_model(folder, param_values, corner, lines):
+    """Writes the parameters beside a copy of the model and replays the pins into it in Icarus."""
     model_dir = os.path.join(folder, "model")
     os.makedirs(model_dir, exist_ok=True)
     shutil.copy(os.path.join(ROOT, "model", "homrail.sv"), model_dir)
-    params.write_include(os.path.join(model_dir, "homrail_tt.svh"), param_values, corner)
+    include = f"homrail_{corner}.svh"
+    params.write_include(os.path.join(model_dir, include), param_values, corner)
+    pins = os.path.join(folder, "model_pins.txt")
+    with open(pins, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
     binary = os.path.join(folder, "model_tb.vvp")
     compile_log = os.path.join(folder, "model_compile.log")
     with open(compile_log, "w") as handle:
         result = subprocess.run(["iverilog", "-g2012", "-o", binary, "-I", model_dir,
+                                 f'-DHR_PARAMS="{include}"',
                                  os.path.join(model_dir, "homrail.sv"),
                                  os.path.join(ROOT, "rtl", "hr_counter.sv"),
                                  os.path.join(ROOT, "bench", "model_tb.sv")],
                                 cwd=model_dir, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed; see {compile_log}")
-    result = subprocess.run(["vvp", "-n", binary, f"+vdd={vdd}", f"+vddl={vddl}"], cwd=folder,
+    result = subprocess.run(["vvp", "-n", binary, f"+pins={pins}"], cwd=folder,
                             capture_output=True, text=True)
     with open(os.path.join(folder, "model_tb.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -155,39 +207,48 @@ def main():
         # BLOCK RUNS
         run_deck("model_gm", folder, header, netlist)
         run_deck("model_fold", folder, header, netlist)
-        values = params.extract(folder, vdd, vddl)
+        values, fit = params.extract(folder, vdd, vddl)
 
-        # MODEL AND TRANSISTORS
-        model = model_delays(run_model(folder, values, corner, vdd, vddl))
+        # TRANSISTORS, THEN THE MODEL ON THE SAME PINS
         run_deck("model_tran", folder, header, netlist)
-        transistors = transistor_delays(os.path.join(folder, "model_tran.dat"))
+        data = read_tran(os.path.join(folder, "model_tran.dat"))
+        crossings = input_crossings(data)
+        transistors = transistor_delays(data, crossings)
+        model = model_delays(model_edges(run_model(folder, values, corner, replay_lines(data))), crossings)
     except (OSError, BenchError, params.ParamError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     # FIGURES
-    figures = {"err_pct": error_pct(worst(model, "mid"), worst(transistors, "mid"))}
-    for name in COMMON_MODES:
-        figures[f"tpd_{name}_ns"] = worst(model, name) * 1e9
-    for name in COMMON_MODES:
-        figures[f"tran_{name}_ns"] = worst(transistors, name) * 1e9
+    figures = {}
+    for name, figure in CASES.items():
+        figures[figure] = error_pct(worst(model, name), worst(transistors, name))
     figures["tpd_ratio"] = ratio(model)
     figures["tran_ratio"] = ratio(transistors)
-    for name in COMMON_MODES:
-        for rising, edge in ((True, "rise"), (False, "fall")):
-            figures[f"tpd_{name}_{edge}_ns"] = model[(name, rising)] * 1e9
-            figures[f"tran_{name}_{edge}_ns"] = transistors[(name, rising)] * 1e9
+    for name, _, _, _ in TRAN_STEPS[::2]:
+        figures[f"tpd_{name}_ns"] = worst(model, name) * 1e9
+        figures[f"tran_{name}_ns"] = worst(transistors, name) * 1e9
+    for (name, rising), value in model.items():
+        edge = "rise" if rising else "fall"
+        figures[f"tpd_{name}_{edge}_ns"] = value * 1e9
+        figures[f"tran_{name}_{edge}_ns"] = transistors[(name, rising)] * 1e9
     middle = params.GRID // 2
     figures.update({
-        "gm_mid_us": values[f"GM_{middle}"] * 1e6,
-        "t_fold_mid_ns": values[f"T_FOLD_{middle}"] * 1e9,
-        "r_fold_kohm": values["R_FOLD"] * 1e-3,
+        "gm_mid_us": values["GM"][middle] * 1e6,
+        "t_fold_mid_ns": values["T_FOLD"][middle] * 1e9,
         "c_fold_ff": values["C_FOLD"] * 1e15,
-        "swing_rise_mv": values["SWING_RISE"] * 1e3,
-        "swing_fall_mv": values["SWING_FALL"] * 1e3,
+        "load_low_mv": values["LOAD_FIRST"] * 1e3,
         "tau_in_ps": values["TAU_IN"] * 1e12,
-        "t_out_rise_ns": values["T_OUT_RISE"] * 1e9,
-        "t_out_fall_ns": values["T_OUT_FALL"] * 1e9,
+        "tau_rise_ns": values["TAU_RISE"] * 1e9,
+        "tau_fall_ns": values["TAU_FALL"] * 1e9,
+        "u_rise_mv": values["U_RISE"] * 1e3,
+        "u_fall_mv": values["U_FALL"] * 1e3,
+        "t_hv_rise_ns": values["T_HV_RISE"] * 1e9,
+        "t_hv_fall_ns": values["T_HV_FALL"] * 1e9,
+        "t_ld_rise_ns": values["T_LD_RISE"] * 1e9,
+        "t_ld_fall_ns": values["T_LD_FALL"] * 1e9,
+        "fit_spread_rise_ps": fit["fit_spread_rise"] * 1e12,
+        "fit_spread_fall_ps": fit["fit_spread_fall"] * 1e12,
         "t_enable_ns": values["T_ENABLE"] * 1e9,
         "vos_mv": values["VOS"] * 1e3,
     })

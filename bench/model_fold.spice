@@ -15,11 +15,14 @@ rib ibias 0 10meg
 cib ibias 0 1p
 
 * INPUTS
-* vdiff is the differential input at the sources. Underdrive from 500 ns, the rising step at
-* 650 ns, overdrive the other way from 850 ns and the falling step at 1000 ns.
+* vdiff is the differential input at the sources: +20 mV for the enable, then steps of 3, 10,
+* 50 and 200 mV each way from 560 ns, every one after 100 mV the other way.
 vcm cm 0 {vdd/2}
-vdiff d 0 dc 0 pwl(0 0.02 500n 0.02 500.2n -0.1 650n -0.1 650.2n 0.02 850n 0.02
-+ 850.2n 0.1 1000n 0.1 1000.2n -0.02)
+vdiff d 0 dc 0 pwl(0 0.02 500n 0.02 500.2n -0.1 560n -0.1 560.2n 0.003 620n 0.003 620.2n 0.1
++ 680n 0.1 680.2n -0.003 740n -0.003 740.2n -0.1 800n -0.1 800.2n 0.01 860n 0.01 860.2n 0.1
++ 920n 0.1 920.2n -0.01 980n -0.01 980.2n -0.1 1040n -0.1 1040.2n 0.05 1100n 0.05 1100.2n 0.1
++ 1160n 0.1 1160.2n -0.05 1220n -0.05 1220.2n -0.1 1280n -0.1 1280.2n 0.2 1340n 0.2 1340.2n 0.1
++ 1400n 0.1 1400.2n -0.2 1460n -0.2 1460.2n -0.1)
 esp inp_s cm d 0 0.5
 esn inn_s cm d 0 -0.5
 rsp inp_s inp 1k
@@ -44,18 +47,7 @@ iprobe 0 vo dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save vo xfold.vm inp inn gp gn out en vddl d
-
-* CLAMP SWINGS
-* vo against the first inverter's threshold (its replica vm) with 100 mV either way.
-alter vdiff dc = -0.1
-op
-let swing_rise = v(xfold.vm) - v(vo)
-echo "swing_rise_v = $&swing_rise"
-alter vdiff dc = 0.1
-op
-let swing_fall = v(vo) - v(xfold.vm)
-echo "swing_fall_v = $&swing_fall"
+save vo xfold.vm xout.x1 out_hv inp inn gp gn out en vddl d
 
 * OFFSET
 dc vdiff -5m 5m 10u
@@ -68,13 +60,14 @@ op
 let vov_op = v(vo) - v(xfold.vm)
 echo "vov_at_offset_v = $&vov_op"
 
-* FOLD NODE ADMITTANCE
+* LOAD ON VO
+* The current that holds vo at each level, with the pairs balanced at the offset.
+dc iprobe -100u 100u 1u
+let vov = v(vo) - v(xfold.vm)
+wrdata model_load.dat vov
+
+* CAPACITANCE OF VO
 alter @iprobe[acmag] = 1
-ac lin 1 1k 1k
-let z_low_re = real(v(vo))
-let z_low_im = imag(v(vo))
-echo "z_low_re = $&z_low_re"
-echo "z_low_im = $&z_low_im"
 ac lin 1 20meg 20meg
 let z_high_re = real(v(vo))
 let z_high_im = imag(v(vo))
@@ -99,10 +92,10 @@ alter vvdd dc = 0
 alter vvddl dc = 0
 alter ven dc = 0
 alter vdiff dc = 0.02
-tran 0.05n 1150n
+tran 0.05n 1500n
 let vin = v(inp) - v(inn)
 let vov = v(vo) - v(xfold.vm)
-wrdata model_fold.dat vin vov v(out) v(en) v(vddl)
+wrdata model_fold.dat vin vov v(xout.x1) v(out_hv) v(out) v(en) v(vddl)
 .endc
 
 .end

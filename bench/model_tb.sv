@@ -1,9 +1,9 @@
-// Delay bench's steps on the real-number model at the three common modes.
+// Replays the transistor run's pins, supplies and EN into the real-number model.
 `timescale 1ns / 1ps
 
 module model_tb;
 
-    real vdd = 3.3, vddl = 1.2, vss = 0.0;
+    real vdd = 0.0, vddl = 0.0, vss = 0.0;
     real inp = 0.0, inn = 0.0, ibias = 10e-6;
     logic en = 1'b0, tm = 1'b0, clk = 1'b0, rst_n = 1'b0, meas = 1'b0;
     wire out, ovf, done;
@@ -13,44 +13,43 @@ module model_tb;
 
     // OUT EDGES
     always @(out)
-        $display("edge %.4f %0d", $realtime, out);
+        $display("edge %.4f %b", $realtime, out);
 
-    // One step: the differential input becomes vid about vcm, and the bench reads the OUT edge
-    // of the expected level after it.
-    task automatic apply(input string name, input real vcm, input real vid, input integer level);
-        inp = vcm + 0.5 * vid;
-        inn = vcm - 0.5 * vid;
-        if (level >= 0)
-            $display("step %s %.4f %0d", name, $realtime, level);
-    endtask
+    // Each line holds a time in ns, VDD, VDDL, EN, INP and INN.
+    initial begin : replay
+        string path;
+        integer file, fields, level;
+        real at, supply, logic_supply, positive, negative;
 
-    task automatic common_mode(input string name, input real vcm);
-        apply(name, vcm, -0.1, -1);
-        #150;
-        apply(name, vcm, 0.02, 1);
-        #100;
-        apply(name, vcm, 0.1, -1);
-        #100;
-        apply(name, vcm, -0.02, 0);
-        #100;
-    endtask
-
-    initial begin
-        if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("vddl=%f", vddl)) begin
-            $display("error: +vdd= and +vddl= are required");
+        if (!$value$plusargs("pins=%s", path)) begin
+            $display("error: +pins= is required");
+            $finish;
+        end
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $display("error: cannot open %s", path);
             $finish;
         end
 
-        // ENABLE
-        inp = 0.5 * vdd - 0.05;
-        inn = 0.5 * vdd + 0.05;
-        #100 en = 1'b1;
-        #1000;
+        forever begin
+            fields = $fscanf(file, "%f %f %f %d %f %f\n", at, supply, logic_supply, level, positive, negative);
+            if (fields != 6)
+                break;
+            if (at > $realtime)
+                #(at - $realtime);
+            vdd = supply;
+            vddl = logic_supply;
+            en = level;
+            inp = positive;
+            inn = negative;
+        end
+        if (!$feof(file)) begin
+            $display("error: unreadable line in %s", path);
+            $finish;
+        end
+        $fclose(file);
 
-        // STEPS
-        common_mode("lo", 0.1);
-        common_mode("mid", 0.5 * vdd);
-        common_mode("hi", vdd - 0.1);
+        #20;
         $display("end %.4f", $realtime);
         $finish;
     end

@@ -22,114 +22,132 @@ def write(path, columns, rows):
 
 
 # TRANSISTOR WAVEFORM
-def tran_wave(delays, step=0.01e-9):
-    """vin steps at the deck's times; OUT crosses VDDL/2 the given delay after vin crosses zero."""
-    edges = []
-    for name, rise, fall in model.TRAN_STEPS:
-        edges.append((rise, 1, delays[(name, True)]))
-        edges.append((fall, 0, delays[(name, False)]))
-    times = [k * step for k in range(int(1850e-9 / step))]
-    vin, out = [], []
-    for t in times:
-        level, vid = 0, -0.1
-        for start, value, delay in edges:
-            if t >= start:
-                vid = 0.02 if value else -0.02
-            # 0.2 ns input edge, 0.1 ns output ramp through VDDL/2
-            if t >= start + 0.1e-9 + delay - 0.05e-9:
-                level = value
-        vin.append(vid)
-        out.append(level * VDDL)
-    # make the crossings linear so that their times interpolate exactly
-    for start, value, delay in edges:
-        cross = start + 0.1e-9
-        for k, t in enumerate(times):
-            if cross - 0.1e-9 <= t <= cross + 0.1e-9:
-                vin[k] = (t - cross) / 0.1e-9 * 0.02 * (1 if value else -1)
-            if cross + delay - 0.05e-9 <= t <= cross + delay + 0.05e-9:
-                share = (t - (cross + delay - 0.05e-9)) / 0.1e-9
-                out[k] = VDDL * (share if value else 1 - share)
-    return times, vin, out
+def pwl_at(points, t):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1] if t > points[-1][0] else points[0][1]
+
+
+def tran_data(delays, wrong=None):
+    """Pins cross zero 0.1 ns after each step starts (the ramps 100 ns after), and OUT crosses
+    VDDL/2 the given delay later; wrong names a step whose OUT edge goes the other way."""
+    vin, out = [(0.0, -0.05)], [(0.0, 0.0)]
+    level = 0.0
+    for name, rising, start, _ in model.TRAN_STEPS:
+        sense = 1 if rising else -1
+        cross = start + (100e-9 if name == "ramp" else 0.1e-9)
+        vin += [(cross - 0.1e-9, -sense * 0.05), (cross + 0.1e-9, sense * 0.05)]
+        edge = cross + delays[(name, rising)]
+        new = VDDL if rising != (name == wrong) else 0.0
+        out += [(edge - 0.05e-9, level), (edge + 0.05e-9, new)]
+        level = new
+    times = sorted({t for t, _ in vin + out} | {3000e-9})
+    return {"time": times, "vin": [pwl_at(vin, t) for t in times], "v(out)": [pwl_at(out, t) for t in times],
+            "v(vdd)": [3.3] * len(times), "v(vddl)": [VDDL] * len(times), "v(en)": [VDDL] * len(times),
+            "v(inp)": [1.65 + 0.5 * pwl_at(vin, t) for t in times],
+            "v(inn)": [1.65 - 0.5 * pwl_at(vin, t) for t in times]}
 
 
 DELAYS = {("lo", True): 4.0e-9, ("lo", False): 4.5e-9, ("mid", True): 4.2e-9,
-          ("mid", False): 3.9e-9, ("hi", True): 5.2e-9, ("hi", False): 5.0e-9}
+          ("mid", False): 3.9e-9, ("hi", True): 5.2e-9, ("hi", False): 5.0e-9,
+          ("5mv", True): 6.0e-9, ("5mv", False): 6.5e-9, ("100mv", True): 2.8e-9,
+          ("100mv", False): 2.9e-9, ("ramp", True): 6.7e-9, ("ramp", False): 7.1e-9}
 
 
-def test_transistor_delays_known_answer(tmp_path):
-    times, vin, out = tran_wave(DELAYS)
-    path = tmp_path / "t.dat"
-    write(path, ["time", "vin", "v(out)", "v(vddl)"], zip(times, vin, out, [VDDL] * len(times)))
-    found = model.transistor_delays(str(path))
+def test_transistor_delays_known_answer():
+    data = tran_data(DELAYS)
+    found = model.transistor_delays(data, model.input_crossings(data))
     for key, value in DELAYS.items():
         assert found[key] == pytest.approx(value, abs=2e-12), key
 
 
-def test_transistor_delays_ignore_the_wrong_edge(tmp_path):
+def test_transistor_delays_ignore_the_wrong_edge():
     # OUT falls where it should rise: the rising delay must not be read from it
-    times, vin, out = tran_wave(DELAYS)
-    out = [VDDL - v if 600e-9 < t < 760e-9 else v for t, v in zip(times, out)]
-    path = tmp_path / "t.dat"
-    write(path, ["time", "vin", "v(out)", "v(vddl)"], zip(times, vin, out, [VDDL] * len(times)))
-    with pytest.raises(params.ParamError):
-        model.transistor_delays(str(path))
+    data = tran_data(DELAYS, wrong="5mv")
+    with pytest.raises(model.BenchError):
+        model.transistor_delays(data, model.input_crossings(data))
 
 
-def test_transistor_delays_missing_file(tmp_path):
+def test_input_crossing_missing():
+    data = tran_data(DELAYS)
+    data["vin"] = [-0.05] * len(data["time"])
+    with pytest.raises(model.BenchError):
+        model.input_crossings(data)
+
+
+def test_read_tran_missing_and_garbled(tmp_path):
     with pytest.raises(model.measure.MeasureError):
-        model.transistor_delays(str(tmp_path / "none.dat"))
-
-
-def test_transistor_delays_garbled_file(tmp_path):
+        model.read_tran(str(tmp_path / "none.dat"))
     path = tmp_path / "t.dat"
-    path.write_text("time vin v(out) v(vddl)\n0 0 0 1.2\n1e-9 x 0 1.2\n")
+    path.write_text("time vin v(out) v(vdd) v(vddl) v(en) v(inp) v(inn)\n0 0 0 3.3 1.2 0 1.6 1.7\n"
+                    "1e-9 x 0 3.3 1.2 0 1.6 1.7\n")
     with pytest.raises(model.measure.MeasureError):
-        model.transistor_delays(str(path))
+        model.read_tran(str(path))
 
 
-# MODEL OUTPUT TIMES
-MODEL_LOG = """edge 1100.0000 1
-step lo 1250.0000 1
-edge 1254.0000 1
-step lo 1450.0000 0
-edge 1452.5000 0
-step mid 1700.0000 1
-edge 1703.0000 1
-step mid 1900.0000 0
-edge 1906.0000 0
-step hi 2150.0000 1
-edge 2155.0000 1
-step hi 2350.0000 0
-edge 2354.0000 0
-end 2450.0000
-"""
+# REPLAY
+def test_replay_keeps_moves_en_and_the_last_point():
+    times = [k * 0.1e-9 for k in range(50)]
+    data = {"time": times, "v(vdd)": [3.3] * 50, "v(vddl)": [1.2] * 50,
+            "v(en)": [0.0] * 20 + [1.2] * 30, "v(inp)": [1.6] * 40 + [1.7] * 10, "v(inn)": [1.7] * 50}
+    lines = model.replay_lines(data)
+    assert lines[0] == "0.0000 3.300000 1.200000 0 1.6000000 1.7000000"
+    kept = {round(float(line.split()[0]), 1): line.split() for line in lines}
+    # EN rising at 2 ns, INP moving at 4 ns, the last point, and a point at least every 1.1 ns
+    assert kept[2.0][3] == "1"
+    assert all(fields[3] == "0" for time, fields in kept.items() if time < 2.0)
+    assert kept[4.0][4] == "1.7000000"
+    assert 4.9 in kept
+    times = sorted(kept)
+    assert max(b - a for a, b in zip(times, times[1:])) <= 1.1 + 1e-6
+    assert len(lines) <= 8
+
+
+# MODEL OUTPUT
+def model_log(delays, crossings):
+    lines = ["edge 0.0000 0"]
+    for key, (crossing, _) in sorted(crossings.items(), key=lambda item: item[1][0]):
+        lines.append(f"edge {(crossing + delays[key]) * 1e9:.4f} {1 if key[1] else 0}")
+    return "\n".join(lines + ["end 3000.0000"]) + "\n"
 
 
 def test_model_delays_known_answer():
-    found = model.model_delays(MODEL_LOG)
-    assert found[("lo", True)] == pytest.approx(4.0e-9)
-    assert found[("lo", False)] == pytest.approx(2.5e-9)
-    assert found[("mid", True)] == pytest.approx(3.0e-9)
-    assert found[("mid", False)] == pytest.approx(6.0e-9)
-    assert found[("hi", True)] == pytest.approx(5.0e-9)
-    assert found[("hi", False)] == pytest.approx(4.0e-9)
+    data = tran_data(DELAYS)
+    crossings = model.input_crossings(data)
+    found = model.model_delays(model.model_edges(model_log(DELAYS, crossings)), crossings)
+    for key, value in DELAYS.items():
+        assert found[key] == pytest.approx(value, abs=1e-12), key
 
 
 def test_model_delays_skip_an_edge_of_the_wrong_level():
-    text = MODEL_LOG.replace("edge 1254.0000 1", "edge 1251.0000 0\nedge 1254.0000 1")
-    assert model.model_delays(text)[("lo", True)] == pytest.approx(4.0e-9)
+    data = tran_data(DELAYS)
+    crossings = model.input_crossings(data)
+    start = crossings[("mid", True)][0]
+    text = model_log(DELAYS, crossings).replace("end", f"edge {(start + 1e-9) * 1e9:.4f} 0\nend")
+    edges = sorted(model.model_edges(text))
+    assert model.model_delays(edges, crossings)[("mid", True)] == pytest.approx(4.2e-9, abs=1e-12)
 
 
 def test_model_delays_missing_edge():
+    data = tran_data(DELAYS)
+    crossings = model.input_crossings(data)
+    lines = model_log(DELAYS, crossings).splitlines()
+    wanted = f"{(crossings[('ramp', False)][0] + DELAYS[('ramp', False)]) * 1e9:.4f}"
+    text = "\n".join(line for line in lines if wanted not in line) + "\n"
     with pytest.raises(model.BenchError):
-        model.model_delays(MODEL_LOG.replace("edge 1906.0000 0\n", ""))
+        model.model_delays(model.model_edges(text), crossings)
 
 
-def test_model_delays_garbled_and_unfinished():
+def test_model_edges_unknown_garbled_and_unfinished():
     with pytest.raises(model.BenchError):
-        model.model_delays(MODEL_LOG.replace("edge 1703.0000 1", "edge 17o3.0000 1"))
+        model.model_edges("edge 10.0000 x\nend 20.0000\n")
     with pytest.raises(model.BenchError):
-        model.model_delays(MODEL_LOG.replace("end 2450.0000\n", ""))
+        model.model_edges("edge 1o.0000 1\nend 20.0000\n")
+    with pytest.raises(model.BenchError):
+        model.model_edges("edge 10.0000 1\n")
+    with pytest.raises(model.BenchError):
+        model.model_edges("error: cannot open pins\nend 20.0000\n")
 
 
 # WORST, ERROR AND RATIO
@@ -221,20 +239,34 @@ def test_fold_delay_table_missing_garbled_and_leading():
 
 
 # FOLD RUN
-def test_node_rc_known_answer():
+def test_node_capacitance_known_answer():
     resistance, capacitance = 33e3, 39e-15
-
-    def z(f):
-        return 1 / (1 / resistance + 2j * math.pi * f * capacitance)
-
-    found_r, found_c = params.node_rc(z(1e3), z(20e6), 20e6)
-    assert found_r == pytest.approx(resistance, rel=1e-9)
-    assert found_c == pytest.approx(capacitance, rel=1e-9)
-
-
-def test_node_rc_rejects_an_inductive_node():
+    z = 1 / (1 / resistance + 2j * math.pi * 20e6 * capacitance)
+    assert params.node_capacitance(z, 20e6) == pytest.approx(capacitance, rel=1e-9)
     with pytest.raises(params.ParamError):
-        params.node_rc(complex(33e3, 0), complex(3e4, 5e3), 20e6)
+        params.node_capacitance(complex(3e4, 5e3), 20e6)
+
+
+def test_load_table_known_answer(tmp_path):
+    # vo = 10 kOhm * I, so the table reads back I = vo / 10 kOhm
+    currents = [k * 1e-6 for k in range(-100, 101)]
+    path = tmp_path / "load.dat"
+    write(path, ["i-sweep", "vov"], [(i, 1e4 * i) for i in currents])
+    first, step, load = params.load_table(str(path))
+    assert first == pytest.approx(-1.0)
+    assert step == pytest.approx(2.0 / (params.LOAD_POINTS - 1))
+    for k, value in enumerate(load):
+        assert value == pytest.approx((first + k * step) / 1e4, abs=1e-12)
+
+
+def test_load_table_rejects_a_falling_or_one_sided_sweep(tmp_path):
+    path = tmp_path / "load.dat"
+    write(path, ["i-sweep", "vov"], [(k * 1e-6, -1e4 * k * 1e-6) for k in range(-100, 101)])
+    with pytest.raises(params.ParamError):
+        params.load_table(str(path))
+    write(path, ["i-sweep", "vov"], [(k * 1e-6, 1e4 * k * 1e-6) for k in range(1, 101)])
+    with pytest.raises(params.ParamError):
+        params.load_table(str(path))
 
 
 def test_network_tau_known_answer():
@@ -253,6 +285,41 @@ def test_edge_delay_from_the_threshold():
     assert delay == pytest.approx(2.55e-9, abs=1e-12)
     with pytest.raises(params.ParamError):
         params.edge_delay(times, vov, out, VDDL / 2, 1e-9, 19e-9, False)
+
+
+# FIRST INVERTER
+def test_inverter_crossing_known_answer():
+    # vo jumps to +10 mV: u climbs from -20 mV and crosses zero after tau ln(3)
+    tau, step = 5e-9, 10e-12
+    vov = [-0.2] * 100 + [0.01] * 2000
+    k = params.inverter_crossing(vov, tau, 0.02, True, step)
+    assert (k - 100) * step == pytest.approx(tau * math.log(3), abs=2 * step)
+    # held below the threshold it never crosses
+    assert params.inverter_crossing([-0.2] * 2000, tau, 0.02, True, step) is None
+
+
+def test_fit_inverter_recovers_its_own_parameters():
+    tau, span, delay, step = 6e-9, 0.015, 0.5e-9, 10e-12
+    edges = []
+    for rising in (True, False):
+        sense = 1 if rising else -1
+        for rate in (0.02e9, 0.1e9, 0.4e9):
+            vov = [sense * max(-0.2, min(0.25, -0.2 + rate * k * step)) for k in range(3000)]
+            crossing = params.inverter_crossing(vov, tau, span, rising, step)
+            edges.append((rising, vov, crossing + round(delay / step)))
+    for rising in (True, False):
+        found = params.fit_inverter([edge for edge in edges if edge[0] == rising], step)
+        # tau and span trade against each other a little over three edges
+        assert found[0] == pytest.approx(tau, rel=0.25)
+        assert found[1] == pytest.approx(span, rel=0.25)
+        assert found[2] == pytest.approx(delay, abs=0.05e-9)
+        assert found[3] < 0.03e-9
+
+
+def test_fit_inverter_fails_when_no_pole_places_the_edges():
+    vov = [-0.2] * 3000
+    with pytest.raises(params.ParamError):
+        params.fit_inverter([(True, vov, 1000)])
 
 
 def test_log_figures():

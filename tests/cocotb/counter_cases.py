@@ -269,40 +269,28 @@ async def slow_loop(dut, freq_mhz):
 
 
 # TEST MODE
-async def step_delays(bench, step, offset):
-    # Each edge follows an underdrive equal to the step, as in the loop, and VCM stays at MID.
-    dut = bench.dut
-    delays = {}
-    for name, sign, edge in (("set", 1, None), ("fall", -1, FallingEdge), ("rise", 1, RisingEdge)):
-        difference = offset + sign * step
-        dut.inp.value = MID + difference / 2
-        dut.inn.value = MID - difference / 2
-        start = get_sim_time("ps")
-        if edge is not None:
-            timer = Timer(100, unit="ns")
-            fired = await First(edge(dut.out), timer)
-            if not bench.check(fired is not timer, f"OUT missed its {name} for a {step:.4f} V step"):
-                return None
-            delays[name] = get_sim_time("ps") - start
-        await Timer(300, unit="ns")
-    return delays["rise"], delays["fall"]
+# COUNT read by the transistors' testmode bench at tt, 40 MHz CLK, in the CI run of commit 5c792b7.
+TRANSISTOR_COUNT = 129
+
+# The specification holds the model's delay to within 15 % of the transistors'. COUNT goes as
+# the inverse of the loop's half-period, so the same agreement allows 129 / 1.15 to 129 / 0.85.
+AGREEMENT = 0.15
 
 
 @cocotb.test()
 async def test_mode(dut):
     bench = Bench(dut)
     await bench.start()
-    step = float(dut.K_LOOP.value) * VDD
-    offset = float(dut.VOS.value)
-    delays = await step_delays(bench, step, offset)
-    if delays is not None:
-        rise, fall = delays
-        dut._log.info(f"model delay for a {1e3 * step:.1f} mV step: rise {rise:.0f} ps, fall {fall:.0f} ps")
-        dut.inn.value = MID
-        dut.inp.value = MID
-        dut.tm.value = 1
-        await Timer(500, unit="ns")
-        count, ovf = await bench.measure("test mode")
-        bench.expect_count("test mode", count, 1e6 / (rise + fall))
-        bench.check(ovf == 0, f"test mode: OVF {ovf}")
+    dut.inn.value = MID
+    dut.inp.value = MID
+    dut.tm.value = 1
+    await Timer(500, unit="ns")
+    count, ovf = await bench.measure("test mode")
+    low, high = TRANSISTOR_COUNT / (1 + AGREEMENT), TRANSISTOR_COUNT / (1 - AGREEMENT)
+    dut._log.info(f"test mode: COUNT {count}, transistors {TRANSISTOR_COUNT}, "
+                  f"allowed {low:.1f} to {high:.1f}")
+    if count is not None:
+        bench.check(low <= count <= high,
+                    f"test mode: COUNT {count}, transistors {TRANSISTOR_COUNT}, allowed {low:.1f} to {high:.1f}")
+    bench.check(ovf == 0, f"test mode: OVF {ovf}")
     bench.finish()
