@@ -50,7 +50,7 @@ set wr_vecnames
 save vo xfold.vm xout.x1 out_hv inp inn gp gn out en vddl d
 
 * OFFSET
-dc vdiff -5m 5m 10u
+dc vdiff -5m 5m 100u
 let vov = v(vo) - v(xfold.vm)
 meas dc vos_v when vov=0 cross=1
 set vos = "$&vos_v"

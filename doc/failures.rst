@@ -213,6 +213,39 @@ A first model fault that the bench could not judge
    1 um left gm at 178 and 317 uS, too little to move the model past 1.4. The slip planted
    now is a wide n-tail diode (xmnd) in hr_gmeq, in the schematic and the layout script.
 
+Delay taken from the first input sample past the offset
+   The design review found that the model worked out each edge's delay once, from the
+   first input sample past the offset, so a 1 mV/ns ramp gave anything from 28 ns to
+   9.7 us depending on the simulator's input step, where the transistors give 6.73 ns, and
+   later edges were pushed behind it. Its error against overdrive ran from +118 % at 2 mV to
+   +33 % at 200 mV, with agreement only near 20 mV. We rebuilt the model on states that are
+   integrated at its own 10 ps step: the gate voltage, the fold current, vo against the
+   first inverter's threshold, and that inverter's output. A reversal before the decision
+   now takes vo back, and a ramp trips where the charge on vo says.
+
+vo relaxes through the clamps before the overdrive moves it
+   In a transistor run at tt with the core extracted (steps of 2 to 200 mV after 100 mV the
+   other way, mid-rail), vo reached the threshold 2.66 ns after a 2 mV step, where C dV / I
+   gives 11 ns. Once the underdrive ends, vo returns towards the threshold through the
+   idling clamps (33 kOhm and 39 fF, 1.3 ns) before the small fold current takes it across.
+   The model now takes the whole load on vo, clamps included, from a DC sweep of a probe
+   current into vo, and integrates C dvo/dt = I_fold - I_load(vo).
+
+A fixed output path
+   The same run gave 3.7 ns from vo crossing the threshold to the first inverter's output
+   crossing VDD/2 at 2 mV, and 0.83 ns at 200 mV. The weak first inverter is a single pole
+   that vo drives, so the path cannot be one delay. It is now a clamped single pole for
+   each edge, whose time constant, swing and following delay to out_hv are fitted to the
+   fold run's steps of 3, 10, 50 and 200 mV. On vo as the transistors drew it, that fit
+   placed out_hv within 0.07 ns (rise) and 0.1 ns (fall) for every step from 2 to 200 mV
+   and for both ramps.
+
+Ideal steps at the pins
+   The transistor benches drive the pins through 1 kOhm, so the pins move for a few
+   hundred picoseconds before they cross, while a model driven with an ideal step sees the
+   whole underdrive at the crossing. The model bench now replays the transistor run's pins,
+   supplies and EN into the model, and both delays are measured from the same crossing.
+
 Counter
 -------
 

@@ -9,7 +9,10 @@ VDD = 3.3
 VDDL = 1.2
 IBIAS = 10e-6
 MID = VDD / 2
-SWING = 0.1
+
+# The transistors stop following a +-100 mV square wave between 250 and 300 MHz at tt, so the
+# loops swing +-0.5 V, at which they still followed 27 of 30 periods at 375 MHz.
+SWING = 0.5
 WINDOW = 32
 FULL = 4095
 
