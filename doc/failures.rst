@@ -246,6 +246,13 @@ Ideal steps at the pins
    whole underdrive at the crossing. The model bench now replays the transistor run's pins,
    supplies and EN into the model, and both delays are measured from the same crossing.
 
+Offset sweep that fell back to a transient operating point (ss_cold)
+   At ss_cold the fold run's DC sweep of the input in 10 uV steps lost convergence at one
+   point near the threshold, and ngspice finished it with a transient operating point,
+   which the bench rejects. An operating point at -5 mV alone converged. Steps of 100 uV
+   converge at every corner, and the offset is interpolated between them on a slope that
+   is smooth there.
+
 Counter
 -------
 

@@ -258,7 +258,7 @@ way. It replays that run's pins, supplies and EN into the model in Icarus, and m
 delays from the same zero crossing of the pins to OUT at VDDL/2, the worse edge of each case.
 The bench runs at tt, where model_agreement is locked, and at ss_hot, for the rows of our own.
 The figures below come from the model bench runs of `make model` on this branch at commit
-1a550eb with the offset sweep in 100 uV steps, the core extracted and every other block as its
+8150671, the core extracted and every other block as its
 schematic. Each run took under 4 minutes.
 
 | Case, mid-rail unless named | tt model | tt transistors | tt error | ss_hot model | ss_hot transistors | ss_hot error |
@@ -272,7 +272,8 @@ schematic. Each run took under 4 minutes.
 | ratio over the three VCMs (model_delay_ratio at tt) | 1.186 | 1.181 | | 1.155 | 1.154 | |
 
 The same runs at the other corners gave errors of +7.1, -1.8, -3.4 and -4.0 % at ss_cold and
-+6.8, -2.8, -4.7 and -7.9 % at ff_cold for the first four cases. Every row is held to +-15 %.
++6.8, -2.8, -4.7 and -7.9 % at ff_cold, and +9.5, -5.3, -7.2 and -6.2 % at ff_hot, for the
+first four cases. Every row is held to +-15 %.
 
 Pulses shorter than a delay pass a little more easily in the model than in silicon. At tt the
 model follows a +-100 mV square wave to 300 MHz and a +-0.5 V one to 450 MHz. In scratch
