@@ -268,7 +268,6 @@ def fold_transient(path, vdd, vddl):
 
 # PARAMETERS
 FOLD_NAMES = ["vos_v", "vov_at_offset_v", "z_high_re", "z_high_im", "h_in_re", "h_in_im"]
-TABLES = ["GM", "ITAIL", "T_FOLD", "LOAD_I"]
 
 
 def extract(folder, vdd, vddl):

@@ -161,8 +161,11 @@ The counter is checked around the model by a self-checking cocotb testbench,
 Icarus, runs every case with the fixed seed 20261225 and prints `failures`, the number of failed
 cases, which the counter_bench row holds to zero. It exits non-zero when the build or the
 simulation fails, or when the results file is missing, cannot be read, or lacks a case. The
-supplies are real voltages (VDD 3.3 V, VDDL 1.2 V, IBIAS 10 uA), INP is driven as a square wave
-of +-100 mV about INN at mid-rail, and the counter counts the model's own OUT.
+model runs with its tt parameters and real supplies (VDD 3.3 V, VDDL 1.2 V, IBIAS 10 uA), and the
+counter counts the model's own OUT. INP is driven as a square wave of +-0.5 V about INN at
+mid-rail. The model follows a step only after its own delay, and a +-100 mV square wave stops
+reaching OUT above about 300 MHz in the model (250 MHz on the transistors), so the larger swing
+keeps the 375 MHz cases within what both follow.
 
 The window lasts exactly 32 CLK periods and OUT edges fall anywhere within it, so in RTL COUNT
 is the floor or the ceiling of 32 f_OUT / f_CLK, and every count is held to within one of that
@@ -180,12 +183,13 @@ does not model.
 | dead_loop | EN low after a 300 MHz window | DONE rises, COUNT 0, no OVF | 240, then 0 |
 | stalled_loop | EN low 12 cycles into a 200 MHz window, then high again | DONE stays low for 72 cycles, next window within one | 160 |
 | slow_loop | loops of 15, 7, 3 and 1.1 MHz, two windows each | within one, COUNT unchanged for three loop periods after DONE | 12 and 12, 6 and 6, 2 and 3, 0 and 0 |
-| test_mode | TM high, INN at mid-rail | within one of 32 CLK periods over the model's rise plus fall delay for the loop's step | 109 against 109.0 |
+| test_mode | TM high, INN at mid-rail | from 129 / 1.15 to 129 / 0.85 (112.2 to 151.8), no OVF | 143 |
 
 Every window also checks that DONE is low after MEAS and that COUNT, OVF and DONE stay still
-for 20 CLK cycles and three loop periods after DONE rises. The test-mode case first measures
-the model's two delays for a step of +-K_LOOP VDD about its offset at INN's common mode, each
-after an underdrive of the same size, as in the loop.
+for 20 CLK cycles and three loop periods after DONE rises. The test-mode case compares the
+model's count with the transistors' COUNT of 129 from the testmode bench at tt in the CI run of
+commit 5c792b7. The specification allows the model's delay 15 % either way, and COUNT goes as
+the inverse of the loop's half-period, which gives the range above.
 
 DONE rises once the window flag returned from the OUT domain has fallen. Only when the flag
 never came back does it rise four CLK cycles after the window closes, and the OUT domain's
@@ -193,8 +197,10 @@ flag is then held clear until the next window, so a dead loop reads 0. A loop th
 after returning the flag leaves DONE low until the next MEAS or RST_N, because a restart
 would still move COUNT.
 
-In the CI run of commit 5c792b7 the bench passed all 18 cases, with the model's tt
-parameters (3.62 and 3.72 ns for the loop's step). On the counter as it was before the hold
+In a run of `bench/counter.py` on this branch at commit 33bce98 the bench passed all 18 cases
+in 2 minutes 47 seconds, with the counts in the table. The model's loop counted 143, 10.9 %
+above the transistors. The model as it was before, with its loop closed at OUT, counted 109 in
+the CI run of commit 5c792b7 and falls outside the range. On the counter as it was before the hold
 flip-flop, the four slow_loop cases and stalled_loop failed in a scratch run, since DONE rose
 on the four-cycle timeout while the OUT domain could still count. The planted fault (a window
 one CLK cycle short) failed 13 cases in the same CI run, with the reset test still passing.
@@ -281,7 +287,10 @@ transistor runs (the core extracted) the circuit followed +-100 mV at 250 MHz bu
 300 MHz, and +-0.5 V at 300 MHz and for 27 of 30 periods at 375 MHz, but not at 450 MHz. The
 model leaves IBIAS aside.
 
-FAULT_PARAGRAPH
+The planted slip in the n tail mirror's diode (`tests/faults/ntail_diode_wide.patch`) was
+applied to a scratch copy of this branch at commit 33bce98, with the layout redrawn, and the
+model bench at tt read a model delay ratio of 1.520 against the 1.4 of model_delay_ratio (the
+transistors 1.531), so the row catches it. The fault's run by signoff itself was not made here.
 
 ## Use
 
