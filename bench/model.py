@@ -207,6 +207,7 @@ def main():
         # BLOCK RUNS
         run_deck("model_gm", folder, header, netlist)
         run_deck("model_fold", folder, header, netlist)
+        run_deck("model_path", folder, header, netlist)
         values, fit = params.extract(folder, vdd, vddl)
 
         # TRANSISTORS, THEN THE MODEL ON THE SAME PINS

@@ -1,10 +1,9 @@
-homrail model: fold output node, input network, output path and enable at mid-rail
+homrail model: fold output node and input network at mid-rail
 
 * SUPPLIES AND CONTROL
-* The DC values serve the operating points, the ramps the transient.
-vvdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
-vvddl vddl 0 dc {vddl} pwl(0 0 100n {vddl})
-ven en_s 0 dc {vddl} pwl(0 0 150n 0 150.2n {vddl})
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+ven en_s 0 {vddl}
 ren en_s en 50
 vtm tm_s 0 0
 rtm tm_s tm 50
@@ -15,14 +14,9 @@ rib ibias 0 10meg
 cib ibias 0 1p
 
 * INPUTS
-* vdiff is the differential input at the sources: +20 mV for the enable, then steps of 3, 10,
-* 50 and 200 mV each way from 560 ns, every one after 100 mV the other way.
+* vdiff is the differential input at the sources.
 vcm cm 0 {vdd/2}
-vdiff d 0 dc 0 pwl(0 0.02 500n 0.02 500.2n -0.1 560n -0.1 560.2n 0.003 620n 0.003 620.2n 0.1
-+ 680n 0.1 680.2n -0.003 740n -0.003 740.2n -0.1 800n -0.1 800.2n 0.01 860n 0.01 860.2n 0.1
-+ 920n 0.1 920.2n -0.01 980n -0.01 980.2n -0.1 1040n -0.1 1040.2n 0.05 1100n 0.05 1100.2n 0.1
-+ 1160n 0.1 1160.2n -0.05 1220n -0.05 1220.2n -0.1 1280n -0.1 1280.2n 0.2 1340n 0.2 1340.2n 0.1
-+ 1400n 0.1 1400.2n -0.2 1460n -0.2 1460.2n -0.1)
+vdiff d 0 dc 0
 esp inp_s cm d 0 0.5
 esn inn_s cm d 0 -0.5
 rsp inp_s inp 1k
@@ -47,7 +41,7 @@ iprobe 0 vo dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save vo xfold.vm xout.x1 out_hv inp inn gp gn out en vddl d
+save vo xfold.vm inp inn gp gn
 
 * OFFSET
 dc vdiff -5m 5m 100u
@@ -86,16 +80,6 @@ echo "h_in_re = $&h_in_re"
 echo "h_in_im = $&h_in_im"
 alter @vdiff[acmag] = 0
 
-* STEPS
-* The transient starts from the DC values, so they go back to the ramps' values at time zero.
-alter vvdd dc = 0
-alter vvddl dc = 0
-alter ven dc = 0
-alter vdiff dc = 0.02
-tran 0.05n 1500n
-let vin = v(inp) - v(inn)
-let vov = v(vo) - v(xfold.vm)
-wrdata model_fold.dat vin vov v(xout.x1) v(out_hv) v(out) v(en) v(vddl)
 .endc
 
 .end

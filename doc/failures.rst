@@ -236,9 +236,9 @@ A fixed output path
    crossing VDD/2 at 2 mV, and 0.83 ns at 200 mV. The weak first inverter is a single pole
    that vo drives, so the path cannot be one delay. It is now a clamped single pole for
    each edge, whose time constant, swing and following delay to out_hv are fitted to the
-   fold run's steps of 3, 10, 50 and 200 mV. On vo as the transistors drew it, that fit
-   placed out_hv within 0.07 ns (rise) and 0.1 ns (fall) for every step from 2 to 200 mV
-   and for both ramps.
+   model bench's own steps of 3, 10, 50 and 200 mV on the whole comparator. A fit of the
+   same form to the scratch run's vo placed out_hv within 0.07 ns (rise) and 0.1 ns (fall)
+   for every step from 2 to 200 mV and for both ramps.
 
 Ideal steps at the pins
    The transistor benches drive the pins through 1 kOhm, so the pins move for a few

@@ -17,12 +17,12 @@ FOLD_FREQ_HIGH = 20e6      # Hz, fold node capacitance
 INPUT_FREQ = 100e6         # Hz, pin to gate transfer
 LOAD_POINTS = 41           # vo levels in the load table
 
-# Fold run's transient, as placed in its deck: (rising, overdrive, start of the step).
-FOLD_STEPS = [(True, 0.003, 560.2e-9), (False, 0.003, 680.2e-9), (True, 0.01, 800.2e-9),
+# Path run's steps, as placed in its deck: (rising, overdrive, start of the step).
+PATH_STEPS = [(True, 0.003, 560.2e-9), (False, 0.003, 680.2e-9), (True, 0.01, 800.2e-9),
               (False, 0.01, 920.2e-9), (True, 0.05, 1040.2e-9), (False, 0.05, 1160.2e-9),
               (True, 0.2, 1280.2e-9), (False, 0.2, 1400.2e-9)]
-FOLD_WINDOW_S = 60e-9
-FOLD_ENABLE_END_S = 500e-9
+PATH_WINDOW_S = 60e-9
+PATH_ENABLE_END_S = 500e-9
 
 # First inverter fit
 FIT_STEP_S = 10e-12        # the model's own integration step
@@ -225,19 +225,19 @@ def fit_inverter(edges, step=FIT_STEP_S):
     return best[1], best[2], best[3], best[0]
 
 
-def fold_transient(path, vdd, vddl):
-    """Output path (first inverter, to out_hv, level-down) and the enable time from the fold run."""
-    data = measure.read_wrdata(path, ["time", "vin", "vov", "v(out_hv)", "v(out)", "v(en)"])
+def path_transient(path, vdd, vddl):
+    """Output path (first inverter, to out_hv, level-down) and the enable time from the path run."""
+    data = measure.read_wrdata(path, ["time", "vin", "vov", "out_hv", "v(out)", "v(en)"])
     times, vin, vov = data["time"], data["vin"], data["vov"]
-    out_hv, out = data["v(out_hv)"], data["v(out)"]
+    out_hv, out = data["out_hv"], data["v(out)"]
 
     path_params = {}
     for rising, edge in ((True, "RISE"), (False, "FALL")):
         edges, level_down = [], []
-        for step_rising, _, start in FOLD_STEPS:
+        for step_rising, _, start in PATH_STEPS:
             if step_rising != rising:
                 continue
-            stop = start + FOLD_WINDOW_S
+            stop = start + PATH_WINDOW_S
             crossing = first_crossing(times, vin, 0.0, rising, start - 1e-9, stop)
             if crossing is None:
                 raise ParamError(f"{path}: no input crossing after {start:.4g} s")
@@ -255,12 +255,12 @@ def fold_transient(path, vdd, vddl):
         path_params[f"fit_spread_{edge.lower()}"] = spread
 
     # enable window: +20 mV until the underdrive starts
-    count = sum(1 for t in times if t < FOLD_ENABLE_END_S)
+    count = sum(1 for t in times if t < PATH_ENABLE_END_S)
     en_edges = [t for t, s in measure.crossings(times[:count], data["v(en)"][:count], vddl / 2) if s > 0]
     if len(en_edges) != 1:
         raise ParamError(f"{path}: {len(en_edges)} EN rising edges before the steps, one expected")
     enable = measure.valid_time(times[:count], out[:count], en_edges[0], 0.9 * vddl, 1.1 * vddl)
-    if enable >= FOLD_ENABLE_END_S - en_edges[0] - 1e-9:
+    if enable >= PATH_ENABLE_END_S - en_edges[0] - 1e-9:
         raise ParamError(f"{path}: OUT never settled after EN")
     path_params["T_ENABLE"] = enable
     return path_params
@@ -286,7 +286,7 @@ def extract(folder, vdd, vddl):
         raise ParamError("the offset's operating point is not near the threshold")
     capacitance = node_capacitance(complex(fold["z_high_re"], fold["z_high_im"]), FOLD_FREQ_HIGH)
     tau_in = network_tau(complex(fold["h_in_re"], fold["h_in_im"]), INPUT_FREQ)
-    output = fold_transient(os.path.join(folder, "model_fold.dat"), vdd, vddl)
+    output = path_transient(os.path.join(folder, "model_path.dat"), vdd, vddl)
 
     params = {
         "VDD": vdd,

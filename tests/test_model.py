@@ -322,6 +322,60 @@ def test_fit_inverter_fails_when_no_pole_places_the_edges():
         params.fit_inverter([(True, vov, 1000)])
 
 
+def path_data(tau=6e-9, span=0.02, delay=0.5e-9, level_down=0.3e-9, vdd=3.3):
+    """A path run whose out_hv follows the clamped pole on vo, and OUT level_down after it.
+
+    OUT is high from 360 ns after EN at 150 ns. Each step holds 60 ns of underdrive, with vo at
+    its clamp and out_hv already the other way, then the step, in which vo ramps at a rate
+    that grows with the overdrive."""
+    step = params.FIT_STEP_S
+    count = int(round(1500e-9 / step))
+    times = [k * step for k in range(count)]
+    vin, vov = [0.02] * count, [0.25] * count
+    out_hv = [vdd if t >= 360e-9 else 0.0 for t in times]
+    out = [VDDL if t >= 360e-9 else 0.0 for t in times]
+    en = [VDDL if t > 150e-9 else 0.0 for t in times]
+    for rising, overdrive, start in params.PATH_STEPS:
+        sense = 1 if rising else -1
+        clamp, other = (-0.2, 0.25) if rising else (0.25, -0.2)
+        first = int(round(start / step))
+        window = int(round(60e-9 / step))
+        for k in range(first - window, first):
+            vin[k], vov[k] = -sense * 0.1, clamp
+            out_hv[k], out[k] = (0.0, 0.0) if rising else (vdd, VDDL)
+        rate = 5e9 * overdrive
+        for k in range(first, first + window):
+            vin[k] = sense * overdrive
+            moved = clamp + sense * rate * (k - first + 1) * step
+            vov[k] = min(moved, other) if rising else max(moved, other)
+        lead = first - int(round(params.FIT_LEAD_S / step))
+        switch = lead + params.inverter_crossing(vov[lead:], tau, span, rising, step) + round(delay / step)
+        for k in range(first, first + window):
+            out_hv[k] = vdd * (rising if k >= switch else not rising)
+            out[k] = VDDL * (rising if k >= switch + round(level_down / step) else not rising)
+    return {"time": times, "vin": vin, "vov": vov, "out_hv": out_hv, "v(out)": out, "v(en)": en}
+
+
+def test_path_transient_known_answer(tmp_path):
+    data = path_data()
+    path = tmp_path / "path.dat"
+    columns = ["time", "vin", "vov", "out_hv", "v(out)", "v(en)"]
+    write(path, columns, zip(*[data[c] for c in columns]))
+    found = params.path_transient(str(path), 3.3, VDDL)
+    for edge in ("RISE", "FALL"):
+        assert found[f"T_LD_{edge}"] == pytest.approx(0.3e-9, abs=0.02e-9)
+        assert found[f"T_HV_{edge}"] == pytest.approx(0.5e-9, abs=0.05e-9)
+        assert found[f"fit_spread_{edge.lower()}"] < 0.03e-9
+    assert found["T_ENABLE"] == pytest.approx(210e-9, abs=0.05e-9)
+
+
+def test_path_transient_missing_column(tmp_path):
+    path = tmp_path / "path.dat"
+    write(path, ["time", "vin", "vov", "v(out)", "v(en)"], [(0, 0, 0, 0, 0), (1e-9, 0, 0, 0, 0)])
+    with pytest.raises(params.measure.MeasureError):
+        params.path_transient(str(path), 3.3, VDDL)
+
+
 def test_log_figures():
     text = "Doing analysis\nvos_v               =  3.762953e-05\nvos_v = 3.76295E-05\nswing = 0.2\n"
     assert params.log_figures(text, ["vos_v", "swing"]) == {"vos_v": 3.76295e-05, "swing": 0.2}
