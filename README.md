@@ -246,11 +246,11 @@ model prints a line at EN when the supplies differ from those of its set by more
 |---|---|---|---|
 | gm and In + Ip, 17 VCMs | hr_inpairs with hr_gmeq, loaded by hr_fcgain, DC sweep of VCM at +-1 mV | 328 to 355 uS, 47 to 61 uA | 258 to 282 uS, 44 to 61 uA |
 | t_fold, 17 VCMs | the same circuit with vo shorted for AC, phase of the current into vo against the gates at 10 MHz | 0.61 to 0.96 ns | 0.74 to 1.13 ns |
-| C | the comparator's blocks at mid-rail, admittance of vo at 20 MHz, at the offset | 39.1 fF | 41.6 fF |
+| C | the comparator's blocks at mid-rail with a probe at vo (fold run), admittance of vo at 20 MHz, at the offset | 39.1 fF | 41.6 fF |
 | Iload, 41 levels of vo | the same, DC sweep of a probe current of +-100 uA into vo, at the offset | vo from -340 mV at -100 uA | vo from -429 mV at -100 uA |
 | Vos | the same, DC sweep of the input to vo at the threshold | 0.04 mV | 0.43 mV |
 | tau_in | the same, pin-to-gate transfer at 100 MHz | 81 ps | 149 ps |
-| tau, U and t_hv, rise and fall | the same, fitted to out_hv's crossings after steps of 3, 10, 50 and 200 mV, each after 100 mV the other way | 5.7 and 5.2 ns, 27 and 33 mV, 0.52 and 0.59 ns | 7.3 and 8.7 ns, 30 and 27 mV, 0.78 and 0.94 ns |
+| tau, U and t_hv, rise and fall | hr_comparator at mid-rail (path run), fitted to out_hv's crossings after steps of 3, 10, 50 and 200 mV, each after 100 mV the other way | 5.7 and 5.2 ns, 27 and 33 mV, 0.52 and 0.59 ns | 7.3 and 8.7 ns, 30 and 27 mV, 0.78 and 0.94 ns |
 | t_ld, rise and fall | the same steps, out_hv to OUT | 0.26 and 0.06 ns | 0.42 and 0.12 ns |
 | enable time | the same, EN rising with +20 mV | 221 ns | 234 ns |
 
@@ -264,7 +264,7 @@ way. It replays that run's pins, supplies and EN into the model in Icarus, and m
 delays from the same zero crossing of the pins to OUT at VDDL/2, the worse edge of each case.
 The bench runs at tt, where model_agreement is locked, and at ss_hot, for the rows of our own.
 The figures below come from the model bench runs of `make model` on this branch at commit
-8150671, the core extracted and every other block as its
+011a99d, the core extracted and every other block as its
 schematic. Each run took under 4 minutes.
 
 | Case, mid-rail unless named | tt model | tt transistors | tt error | ss_hot model | ss_hot transistors | ss_hot error |
