@@ -230,7 +230,8 @@ for a forward step at DT.
 
 In test mode the loop is closed at out_hv, as hr_tmloop closes it. The gates see -k VDD while
 out_hv is high and +k VDD while it is low (k = 0.015), VCM is INN, and the level-down lies
-outside the loop.
+outside the loop. At tt the model's loop period is 5.62 ns, and a scratch transistor run of the
+loop (the core extracted) gave 6.18 ns, so the model counts about 10 % more.
 
 OUT stays low until VDD and VDDL are both up (2.7 V and 0.97 V, 90 % of the lowest rated
 supplies) and the enable time has passed since EN rose with them, and until then every state is
@@ -254,8 +255,8 @@ model prints a line at EN when the supplies differ from those of its set by more
 | t_ld, rise and fall | the same steps, out_hv to OUT | 0.26 and 0.06 ns | 0.42 and 0.12 ns |
 | enable time | the same, EN rising with +20 mV | 221 ns | 234 ns |
 
-The fit places out_hv within 10 ps (rise) and 20 ps (fall) of the transistors' crossings at tt,
-and within 50 and 60 ps at ss_hot, on vo as the transistors drew it.
+On vo as the transistors drew it, the fit's residuals at out_hv span 10 ps (rise) and 20 ps
+(fall) at tt, and 50 and 60 ps at ss_hot, where 10 ps is the integration step.
 
 The model bench (`bench/model.py`) then runs the transistors (hr_comparator, the delay bench's
 circuit) on the delay bench's 20 mV steps at the three VCMs, and at mid-rail on steps of 5 and
@@ -263,9 +264,9 @@ circuit) on the delay bench's 20 mV steps at the three VCMs, and at mid-rail on 
 way. It replays that run's pins, supplies and EN into the model in Icarus, and measures both
 delays from the same zero crossing of the pins to OUT at VDDL/2, the worse edge of each case.
 The bench runs at tt, where model_agreement is locked, and at ss_hot, for the rows of our own.
-The figures below come from the model bench runs of `make model` on this branch at commit
-011a99d, the core extracted and every other block as its
-schematic. Each run took under 4 minutes.
+The parameters above and the figures below come from the model bench runs of `make model` on
+this branch at commit 011a99d, the core extracted and every other block as its schematic. Each
+run took under 4 minutes.
 
 | Case, mid-rail unless named | tt model | tt transistors | tt error | ss_hot model | ss_hot transistors | ss_hot error |
 |---|---|---|---|---|---|---|
@@ -279,7 +280,7 @@ schematic. Each run took under 4 minutes.
 
 The same runs at the other corners gave errors of +7.1, -1.8, -3.4 and -4.0 % at ss_cold and
 +6.8, -2.8, -4.7 and -7.9 % at ff_cold, and +9.5, -5.3, -7.2 and -6.2 % at ff_hot, for the
-first four cases. Every row is held to +-15 %.
+first four cases. The rows hold each of them to +-15 % at tt and ss_hot.
 
 Pulses shorter than a delay pass a little more easily in the model than in silicon. At tt the
 model follows a +-100 mV square wave to 300 MHz and a +-0.5 V one to 450 MHz. In scratch
