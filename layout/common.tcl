@@ -6,6 +6,13 @@ set trackpitch 0.6
 set wirewidth 0.3
 set unitgap 1.3
 
+# PIN PLAN
+# Both cells sit on one vss rail at y = 0 and meet at the edge where hr_inpairs ends and
+# hr_gmeq begins. The tails cross that edge on Metal3 at these heights.
+set railwidth 0.6
+set wellmargin 0.9   ;# half of NW.b1, so that abutted wells keep 1.8 um apart
+array set tailpin {tailn 10.95 tailp 21.1}
+
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -242,6 +249,32 @@ proc check_units {keys} {
             error "size $name has $units units in the table and $placed in the plan"
         }
     }
+}
+
+# A supply rail on Metal1 across the whole cell, labelled at both ends.
+proc rail {net x1 x2 y} {
+    set h [expr {$::railwidth / 2.0}]
+    rect metal1 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    port_label $net metal1 [expr {$x1 + 0.2}] $y
+    port_label $net metal1 [expr {$x2 - 0.2}] $y
+}
+
+# A Metal3 pin from (x, y) to the cell edge at xedge, with a Metal4 jog when y is not the
+# pin's height.
+proc edge_pin {net x y xedge ypin} {
+    if {abs($y - $ypin) > 1e-6} {
+        via 3 $x $y
+        vline metal4 $x $y $ypin
+        via 3 $x $ypin
+    }
+    set h [expr {$::wirewidth / 2.0}]
+    if {$xedge > $x} {
+        rect metal3 [expr {$x - $h}] [expr {$ypin - $h}] $xedge [expr {$ypin + $h}]
+    } else {
+        rect metal3 $xedge [expr {$ypin - $h}] [expr {$x + $h}] [expr {$ypin + $h}]
+    }
+    set inset [expr {$xedge > $x ? -0.2 : 0.2}]
+    port_label $net metal3 [expr {$xedge + $inset}] $ypin
 }
 
 proc finish {name} {
