@@ -81,7 +81,7 @@ proc measure {kind w l nf} {
     return [dict get $devcache $key]
 }
 
-proc device {kind w l nf x yedge} {
+proc geometry {kind w l nf x yedge} {
     lassign [measure $kind $w $l $nf] cell diffbox polybox m2box
     lassign $diffbox dx1 dy1 dx2 dy2
     lassign $polybox px1 py1 px2 py2
@@ -91,9 +91,7 @@ proc device {kind w l nf x yedge} {
     } else {
         set y [expr {$yedge - $dy1}]
     }
-    getcell $cell child 0 0 parent $x $y
-    select clear
-    return [dict create kind $kind nf $nf l $l \
+    return [dict create kind $kind nf $nf l $l cell $cell x $x y $y \
         x1 [expr {$x + $dx1}] x2 [expr {$x + $dx2}] \
         y1 [expr {$y + $dy1}] y2 [expr {$y + $dy2}] \
         m2y1 [expr {$y + $my1}] m2y2 [expr {$y + $my2}] \
@@ -102,15 +100,28 @@ proc device {kind w l nf x yedge} {
         gx [expr {$x + $dx2 + 0.55}]]
 }
 
+proc device {kind w l nf x yedge} {
+    set dev [geometry $kind $w $l $nf $x $yedge]
+    getcell [dict get $dev cell] child 0 0 parent [dict get $dev x] [dict get $dev y]
+    select clear
+    return $dev
+}
+
 # Places a row of devices left to right, each entry {kind w l nf}, with the row's left
 # diffusion edge at x0 and its channel-side edge at yedge. Returns the devices in order.
-proc row {entries x0 yedge} {
+# With draw 0 it only returns where they would go.
+proc row {entries x0 yedge {draw 1}} {
     set out {}
     set x $x0
     foreach entry $entries {
         lassign $entry kind w l nf
         set width [expr {$nf * ($l + 0.38) + 0.3}]
-        lappend out [device $kind $w $l $nf [expr {$x + $width / 2.0}] $yedge]
+        set xc [expr {$x + $width / 2.0}]
+        if {$draw} {
+            lappend out [device $kind $w $l $nf $xc $yedge]
+        } else {
+            lappend out [geometry $kind $w $l $nf $xc $yedge]
+        }
         set x [expr {$x + $width + $::unitgap}]
     }
     return $out

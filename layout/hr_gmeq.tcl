@@ -1,17 +1,18 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # DEVICE SIZES
-# w is per finger, and units counts the cells of that size placed in the plan below.
+# w is per finger, and units counts the cells of that size placed in the plan below. Every
+# pair that sets a tail current is drawn from equal fingers about a common centre.
 #               kind  w      l     nf  units
 set size(i0)   {pmos  7      2     1   6}
 set size(ib)   {pmos  7      2     1   2}
-set size(cli)  {pmos  3.5    2     1   1}
-set size(clo)  {pmos  3.5    2     1   1}
+set size(cli)  {pmos  1.75   2     1   2}
+set size(clo)  {pmos  1.75   2     1   2}
 set size(id)   {pmos  1.75   2     1   1}
 set size(off)  {pmos  1.75   7.3   1   1}
 set size(rd)   {pmos  2      2     1   1}
-set size(pd)   {pmos  7      1     1   1}
-set size(pm)   {pmos  7      1     1   1}
+set size(pd)   {pmos  3.5    1     1   2}
+set size(pm)   {pmos  3.5    1     1   2}
 set size(mon1) {pmos  3      0.5   2   5}
 set size(mon2) {pmos  3      0.5   1   2}
 set size(m4)   {pmos  1      2     1   2}
@@ -19,8 +20,8 @@ set size(m5)   {pmos  0.75   2     1   2}
 set size(sink) {nmos  2      2     1   8}
 set size(m3)   {nmos  0.5    4     1   2}
 set size(m6)   {nmos  0.5    4     1   2}
-set size(nd)   {nmos  2      2     1   1}
-set size(nt)   {nmos  13     2     1   2}
+set size(nd)   {nmos  1      2     2   1}
+set size(nt)   {nmos  1      2     13  2}
 set size(sn)   {nmos  2      1     1   1}
 set size(cc)   {nmos  5      4     4   1}
 set size(sw)   {nmos  1      0.45  1   3}
@@ -29,7 +30,8 @@ set size(dmon) {pmos  3      0.5   1   2}
 set size(dva)  {pmos  1      2     1   2}
 set size(dsnk) {nmos  2      2     1   2}
 set size(dm3)  {nmos  0.5    4     1   2}
-set size(dnt)  {nmos  13     2     1   2}
+set size(dnt)  {nmos  1      2     1   2}
+set size(dpd)  {pmos  3.5    1     1   2}
 
 set top hr_gmeq
 load $top
@@ -50,9 +52,10 @@ set nplan {
 }
 set pplan {
     {dsrc tie} {i0 pbias tailp vdd} {ib pbias va vdd} {i0 pbias tailp vdd} {cli pbias sn vdd}
-    {i0 pbias tailp vdd} {id pbias g6 vdd} {off pbias dn vdd} {i0 pbias tailp vdd}
-    {clo pbias so vdd} {i0 pbias tailp vdd} {ib pbias va vdd} {i0 pbias tailp vdd} {dsrc tie}
-    {rd vmon vmon vdd} {pd dn dn sn} {pm dn rn so}
+    {clo pbias so vdd} {i0 pbias tailp vdd} {id pbias g6 vdd} {off pbias dn vdd} {i0 pbias tailp vdd}
+    {clo pbias so vdd} {cli pbias sn vdd} {i0 pbias tailp vdd} {ib pbias va vdd} {i0 pbias tailp vdd}
+    {dsrc tie} {rd vmon vmon vdd} {dpd tie} {pd dn dn sn} {pm dn rn so} {pm dn rn so} {pd dn dn sn}
+    {dpd tie}
     |
     {dmon tie} {mon1 vmon vss tailp} {mon1 vmon vss tailp} {mon2 vmon y tailp} {mon1 vmon vss tailp}
     {mon2 vmon y tailp} {mon1 vmon vss tailp} {mon1 vmon vss tailp} {dmon tie}
@@ -63,8 +66,8 @@ set wellnets {vdd tailp va}
 set groupgap 2.0
 set wellgap 4.0
 
-# Channel tracks, from the nMOS row up.
-set nets {vss vr yf1 yf2 xc nbias enb_hv lb_b tailn y g6 lb_a va dn rn vmon tailp pbias sn so en_hv}
+set leftpins {tailn tailp}
+set rightpins {lb_a lb_b nbias pbias en_hv enb_hv}
 
 # Splits a plan into groups at the separator, each a list of {entry kind w l nf}.
 proc groups {plan separator} {
@@ -83,13 +86,13 @@ proc groups {plan separator} {
     return $out
 }
 
-proc place_groups {groups x0 yedge gap} {
+proc place_groups {groups x0 yedge gap {draw 1}} {
     set placed {}
     set x $x0
     foreach group $groups {
         set entries {}
         foreach item $group {lappend entries [lrange $item 1 end]}
-        set devices [row $entries $x $yedge]
+        set devices [row $entries $x $yedge $draw]
         set pairs {}
         foreach item $group dev $devices {lappend pairs [list [lindex $item 0] $dev]}
         lappend placed $pairs
@@ -122,6 +125,49 @@ proc span {devices key op} {
     return [tcl::mathfunc::$op {*}$values]
 }
 
+# Where each net meets the channel, as a list of x, from the device plan.
+proc reach {pairs stripnet reachvar} {
+    upvar $reachvar reach
+    foreach pair $pairs {
+        lassign $pair entry dev
+        lassign $entry name gate drain source
+        if {$gate eq "tie"} continue
+        for {set i 0} {$i <= [dict get $dev nf]} {incr i} {
+            set net [expr {$i % 2 ? $drain : $source}]
+            if {$net ne $stripnet} {dict lappend reach $net [contact_x $dev $i]}
+        }
+        dict lappend reach $gate [dict get $dev gx]
+    }
+}
+
+# Packs the nets onto as few tracks as their spans allow, first come first placed from the
+# left, and returns the number of tracks.
+proc pack {reach y0} {
+    set spans {}
+    dict for {net xs} $reach {
+        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set ends {}
+    set ::tracks [dict create]
+    set ::spans [dict create]
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x1 x2
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] + 0.9 > $x1} {incr slot}
+        if {$slot == [llength $ends]} {lappend ends $x2} else {lset ends $slot $x2}
+        dict set ::tracks $net [expr {$y0 + $slot * $::trackpitch}]
+        dict set ::spans $net [list $x1 $x2]
+    }
+    return [llength $ends]
+}
+
+proc draw_tracks {} {
+    dict for {net xs} $::spans {
+        lassign $xs x1 x2
+        hline metal3 [track_y $net] $x1 $x2
+    }
+}
+
 set keys {}
 foreach entry [concat $nplan $pplan] {
     if {$entry ni {- |}} {lappend keys [lindex $entry 0]}
@@ -129,48 +175,62 @@ foreach entry [concat $nplan $pplan] {
 check_units $keys
 
 # N ROW
-set ngroups [place_groups [groups $nplan -] 0 3.0 $groupgap]
+# The row stands on the vss rail at y = 0.
+set nheight 0
+foreach name [array names size] {
+    lassign $size($name) kind w
+    if {$kind eq "nmos" && $w > $nheight} {set nheight $w}
+}
+set nyedge [expr {1.0 + $nheight}]
+set ngroups [place_groups [groups $nplan -] 0 $nyedge $groupgap]
 set nall [concat {*}$ngroups]
-set nstrip [expr {[span $nall y1 min] - 1.0}]
+set nstrip 0.0
 set nx2 [span $nall x2 max]
 
 # CHANNEL
+# The p row is planned first without drawing, so that every net's span is known.
 set pgroups [groups $pplan |]
-set pwidth [expr {-$wellgap}]
-foreach group $pgroups {
-    set entries {}
-    foreach item $group {lappend entries [lrange $item 1 end]}
-    set pwidth [expr {$pwidth + [row_width $entries] + $wellgap}]
-}
-set x1 -1.0
-set x2 [expr {max($nx2, $pwidth) + 1.2}]
-set ytop [channel $nets $x1 $x2 [expr {3.0 + 1.3}]]
+set pplanned [place_groups $pgroups 0 0 $wellgap 0]
+set px2 [span [concat {*}$pplanned] x2 max]
+set xleft [expr {-0.8 - $wellmargin}]
+set xright [expr {max($nx2, $px2) + 0.8 + $wellmargin}]
 
-# en_hv is a port with no device in this cell, so its track is cut back to a stub.
-set enhv [track_y en_hv]
-box values [expr {$x1 + 2.0}]um [expr {$enhv - 0.15}]um [expr {$x2 + 0.15}]um [expr {$enhv + 0.15}]um
-erase metal3
+set reach [dict create]
+reach $nall vss reach
+foreach pairs $pplanned wellnet $wellnets {reach $pairs $wellnet reach}
+set vsstap [expr {[dict get [lindex $nall 0 1] x2] + 0.65}]
+dict lappend reach vss $vsstap
+foreach pairs [lrange $pplanned 1 end] wellnet [lrange $wellnets 1 end] {
+    dict lappend reach $wellnet [expr {[dict get [lindex $pairs 0 1] x2] + 0.65}]
+}
+set jogx [dict create tailn [expr {$xleft + 0.45}] tailp [expr {$xleft + 1.05}]]
+foreach net $leftpins {dict lappend reach $net [dict get $jogx $net]}
+foreach net $rightpins {dict lappend reach $net [expr {$xright - 0.15}]}
+dict lappend reach en_hv [expr {$xright - 2.0}]
+set ybottom [expr {$nyedge + 1.3}]
+set ntracks [pack $reach $ybottom]
+draw_tracks
+set ytop [expr {$ybottom + ($ntracks - 1) * $trackpitch}]
 
 # P ROW
 # One well a group: the current sources at vdd, the monitor pair at tailp, M4 and M5 at va.
 set pyedge [expr {$ytop + 1.0}]
 set pplaced [place_groups $pgroups 0 $pyedge $wellgap]
 
-# TIES AND WELLS
+# TIES, WELLS AND RAILS
 tie_strip ptap 0 $nx2 $nstrip
-
 foreach pairs $nall {
     lassign $pairs entry dev
     wire_device $entry $dev vss $nstrip
 }
-# The vss tie reaches the channel beside the first dummy.
-set first [lindex $nall 0 1]
-strip_to_track nmos [expr {[dict get $first x2] + 0.65}] $nstrip vss
+strip_to_track nmos $vsstap $nstrip vss
 
+set welltop 0
 foreach pairs $pplaced wellnet $wellnets {
     set gx1 [span $pairs x1 min]
     set gx2 [span $pairs x2 max]
     set strip [expr {[span $pairs y2 max] + 1.0}]
+    set welltop [expr {max($welltop, $strip + 0.8)}]
     tie_strip ntap $gx1 $gx2 $strip
     rect nwell [expr {$gx1 - 0.8}] [expr {$pyedge - 0.62}] [expr {$gx2 + 0.8}] [expr {$strip + 0.8}]
     foreach pair $pairs {
@@ -182,19 +242,28 @@ foreach pairs $pplaced wellnet $wellnets {
         strip_to_track pmos [expr {[dict get $first x2] + 0.65}] $strip $wellnet
     } else {
         set vddstrip $strip
-        set vddx $gx1
+        set vddx1 $gx1
+        set vddx2 $gx2
     }
+}
+set vddrail [expr {$welltop + $wellmargin + $railwidth / 2.0}]
+rail vss $xleft $xright $nstrip
+rail vdd $xleft $xright $vddrail
+
+# The vdd well's tie joins the rail above it at both ends of the strip.
+foreach x [list $vddx1 $vddx2] {
+    rect metal1 [expr {$x - 0.15}] $vddstrip [expr {$x + 0.15}] $vddrail
 }
 
 # PORTS
-foreach net {tailp tailn lb_a lb_b nbias pbias en_hv enb_hv} {
-    port_label $net metal3 [expr {$x1 + 0.2}] [track_y $net]
+# The tails face hr_inpairs on the left edge at the heights of the pin plan, the rest leave
+# on the right edge.
+foreach net $leftpins {
+    edge_pin $net [dict get $jogx $net] [track_y $net] $xleft $tailpin($net)
 }
-# The tie labels sit on a Metal1 stub, off the strip's contacts.
-hline metal1 $vddstrip [expr {$vddx - 0.6}] $vddx
-hline metal1 $nstrip -0.6 0
-port_label vdd metal1 [expr {$vddx - 0.5}] $vddstrip
-port_label vss metal1 -0.5 $nstrip
+foreach net $rightpins {
+    port_label $net metal3 [expr {$xright - 0.2}] [track_y $net]
+}
 
 finish $top
 quit -noprompt

@@ -59,13 +59,13 @@ xm3b dn y vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  
 * M3 carries a small offset more than the mirror. A larger one holds In off too long as Ip falls and
 * leaves a gm dip, since the pairs run nearer moderate inversion than square law.
 xmoff dn pbias vdd vdd sg13_hv_pmos w=1.75u l=7.3u as=0.595p ad=0.595p ps=4.18u pd=4.18u   $ about 0.67 uA offset, long quarter unit, sets where In starts
-xmcli sn pbias vdd vdd sg13_hv_pmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u   $ half unit, matches the clamp drop
-xmpd dn dn sn vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u            $ at most 5 uA
-xmclo so pbias vdd vdd sg13_hv_pmos w=3.5u l=2u as=1.19p ad=1.19p ps=7.68u pd=7.68u   $ clamp, half unit, 5 uA
-xmpm rn dn so vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u            $ same as xmpd
-xmnd rn rn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ unit geometry, at most 5 uA
-xmnta tailn rn vss vss sg13_hv_nmos w=13u l=2u as=4.42p ad=4.42p ps=26.68u pd=26.68u   $ 13 times in two halves about xmnd, clamp at 65 uA so the n pair matches the p pair at ss
-xmntb tailn rn vss vss sg13_hv_nmos w=13u l=2u as=4.42p ad=4.42p ps=26.68u pd=26.68u   $ half of the n tail
+xmcli sn pbias vdd vdd sg13_hv_pmos w=3.5u l=2u ng=2 as=1.19p ad=1.19p ps=9.18u pd=9.18u   $ half unit, matches the clamp drop, ABBA with xmclo
+xmpd dn dn sn vdd sg13_hv_pmos w=7u l=1u ng=2 as=2.38p ad=2.38p ps=15.68u pd=15.68u       $ at most 5 uA, ABBA with xmpm
+xmclo so pbias vdd vdd sg13_hv_pmos w=3.5u l=2u ng=2 as=1.19p ad=1.19p ps=9.18u pd=9.18u   $ clamp, half unit, 5 uA
+xmpm rn dn so vdd sg13_hv_pmos w=7u l=1u ng=2 as=2.38p ad=2.38p ps=15.68u pd=15.68u       $ same as xmpd
+xmnd rn rn vss vss sg13_hv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u        $ two 1 um unit fingers, at most 5 uA
+xmnta tailn rn vss vss sg13_hv_nmos w=13u l=2u ng=13 as=2.38p ad=2.38p ps=18.76u pd=18.76u   $ 13 times in two halves about xmnd, clamp at 65 uA so the n pair matches the p pair at ss
+xmntb tailn rn vss vss sg13_hv_nmos w=13u l=2u ng=13 as=2.38p ad=2.38p ps=18.76u pd=18.76u   $ half of the n tail, 13 unit fingers
 
 * ENABLE SWITCHES
 xmxoff lb_a enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum, holds the shunt off
@@ -84,7 +84,9 @@ xmdsnk1 vss vss vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmdsnk2 vss vss vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ same as xmdsnk1
 xmdm3a vss vss vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ ends of M3 and M6
 xmdm3b vss vss vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ same as xmdm3a
-xmdnt1 vss vss vss vss sg13_hv_nmos w=13u l=2u as=4.42p ad=4.42p ps=26.68u pd=26.68u   $ ends of the n tail mirror
-xmdnt2 vss vss vss vss sg13_hv_nmos w=13u l=2u as=4.42p ad=4.42p ps=26.68u pd=26.68u   $ same as xmdnt1
+xmdnt1 vss vss vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ ends of the n tail mirror, one unit finger
+xmdnt2 vss vss vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ same as xmdnt1
+xmdpd1 vdd vdd vdd vdd sg13_hv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u          $ ends of xmpd and xmpm, one half finger
+xmdpd2 vdd vdd vdd vdd sg13_hv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u          $ same as xmdpd1
 
 .ends hr_gmeq
