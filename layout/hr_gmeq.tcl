@@ -41,12 +41,12 @@ box 0 0 0 0
 # Each entry is a size, then the gate, drain and source nets; a gate of "tie" marks a dummy
 # with every terminal on its row's tie. Even contacts are sources and odd ones drains.
 set nplan {
-    {dsnk tie} {sink nbias vmon vr} {sink nbias lb_a xc} {sink nbias y yf1} {sink nbias y vss}
-    {sink nbias yf1 yf2} {sink nbias xc vss} {sink nbias yf2 vss} {sink nbias vr vss} {dsnk tie}
+    {dnt tie} {nt rn tailn vss} {nd rn rn vss} {nt rn tailn vss} {dnt tie}
+    -
+    {dsnk tie} {sink nbias vmon vr} {sink nbias vr vss} {sink nbias y yf1} {sink nbias y vss}
+    {sink nbias yf1 yf2} {sink nbias yf2 vss} {sink nbias xc vss} {sink nbias lb_a xc} {dsnk tie}
     -
     {dm3 tie} {m3 y dn vss} {m6 g6 g6 vss} {m6 g6 g6 vss} {m3 y dn vss} {dm3 tie}
-    -
-    {dnt tie} {nt rn tailn vss} {nd rn rn vss} {nt rn tailn vss} {dnt tie}
     -
     {sn lb_b va vss} {cc lb_b vss vss} {sw enb_hv lb_a vss} {sw enb_hv va vss} {sw enb_hv y vss}
 }
