@@ -27,12 +27,17 @@ build/rtl/hr_counter_cosim.vvp: rtl/hr_counter_cosim.sv rtl/hr_counter.sv
 	iverilog -g2012 -o $@ rtl/hr_counter_cosim.sv rtl/hr_counter.sv
 
 # CORE LAYOUT
-layout: $(CORE_CELLS:%=build/layout/%.gds)
+layout: $(CORE_CELLS:%=build/layout/%.gds) build/layout/hr_core.gds
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -s $@
+
+build/layout/hr_core.gds: layout/hr_core.tcl layout/common.tcl $(CORE_CELLS:%=build/layout/%.gds)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/hr_core.log 2>&1 < /dev/null
 	test -s $@
 
 # The picture needs KLayout's Python module, which PYTHON_EXE has.

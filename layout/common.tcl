@@ -44,10 +44,13 @@ proc hline {layer y x1 x2} {
     rect $layer [expr {$x1 - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y + $h}]
 }
 
+set pins {}
+
 proc port_label {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make
+    lappend ::pins [list $name $layer $x $y]
 }
 
 # DEVICES
@@ -294,4 +297,9 @@ proc finish {name} {
     select clear
     file mkdir build/layout
     gds write build/layout/$name.gds
+
+    # The pin list lets the assembly label its ports without reading the cell back.
+    set handle [open build/layout/$name.pins w]
+    foreach pin $::pins {puts $handle $pin}
+    close $handle
 }
