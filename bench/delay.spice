@@ -53,9 +53,9 @@ xprb2 prb_dm prb_gn prb_s prb_s sg13_hv_pmos w=5.75u l=0.5u as=1.0925p ad=1.0925
 .control
 
 * MONITOR REFERENCE
-save v(xcomp.xgmeq.vmon)
+save v(xcomp.xcore.xgmeq.vmon)
 tran 1n 500n
-meas tran vref find v(xcomp.xgmeq.vmon) at=500n
+meas tran vref find v(xcomp.xcore.xgmeq.vmon) at=500n
 set vref_set = $&vref
 alterparam vcm_ref = $vref_set
 reset

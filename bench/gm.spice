@@ -25,13 +25,12 @@ xfold ndp ndm pdp pdm vo nbias pbias ncas pcas en_hv enb_hv vdd 0 hr_fcgain
 
 * BLOCKS
 xbias ibias en_hv enb_hv nbias pbias ncas pcas vdd 0 hr_bias
-xpairs gp gn tailn tailp ndp_p ndm_p pdp_p pdm_p vdd 0 hr_inpairs
-xgmeq tailp tailn loop loop nbias pbias en_hv enb_hv vdd 0 hr_gmeq
+xcore gp gn ndp_p ndm_p pdp_p pdm_p tailn tailp loop loop nbias pbias en_hv enb_hv vdd 0 hr_core
 
 .control
-save vdd cm i(vndp) i(vndm) i(vpdp) i(vpdm) xgmeq.vmon
+save vdd cm i(vndp) i(vndm) i(vpdp) i(vpdm) xcore.xgmeq.vmon
 op
-let vmon_v = v(xgmeq.vmon)
+let vmon_v = v(xcore.xgmeq.vmon)
 let vdd_v = v(vdd)
 let vhi = vdd_v - 0.1
 set vdd_v = "$&vdd_v"

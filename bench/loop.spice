@@ -18,20 +18,19 @@ xfold ndp ndm pdp pdm vo nbias pbias ncas pcas en_hv enb_hv vdd 0 hr_fcgain
 
 * BLOCKS
 xbias ibias en_hv enb_hv nbias pbias ncas pcas vdd 0 hr_bias
-xpairs gp gn tailn tailp ndp ndm pdp pdm vdd 0 hr_inpairs
-xgmeq tailp tailn lb_a lb_b nbias pbias en_hv enb_hv vdd 0 hr_gmeq
+xcore gp gn ndp ndm pdp pdm tailn tailp lb_a lb_b nbias pbias en_hv enb_hv vdd 0 hr_core
 
 * TIAN PROBE
 vt lb_a lb_b dc 0 ac 0
 it 0 lb_a dc 0 ac 0
 
 .control
-save vdd lb_a i(vt) xgmeq.vmon
+save vdd lb_a i(vt) xcore.xgmeq.vmon
 op
 let vdd_v = v(vdd)
 let vmid = vdd_v / 2
 let vhi = vdd_v - 0.1
-let vref = v(xgmeq.vmon)
+let vref = v(xcore.xgmeq.vmon)
 set vmid = "$&vmid"
 set vhi = "$&vhi"
 set vref = "$&vref"

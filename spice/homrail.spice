@@ -13,8 +13,7 @@ xbias ibias en_hv enb_hv nbias pbias ncas pcas vdd vss hr_bias
 xtm inp inn gp gn out_hv outb_hv tm_hv tmb_hv en_hv enb_hv vdd vss hr_tmloop
 
 * INPUT STAGE
-xpairs gp gn tailn tailp ndp ndm pdp pdm vdd vss hr_inpairs
-xgmeq tailp tailn loop loop nbias pbias en_hv enb_hv vdd vss hr_gmeq
+xcore gp gn ndp ndm pdp pdm tailn tailp loop loop nbias pbias en_hv enb_hv vdd vss hr_core
 
 * GAIN AND OUTPUT
 xfold ndp ndm pdp pdm vo nbias pbias ncas pcas en_hv enb_hv vdd vss hr_fcgain

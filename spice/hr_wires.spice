@@ -6,11 +6,6 @@
 cgp gp vss 20f    $ TG to both pairs, about 100 um of Metal2
 cgn gn vss 20f
 
-* TAILS
-* Only the wire that joins hr_inpairs to hr_gmeq, since each cell's extraction carries its own part.
-ctailn tailn vss 5f    $ about 30 um of Metal3 between the cells
-ctailp tailp vss 5f
-
 * FOLD NODES
 cndp ndp vss 10f
 cndm ndm vss 10f
