@@ -25,7 +25,7 @@ set size(nt)   {nmos  1      2     13  2}
 set size(sn)   {nmos  2      1     1   1}
 set size(cc)   {nmos  5      4     4   1}
 set size(sw)   {nmos  1      0.45  1   3}
-set size(dsrc) {pmos  7      2     1   2}   ;# end dummies, each the finger beside it
+set size(dsrc) {pmos  7      2     1   3}   ;# end dummies, each the finger beside it
 set size(dmon) {pmos  3      0.5   1   2}
 set size(dva)  {pmos  1      2     1   2}
 set size(dsnk) {nmos  2      2     1   2}
@@ -51,11 +51,11 @@ set nplan {
     {sn lb_b va vss} {cc lb_b vss vss} {sw enb_hv lb_a vss} {sw enb_hv va vss} {sw enb_hv y vss}
 }
 set pplan {
-    {dsrc tie} {i0 pbias tailp vdd} {ib pbias va vdd} {i0 pbias tailp vdd} {cli pbias sn vdd}
-    {clo pbias so vdd} {i0 pbias tailp vdd} {id pbias g6 vdd} {off pbias dn vdd} {i0 pbias tailp vdd}
-    {clo pbias so vdd} {cli pbias sn vdd} {i0 pbias tailp vdd} {ib pbias va vdd} {i0 pbias tailp vdd}
-    {dsrc tie} {rd vmon vmon vdd} {dpd tie} {pd dn dn sn} {pm dn rn so} {pm dn rn so} {pd dn dn sn}
-    {dpd tie}
+    {dsrc tie} {i0 pbias tailp vdd} {i0 pbias tailp vdd} {cli pbias sn vdd} {clo pbias so vdd}
+    {i0 pbias tailp vdd} {id pbias g6 vdd} {off pbias dn vdd} {i0 pbias tailp vdd} {clo pbias so vdd}
+    {cli pbias sn vdd} {i0 pbias tailp vdd} {i0 pbias tailp vdd} {dsrc tie} {rd vmon vmon vdd}
+    {dpd tie} {pd dn dn sn} {pm dn rn so} {pm dn rn so} {pd dn dn sn} {dpd tie}
+    {ib pbias va vdd} {ib pbias va vdd} {dsrc tie}
     |
     {dmon tie} {mon1 vmon vss tailp} {mon1 vmon vss tailp} {mon2 vmon y tailp} {mon1 vmon vss tailp}
     {mon2 vmon y tailp} {mon1 vmon vss tailp} {mon1 vmon vss tailp} {dmon tie}

@@ -44,7 +44,7 @@ xmic1 lb_a nbias xc vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmic2 xc nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ unit device
 
 * FOLLOWER SHUNT
-xmiba va pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ 20 uA in two units, covers Ic + M4 at most 13 uA
+xmiba va pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ 20 uA in two units beside the va well, covers Ic + M4 at most 13 uA
 xmibb va pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
 xmsn va lb_b vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ takes the rest, 2 to 12 uA
 xmcc vss lb_b vss vss sg13_hv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ about 0.4 pF, dominant pole of the follower loop
@@ -76,6 +76,7 @@ xmyoff y enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 * One finger of the devices beside them, with every terminal on the row's tie.
 xmdsrc1 vdd vdd vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u    $ ends of the pbias sources
 xmdsrc2 vdd vdd vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u    $ same as xmdsrc1
+xmdsrc3 vdd vdd vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u    $ end of the shunt sources, beside the va well
 xmdmon1 tailp tailp tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ ends of the monitor pair
 xmdmon2 tailp tailp tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ same as xmdmon1
 xmdva1 va va va va sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ ends of M4 and M5
