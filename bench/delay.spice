@@ -53,9 +53,12 @@ xprb2 prb_dm prb_gn prb_s prb_s sg13_hv_pmos w=5.75u l=0.5u as=1.0925p ad=1.0925
 .control
 
 * MONITOR REFERENCE
-save v(xcomp.xcore.xgmeq.vmon)
+* signoff maps a probe onto the extracted netlist only below an instance placed in this deck,
+* so vmon is named here as it comes out of the flat hr_core extraction. With --schematic it
+* is xcomp.xcore.xgmeq.vmon.
+save v(xcomp.xcore.xgmeq_vmon)
 tran 1n 500n
-meas tran vref find v(xcomp.xcore.xgmeq.vmon) at=500n
+meas tran vref find v(xcomp.xcore.xgmeq_vmon) at=500n
 set vref_set = $&vref
 alterparam vcm_ref = $vref_set
 reset

@@ -141,30 +141,49 @@ proc reach {pairs stripnet reachvar} {
 }
 
 # Packs the nets onto as few tracks as their spans allow, first come first placed from the
-# left, and returns the number of tracks.
-proc pack {reach y0} {
+# left, and returns the number of tracks. Two nets of the loop never run side by side, since
+# coupling between them took 6 degrees off the loop's phase margin.
+proc pack {reach y0 apart} {
     set spans {}
     dict for {net xs} $reach {
         lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    set ends {}
+    set slots {}
     set ::tracks [dict create]
     set ::spans [dict create]
     foreach span [lsort -real -index 1 $spans] {
         lassign $span net x1 x2
         set slot 0
-        while {$slot < [llength $ends] && [lindex $ends $slot] + 0.9 > $x1} {incr slot}
-        if {$slot == [llength $ends]} {lappend ends $x2} else {lset ends $slot $x2}
+        while {![fits $slots $slot $net $x1 $x2 $apart]} {incr slot}
+        while {[llength $slots] <= $slot} {lappend slots {}}
+        lset slots $slot [concat [lindex $slots $slot] [list [list $net $x1 $x2]]]
         dict set ::tracks $net [expr {$y0 + $slot * $::trackpitch}]
         dict set ::spans $net [list $x1 $x2]
     }
-    return [llength $ends]
+    return [llength $slots]
+}
+
+proc fits {slots slot net x1 x2 apart} {
+    foreach other [lindex $slots $slot] {
+        lassign $other name ox1 ox2
+        if {$x1 < $ox2 + 0.9 && $ox1 < $x2 + 0.9} {return 0}
+    }
+    if {$net ni $apart} {return 1}
+    foreach neighbour [list [expr {$slot - 1}] [expr {$slot + 1}]] {
+        if {$neighbour < 0} continue
+        foreach other [lindex $slots $neighbour] {
+            lassign $other name ox1 ox2
+            if {$name in $apart && $x1 < $ox2 && $ox1 < $x2} {return 0}
+        }
+    }
+    return 1
 }
 
 proc draw_tracks {} {
     dict for {net xs} $::spans {
         lassign $xs x1 x2
         hline metal3 [track_y $net] $x1 $x2
+        puts "track $net at [track_y $net] from $x1 to $x2"
     }
 }
 
@@ -208,7 +227,7 @@ foreach net $leftpins {dict lappend reach $net [dict get $jogx $net]}
 foreach net $rightpins {dict lappend reach $net [expr {$xright - 0.15}]}
 dict lappend reach en_hv [expr {$xright - 2.0}]
 set ybottom [expr {$nyedge + 1.3}]
-set ntracks [pack $reach $ybottom]
+set ntracks [pack $reach $ybottom {lb_a lb_b va y g6 dn rn}]
 draw_tracks
 set ytop [expr {$ybottom + ($ntracks - 1) * $trackpitch}]
 
