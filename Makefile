@@ -43,8 +43,8 @@ build/layout/hr_core.gds: layout/hr_core.tcl layout/common.tcl $(CORE_CELLS:%=bu
 # The picture needs KLayout's Python module, which PYTHON_EXE has.
 layout-png: doc/layout.png
 
-doc/layout.png: layout/picture.py $(CORE_CELLS:%=build/layout/%.gds)
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/picture.py build/layout $@
+doc/layout.png: layout/picture.py build/layout/hr_core.gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/picture.py build/layout/hr_core.gds $@
 
 # COUNTER THROUGH THE KIT'S OPENROAD FLOW
 flow:
@@ -112,7 +112,7 @@ testmode-cells: rtl
 # LAYOUT RULES
 # LU.b and the wide-metal spacing on the drawn core, outside signoff.
 rules: layout
-	$(PYTHON) layout/rules.py build/layout/hr_inpairs.gds build/layout/hr_gmeq.gds
+	$(PYTHON) layout/rules.py build/layout/hr_core.gds
 
 test: rtl layout test-python test-rtl signoff
 

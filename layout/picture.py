@@ -1,33 +1,14 @@
-"""Writes a PNG of the drawn core from the built GDS of its cells."""
+"""Writes a PNG of the drawn core from the built GDS of the assembly."""
 
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["hr_inpairs", "hr_gmeq"]
-GAP_UM = 4.0
 
-
-def main(gds_dir, out_png):
-    layout = db.Layout()
-    top = layout.create_cell("core")
-    y = 0.0
-    for name in CELLS:
-        source = db.Layout()
-        source.read(os.path.join(gds_dir, name + ".gds"))
-        cell = layout.create_cell(name)
-        cell.copy_tree(source.cell(name))
-        box = cell.dbbox()
-        shift = db.DTrans(-box.left, y - box.bottom)
-        top.insert(db.DCellInstArray(cell.cell_index(), shift))
-        y += box.height() + GAP_UM
-
-    # The view reads a file, so the assembled core is written beside the cells.
-    core_gds = os.path.join(gds_dir, "core_picture.gds")
-    layout.write(core_gds)
-
+def main(core_gds, out_png):
+    if not os.path.isfile(core_gds):
+        sys.exit(f"picture: {core_gds} is missing; run make layout first")
     view = lay.LayoutView()
     view.load_layout(core_gds, False)
     lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
@@ -37,10 +18,10 @@ def main(gds_dir, out_png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(out_png, 1400, 600)
+    view.save_image(out_png, 1800, 260)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: picture.py GDS_DIR OUT_PNG")
+        sys.exit("usage: picture.py CORE_GDS OUT_PNG")
     main(sys.argv[1], sys.argv[2])
