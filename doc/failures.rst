@@ -72,6 +72,28 @@ Margin probes lost on the extracted core
    draw nothing from the macro, and reads the margin from the copy. On the schematic the
    copy and the pair's own device gave the same 188.3 mV at tt.
 
+Monitor probe lost below the macro
+   Once the core became the assembly hr_core, the delay bench's first transient stopped with
+   "no data saved" at tt on the extracted core, and the monitor-reference VCM went missing.
+   signoff rewrites a probe path for the extracted netlist only below an instance placed in
+   the deck, and the core now sits two levels down, under xcomp. The bench now saves the
+   extracted net name, ``xcomp.xcore.xgmeq_vmon``. The gm and loop benches place the core
+   themselves, so their ``xcore.xgmeq.vmon`` works in both views.
+
+Coupled loop nets on packed tracks
+   Packing hr_gmeq's tracks by span put lb_a beside lb_b and dn beside g6, and the loop's
+   phase margin on the extracted assembly fell to 50.1 degrees at VDD - 0.1 V at tt (61.4 on
+   the schematic, 59.8 on the extracted b0ab4ad core). lb_a to lb_b alone was 4.5 fF, across
+   the Tian probe. The packer now keeps the loop's nets off neighbouring tracks, which gave
+   64.5 degrees at VCM = 0.1 V and 53.0 at VDD - 0.1 V at tt. The rest of the loss comes from
+   the lighter lb_b and va, which raise the crossing from 14.6 to 20.4 MHz there.
+
+Cell gap of 1 um in hr_gmeq
+   Cutting the space between generator cells from 1.3 to 1.0 um to save area left the 0.4 um
+   pads of neighbouring pMOS via stacks closer than 0.21 um, and KLayout's DRC failed M2.b,
+   M3.b and M4.b at the pMOS contacts. At 0.8 um Metal1 and Metal2 also failed. The gap stays
+   1.3 um.
+
 gm spread at the skewed cold crossings
    ``make crossings`` put the gm spread at 1.152 at fs_cold (fs, 3.6 V, -40 C) against our
    1.15, with sf_cold at 1.145 (extracted core). At fs_cold the smallest gm is a dip where

@@ -1,30 +1,85 @@
 Core layout
 ===========
 
-The core is hr_inpairs and hr_gmeq, each its own cell, drawn in Magic by a Tcl script in
-``layout/`` from the kit's sg13_hv device generators. Every device is a generator cell placed
-by hand, and every wire is drawn by the script. Each cell has the same plan:
+The core is the assembly hr_core: hr_inpairs on the left and hr_gmeq abutted on its right,
+each drawn in Magic by its own Tcl script in ``layout/`` from the kit's sg13_hv device
+generators. ``layout/hr_core.tcl`` places the two cells, draws the tail wires across the
+joint and labels the ports. Every device is a generator cell placed by the script, and every
+wire is drawn by it. Each cell has the same plan:
 
-- an nMOS row at the bottom, with a p+ substrate tie strip under it at vss,
+- an nMOS row at the bottom, standing on the vss rail, whose p+ tie strip is the rail itself,
 - a pMOS row at the top, one NWell a bulk net, each well tied by an n+ strip along its top,
-- a channel of Metal3 tracks between the rows, one track a net.
+- a channel of Metal3 tracks between the rows,
+- a vdd rail above the wells.
 
 nMOS terminals rise to their tracks on Metal2 and pMOS terminals drop to theirs on Metal4, so
 the two rows never share a wiring layer. Sources at a bulk net go straight to that row's tie
 strip. Gate contacts face the channel and are joined on Metal1, with the gate vias at the end
-of each device (the generator's own gate vias break M2.b). Ports are labelled on their Metal3
-tracks, and vdd, vss and tailp on their tie strips.
+of each device (the generator's own gate vias break M2.b).
 
-Every N+ area outside a well lies within 13 um of the vss strip by construction, and the
-rules bench (``layout/rules.py``) finds no LU.b violation and no wide-metal spacing
-violation on either cell.
+Pin plan
+--------
+
+Both rails are 0.6 um of Metal1 across the whole cell, so they join when the cells abut, and
+each is labelled at both ends. Every NWell keeps 0.9 um from the cell edge, half of NW.b1, so
+two abutted cells are legal whatever their wells. The vdd rails of the two cells stand at
+different heights and are joined by a strap at the joint.
+
+========================  ===========  ======  =========================
+Pins                      Cell         Layer   Place
+========================  ===========  ======  =========================
+vss, vdd                  both         Metal1  rails, both edges
+gp, gn, ndp, ndm,         hr_inpairs   Metal3  left edge, on their tracks
+pdp, pdm
+tailn                     both         Metal3  joint, y = 10.95 um
+tailp                     both         Metal3  joint, y = 21.1 um
+lb_a, lb_b, nbias,        hr_gmeq      Metal3  right edge, on their tracks
+pbias, en_hv, enb_hv
+========================  ===========  ======  =========================
+
+The tail heights are set in ``layout/common.tcl``. hr_inpairs checks that its own tracks land
+there, and hr_gmeq reaches them with a Metal4 jog in its left margin. Each leaf script writes
+its pins to ``build/layout/CELL.pins``, and the assembly puts a pad and a label on each in its
+own top cell, where LVS looks for them.
+
+Input pairs
+-----------
+
+The channel of hr_inpairs is mirror-symmetric about tailn (vdd pdp gp ndp tailn ndm gn pdm
+vdd, from the n row up), so each drain and gate has its twin's neighbours. The outer vdd
+tracks shield both p drains alike, and only the upper one reaches the dummies' gates. A p
+drain drops on Metal4 and an n drain rises on Metal2, so pdp and ndm would cross more tracks
+than their twins. The drains of pdm and ndp run on past their own track to the same length.
+
+``layout/pair_caps.py`` reads an extracted netlist (``$SIGNOFF_NETLIST`` in a command bench)
+and prints each twin's capacitance and the worst mismatch between twins. A coupling (gn to
+pdp against gp to pdm, gn to ndp against gp to ndm) is taken against the total of the drain
+it lands on, because that is where a common-mode step injects the difference. The row
+pair_cap_mismatch holds the worst to 5 %.
+
+Extracted, hr_inpairs alone (``signoff extract``, before and after the new track order):
+
+====================  ===============  ===============
+Twins (fF)            b0ab4ad          now
+====================  ===============  ===============
+ndp, ndm              8.44, 11.61      12.83, 12.69
+pdp, pdm              16.47, 16.34     18.07, 17.73
+gp, gn                22.66, 22.62     23.68, 23.65
+gn-pdp, gp-pdm        4.05, 0.15       0.27, 0.39
+worst mismatch        27.3 %           1.9 %
+====================  ===============  ===============
+
+A 1 V/ns common-mode ramp of 2.4 V on both gates, through 1 kOhm each, moved the summed
+differential pair current by -3.31 to +1.73 uA on the extracted b0ab4ad core and by -0.32 to
++0.05 uA now (tt, rising ramp, a scratch deck with hr_fcgain and hr_bias as the load). The
+schematic gives -0.02 to +0.11 uA.
 
 Matching
 --------
 
-Each device that must match is split into units in its row, with a dummy finger of the same
-size at each end of the group. The schematics list every unit and dummy as its own instance,
-so LVS compares what is drawn and the schematic simulates it.
+Each device that must match is split into units in its row, with a dummy of the same finger
+at each end of the group. Every pair whose ratio sets In, Ip or the offset is drawn from
+equal fingers about a common centre.
 
 =================  ===========  ==========================================================
 Devices            Pattern      Units
@@ -32,72 +87,115 @@ Devices            Pattern      Units
 xmn1, xmn2         ABBA         two units of two 6.25 um fingers, drain in the middle
 xmp1, xmp2         ABBA         two units of four 5.75 um fingers, tail at the ends;
                                 dummies held off with the gate at vdd
+xmnt, xmnd         ABA          1 um fingers: xmnta and xmntb 13 each about the two of
+                                xmnd, so the 13:1 ratio is set by finger count
+xmpd, xmpm         ABBA         3.5 um halves between 3.5 um dummies
+xmcli, xmclo       ABBA         1.75 um halves about the centre of the pbias row
+pbias sources      symmetric    xmi0 in six 7 um units, whose centre is that of xmcli and
+                                xmclo; xmid and xmoff in the middle
 xmmon1, xmmon2     AABABAA      3 um fingers: xmmon1 five two-finger units, xmmon2 two
                                 one-finger units
 xm3, xm6           ABBA         0.5 um halves, L of 4 um
 xm4, xm5           ABBA         halves of 1 um and 0.75 um
-xmnd, xmnt         ABA          xmnt in two 13 um halves about the diode
-pbias sources      interleaved  xmi0 in six 7 um units among xmib (two units), xmcli,
-                                xmclo, xmid and xmoff
 nbias sinks        interleaved  the eight 2 um unit sinks in one row
 =================  ===========  ==========================================================
 
-Sizes are kept in a table at the top of each script, so a change of size is a one-line edit
-there. The schematic must then be given the same units.
+The schematics give each split device its finger count (``ng``) and list every dummy, so LVS
+compares what is drawn. Sizes are kept in a table at the top of each script.
+
+Equalizer
+---------
+
+hr_gmeq's tracks are packed by span, so that nets which do not overlap share a track, and a
+track runs only as far as its net reaches. Two nets of the follower loop (lb_a, lb_b, va, y,
+g6, dn, rn) never run on neighbouring tracks where they overlap. The n groups sit under the p
+groups they connect to: the tail mirror under the current sources, the sinks under the
+monitor, and M3, M6, the shunt and the enable switches under M4 and M5. This cut the channel
+from 21 tracks to 11 and the loop nodes' wiring to the figures below (extracted, fF).
+
+========  ====  ====  ==  ==  ==  ==  ==
+Layout    lb_a  lb_b  va  y   g6  dn  rn
+========  ====  ====  ==  ==  ==  ==  ==
+b0ab4ad   45    55    52  57  50  50  56
+now       13    22    41  30  42  44  38
+========  ====  ====  ==  ==  ==  ==  ==
+
+The cell is still 4,722 um2 (187.7 um by 24.9 um) against the aim of 3,000 um2, because the
+unit-finger tail mirror is 78 um long in one row and most n devices are much shorter than
+the follower's 5 um MOS capacitor. The row gmeq_area in ``signoff/hr_gmeq.toml`` stands in
+``signoff/pending``.
 
 Building and checking
 ---------------------
 
-``make layout`` runs Magic in batch and writes ``build/layout/hr_inpairs.gds`` and
-``build/layout/hr_gmeq.gds``. ``signoff/core.toml`` (kind analog) holds the two cells to the
-kit's KLayout DRC, an LVS match in netgen and capacitance-only extraction, and runs the gm
-bench on the extracted core at the five corners. hr_bias and hr_fcgain come into that bench
-as schematics through the configuration's ``spice.include``, so that the row judges the drawn
-core. ``signoff/homrail.toml`` gives both cells their layout, so every whole-circuit bench
-simulates the extracted core. ``make layout-png`` writes ``doc/layout.png`` (generated by
-``layout/picture.py`` from the built GDS).
+``make layout`` runs Magic in batch and writes ``build/layout/hr_inpairs.gds``,
+``build/layout/hr_gmeq.gds`` and ``build/layout/hr_core.gds``. Three configurations of kind
+analog check them with the kit's KLayout DRC, an LVS match in netgen and capacitance-only
+extraction:
 
-Results from the CI run of commit 5c792b7 (``signoff run signoff/core.toml``, extracted):
+- ``signoff/core.toml`` signs the assembly. It runs the gm bench and the pair capacitance
+  bench on the extracted hr_core, with hr_bias and hr_fcgain as schematics through its
+  ``spice.include``.
+- ``signoff/hr_inpairs.toml`` holds hr_inpairs alone to the pair capacitance row, and carries
+  the planted fault of a swapped drain, which LVS must catch.
+- ``signoff/hr_gmeq.toml`` holds hr_gmeq alone to its area row.
 
-==========  ==========  ============  =====  ===========
-Cell        Area (um2)  DRC           LVS    Wiring (fF)
-==========  ==========  ============  =====  ===========
-hr_inpairs  579         no violation  match  81
-hr_gmeq     4814        no violation  match  543
-==========  ==========  ============  =====  ===========
+``signoff/homrail.toml`` gives hr_core its layout, so every whole-circuit bench simulates the
+assembly's extraction. Its listing of hr_core hides the leaves' own layouts there, and the
+leaves keep theirs for the model's block runs, which place them directly. ``make layout-png``
+writes ``doc/layout.png`` (generated by ``layout/picture.py`` from the built assembly).
 
-The gm bench on the extracted core, loaded by hr_fcgain's fold nodes (largest over smallest
-summed gm over VCM, our limit 1.15):
-
-=======  ==========  ==================  ==================
-Corner   gm spread   In at VDD - 0.1 V   Ip at VCM = 0.1 V
-=======  ==========  ==================  ==================
-tt       1.105       58.8 uA             61.3 uA
-ss_hot   1.098       56.1 uA             60.5 uA
-ss_cold  1.139       54.6 uA             60.7 uA
-ff_cold  1.125       61.9 uA             62.2 uA
-ff_hot   1.079       61.9 uA             61.7 uA
-=======  ==========  ==================  ==================
-
-The first drawing split M4 and M5 into halves, which moved the loop constant, and the spread
-missed at every corner (1.211 at ss_cold). The loop was then retuned on the schematic as
-drawn (see the design failures), and the sizes in the scripts' tables followed.
-
-The delay bench at tt, worse edge, in ns:
-
-=========================================  ======  =======  ======
-Run                                        VCM lo  VCM mid  VCM hi
-=========================================  ======  =======  ======
-schematic as drawn (``signoff sim``)       4.456   4.482    5.246
-extracted core (CI run)                    4.453   4.475    5.259
-=========================================  ======  =======  ======
-
-The extracted wiring moves the delay by 13 ps at most at tt.
+signoff maps a schematic probe path onto an extracted netlist only below an instance placed
+in the deck itself. The delay bench reaches vmon below the macro's instance, so it names the
+extracted net (``xcomp.xcore.xgmeq_vmon``), and that line must read
+``xcomp.xcore.xgmeq.vmon`` for a run with ``--schematic``.
 
 Magic gives the area of a tie strip to a device whose source or drain is on the strip's net,
-for example a dummy or the follower's MOS capacitor (about 81 um2 of source area on xmcc).
-Those junctions have no bias across them, so they do not change a simulation. No device with
-a biased junction has more than its own diffusion.
+for example a dummy. Those junctions have no bias across them, so they do not change a
+simulation. No device with a biased junction has more than its own diffusion.
 
-The wire between the two cells (the tails) is not drawn, since the cells are not yet placed
-together. hr_wires keeps an estimate of 5 fF on each tail for it.
+Every N+ area outside a well lies within 13 um of the vss rail by construction, and the rules
+bench (``layout/rules.py`` on ``build/layout/hr_core.gds``) finds no LU.b violation and no
+wide-metal spacing violation.
+
+Results
+-------
+
+Each figure below is one ``signoff sim signoff/homrail.toml BENCH --corner C`` run at commit
+6dd1340, on the extracted assembly with every other block as its schematic. The b0ab4ad
+column comes from the CI run of 5c792b7, whose core is the same.
+
+=======  =========  =========  ============  ============  ==============  ==============
+Corner   gm spread  b0ab4ad    In, VDD-0.1V  Ip, 0.1 V     Phase margin    b0ab4ad
+=======  =========  =========  ============  ============  ==============  ==============
+tt       1.112      1.105      59.8 uA       61.3 uA       53.0 deg
+ss_hot   1.103      1.098      55.4 uA       60.5 uA       55.3 deg
+ss_cold  1.127      1.139      57.0 uA       60.7 uA       53.0 deg        59.4 deg
+ff_cold  1.144      1.125      65.0 uA       62.3 uA       53.0 deg
+ff_hot   1.080      1.079      61.4 uA       61.7 uA       53.5 deg
+=======  =========  =========  ============  ============  ==============  ==============
+
+The old CI run gave the worst phase margin only, 59.4 degrees at ss_cold. The n tail now
+reaches 65 uA at ff_cold against 61.9 uA before, because 13 equal fingers give the 13:1 ratio
+the schematic always asked for, where a 2 um diode against 13 um fingers gave about 12.4:1.
+That moved the gm spread there from 1.125 to 1.144 (the same on the schematic with the
+fingers as drawn).
+
+The delay bench, worse edge, in ns:
+
+=======  ==============================  ==============================
+Corner   now (lo, mid, hi)               b0ab4ad (lo, mid, hi)
+=======  ==============================  ==============================
+tt       4.470, 4.495, 5.279             4.453, 4.475, 5.259
+ss_hot   6.040, 6.141, 6.971             6.020, 6.117, 6.949
+=======  ==============================  ==============================
+
+The drawn core in ``signoff run --only drc,lvs,pex`` on each configuration:
+
+==========  ==========  ============  =====
+Cell        Area (um2)  DRC           LVS
+==========  ==========  ============  =====
+hr_inpairs  656         no violation  match
+hr_gmeq     4722        no violation  match
+hr_core     5412        no violation  match
+==========  ==========  ============  =====
