@@ -17,7 +17,7 @@ set size(mon1) {pmos  3      0.5   2   5}
 set size(mon2) {pmos  3      0.5   1   2}
 set size(m4)   {pmos  1      2     1   2}
 set size(m5)   {pmos  0.75   2     1   2}
-set size(sink) {nmos  2      2     1   8}
+set size(sink) {nmos  2      2     1   10}
 set size(m3)   {nmos  0.5    4     1   2}
 set size(m6)   {nmos  0.5    4     1   2}
 set size(nd)   {nmos  1      2     2   1}
@@ -32,6 +32,13 @@ set size(dsnk) {nmos  2      2     1   2}
 set size(dm3)  {nmos  0.5    4     1   2}
 set size(dnt)  {nmos  1      2     1   2}
 set size(dpd)  {pmos  3.5    1     1   2}
+set size(rr)   {pmos  2      2     1   1}
+set size(cr)   {pmos  4      0.5   4   1}
+set size(cat)  {pmos  4      0.5   1   1}
+set size(q1)   {pmos  3.5    1     2   1}
+set size(q2)   {pmos  4      0.5   2   1}
+set size(qc)   {pmos  1      3     1   1}
+set size(qs)   {nmos  0.5    4     1   1}
 
 set top hr_gmeq
 load $top
@@ -43,10 +50,11 @@ box 0 0 0 0
 set nplan {
     {dnt tie} {nt rn tailn vss} {nd rn rn vss} {nt rn tailn vss} {dnt tie}
     -
-    {dsnk tie} {sink nbias vmon vr} {sink nbias vr vss} {sink nbias y yf1} {sink nbias y vss}
-    {sink nbias yf1 yf2} {sink nbias yf2 vss} {sink nbias xc vss} {sink nbias lb_a xc} {dsnk tie}
+    {dsnk tie} {sink nbias vcl vcr} {sink nbias vcr vss} {sink nbias vmon vr} {sink nbias vr vss}
+    {sink nbias y yf1} {sink nbias y vss} {sink nbias yf1 yf2} {sink nbias yf2 vss} {sink nbias xc vss}
+    {sink nbias lb_a xc} {dsnk tie}
     -
-    {dm3 tie} {m3 y dn vss} {m6 g6 g6 vss} {m6 g6 g6 vss} {m3 y dn vss} {dm3 tie}
+    {dm3 tie} {m3 y dn vss} {m6 g6 g6 vss} {m6 g6 g6 vss} {m3 y dn vss} {dm3 tie} {qs nbias vq vss}
     -
     {sn lb_b va vss} {cc lb_b vss vss} {sw enb_hv lb_a vss} {sw enb_hv va vss} {sw enb_hv y vss}
 }
@@ -54,7 +62,8 @@ set pplan {
     {dsrc tie} {i0 pbias tailp vdd} {i0 pbias tailp vdd} {cli pbias sn vdd} {clo pbias so vdd}
     {i0 pbias tailp vdd} {id pbias g6 vdd} {off pbias dn vdd} {i0 pbias tailp vdd} {clo pbias so vdd}
     {cli pbias sn vdd} {i0 pbias tailp vdd} {i0 pbias tailp vdd} {dsrc tie} {rd vmon vmon vdd}
-    {dpd tie} {pd dn dn sn} {pm dn rn so} {pm dn rn so} {pd dn dn sn} {dpd tie}
+    {rr vrep vrep vdd} {cr vcl vcl vrep} {cat vcl vss vmon} {dpd tie} {pd dn dn sn} {pm dn rn so}
+    {pm dn rn so} {pd dn dn sn} {q1 q1 q1 vdd} {dpd tie} {q2 vq vq q1} {qc vq vss dn}
     {ib pbias va vdd} {ib pbias va vdd} {dsrc tie}
     |
     {dmon tie} {mon1 vmon vss tailp} {mon1 vmon vss tailp} {mon2 vmon y tailp} {mon1 vmon vss tailp}
@@ -224,6 +233,31 @@ foreach pairs [lrange $pplanned 1 end] wellnet [lrange $wellnets 1 end] {
 }
 set jogx [dict create tailn [expr {$xleft + 0.45}] tailp [expr {$xleft + 1.05}]]
 foreach net $leftpins {dict lappend reach $net [dict get $jogx $net]}
+
+# The kick capacitor's plates come down at one x, over the gate of a long pMOS, where no pMOS
+# terminal drops on Metal4 within 0.6 um.
+set pdrops {}
+set candidates {}
+foreach pairs $pplanned {
+    foreach pair $pairs {
+        set dev [lindex $pair 1]
+        for {set i 0} {$i <= [dict get $dev nf]} {incr i} {lappend pdrops [contact_x $dev $i]}
+        lappend pdrops [dict get $dev gx]
+        if {[dict get $dev l] >= 2} {
+            lappend candidates [expr {[contact_x $dev 0] + [dict get $dev pitch] / 2.0}]
+        }
+    }
+}
+set rnxs [dict get $reach rn]
+set kickgoal [expr {([tcl::mathfunc::min {*}$rnxs] + [tcl::mathfunc::max {*}$rnxs]) / 2.0}]
+set kickx {}
+foreach x $candidates {
+    set clear 1
+    foreach px $pdrops {if {abs($px - $x) < 0.6} {set clear 0}}
+    if {$clear && ($kickx eq {} || abs($x - $kickgoal) < abs($kickx - $kickgoal))} {set kickx $x}
+}
+dict lappend reach rn $kickx
+dict lappend reach tailp $kickx
 foreach net $rightpins {dict lappend reach $net [expr {$xright - 0.15}]}
 dict lappend reach en_hv [expr {$xright - 2.0}]
 set ybottom [expr {$nyedge + 1.3}]
@@ -273,6 +307,26 @@ rail vdd $xleft $xright $vddrail
 foreach x [list $vddx1 $vddx2] {
     rect metal1 [expr {$x - 0.15}] $vddstrip [expr {$x + 0.15}] $vddrail
 }
+
+# KICK CAPACITOR
+# The MIM's bottom plate (rn) lies over the channel and takes a via stack down to the rn track.
+# The top plate (tailp) comes down on TopMetal1 to a Metal5 island over the tailp track.
+set kickside 5.0   ;# xckick, w and l
+set mim [magic::gencell_makecell sg13g2::cap_cmim w $kickside l $kickside]
+load $top
+set plate [expr {$kickside / 2.0 + 0.6}]
+set yrn [track_y rn]
+set ytp [track_y tailp]
+set kicky [expr {max($yrn + $plate - 0.6, $ytp + 0.5 + 0.3 + $plate)}]
+getcell $mim child 0 0 parent $kickx $kicky
+select clear
+via 3 $kickx $yrn 0.2
+pad via4 $kickx $yrn 0.1
+via 3 $kickx $ytp 0.2
+rect metal6 [expr {$kickx - 0.82}] [expr {$ytp - 0.82}] [expr {$kickx + 0.82}] $kicky
+pad metal5 $kickx $ytp 0.5
+pad via4 $kickx $ytp 0.1
+pad via5 $kickx $ytp 0.31
 
 # PORTS
 # The tails face hr_inpairs on the left edge at the heights of the pin plan, the rest leave

@@ -20,7 +20,7 @@ xmrs2 vr nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * The monitor gates couple tailp's jump of up to 2.5 V into vmon, which its diode cannot pull back,
 * so xmcat sinks from vmon once it rises past a copy of its own level.
 xmrr vrep vrep vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ copy of xmrd, sees no monitor gate
-xmcr vcl vcl vrep vdd sg13_hv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u        $ level shift, xmcat idles at a quarter of its density
+xmcr vcl vcl vrep vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=2.72p ad=2.72p ps=13.64u pd=13.64u  $ level shift, xmcat idles at a quarter of its density, four 4 um fingers like xmcat
 xmcrs1 vcl nbias vcr vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ two unit sinks in series, 5 uA
 xmcrs2 vcr nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ unit device
 xmcat vss vcl vmon vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ 1.25 uA idle, tens of uA once vmon is 0.2 V high
@@ -79,8 +79,8 @@ xmntb tailn rn vss vss sg13_hv_nmos w=13u l=2u ng=13 as=2.38p ad=2.38p ps=18.76u
 * MIRROR CATCH
 * With In at its floor dn used to rest at VDD, 1.5 V from where xmpd conducts, and In came back
 * 15 ns late after a common-mode jump. xmqc holds dn just above that point instead.
-xmq1 q1 q1 vdd vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u              $ copy of xmpd
-xmq2 vq vq q1 vdd sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u             $ wide, a small drop
+xmq1 q1 q1 vdd vdd sg13_hv_pmos w=7u l=1u ng=2 as=2.38p ad=2.38p ps=15.68u pd=15.68u         $ copy of xmpd, drawn beside it in the same 3.5 um fingers
+xmq2 vq vq q1 vdd sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u         $ wide, a small drop
 xmqs vq nbias vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ 1.25 uA, an eighth of a unit
 xmqc vss vq dn vdd sg13_hv_pmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ long, holds dn about 0.2 V above q1 so In stays off
 
