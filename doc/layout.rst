@@ -97,7 +97,11 @@ xmmon1, xmmon2     AABABAA      3 um fingers: xmmon1 five two-finger units, xmmo
                                 one-finger units
 xm3, xm6           ABBA         0.5 um halves, L of 4 um
 xm4, xm5           ABBA         halves of 1 um and 0.75 um
-nbias sinks        interleaved  the eight 2 um unit sinks in one row
+nbias sinks        interleaved  the ten 2 um unit sinks in one row
+xmrd, xmrr         adjacent     one 2 um finger each, in the vdd well
+xmcr, xmcat        adjacent     4 um fingers of L 0.5 um: xmcr four, xmcat one
+xmpd, xmq1         adjacent     xmq1 in the same two 3.5 um fingers, at the end of the
+                                xmpd and xmpm group inside its dummies
 =================  ===========  ==========================================================
 
 The schematics give each split device its finger count (``ng``) and list every dummy, so LVS
@@ -110,20 +114,29 @@ hr_gmeq's tracks are packed by span, so that nets which do not overlap share a t
 track runs only as far as its net reaches. Two nets of the follower loop (lb_a, lb_b, va, y,
 g6, dn, rn) never run on neighbouring tracks where they overlap. The n groups sit under the p
 groups they connect to: the tail mirror under the current sources, the sinks under the
-monitor, and M3, M6, the shunt and the enable switches under M4 and M5. This cut the channel
-from 21 tracks to 11 and the loop nodes' wiring to the figures below (extracted, fF).
+monitor, and M3, M6, the shunt and the enable switches under M4 and M5.
 
-========  ====  ====  ==  ==  ==  ==  ==
-Layout    lb_a  lb_b  va  y   g6  dn  rn
-========  ====  ====  ==  ==  ==  ==  ==
-b0ab4ad   45    55    52  57  50  50  56
-now       13    22    41  30  42  44  38
-========  ====  ====  ==  ==  ==  ==  ==
+The kick capacitor xckick (cap_cmim, 5 um by 5 um, tailp to rn) is the kit's generator cell,
+placed over the channel above the current sources. Its bottom plate (rn, Metal5) reaches the
+rn track through Via4 and Via3. The top plate (tailp) comes down on TopMetal1 to a Metal5
+island beside the plate, which drops to the tailp track at the same x. That x lies over the
+gate of a long pMOS, so no pMOS terminal drops on Metal4 nearby.
 
-The cell is still 4,722 um2 (187.7 um by 24.9 um) against the aim of 3,000 um2, because the
-unit-finger tail mirror is 78 um long in one row and most n devices are much shorter than
-the follower's 5 um MOS capacitor. The row gmeq_area in ``signoff/hr_gmeq.toml`` stands in
-``signoff/pending``.
+Loop nodes, wiring only (extracted, fF):
+
+==================  ====  ====  ==  ==  ==  ==  ==
+Layout              lb_a  lb_b  va  y   g6  dn  rn
+==================  ====  ====  ==  ==  ==  ==  ==
+b0ab4ad             45    55    52  57  50  50  56
+before the catches  13    22    41  30  42  44  38
+now                 12    17    19  45  46  36  39
+==================  ====  ====  ==  ==  ==  ==  ==
+
+The channel holds 13 tracks, against 21 before. The cell is 5,436 um2 (202.6 um by 26.7 um),
+4,722 um2 before the monitor and mirror catches were added, against the aim of 3,000 um2.
+The unit-finger tail mirror is 78 um long in one row, and most n devices are much shorter
+than the follower's 5 um MOS capacitor. The row gmeq_area in ``signoff/hr_gmeq.toml`` stands
+in ``signoff/pending``.
 
 Building and checking
 ---------------------
@@ -162,40 +175,46 @@ Results
 -------
 
 Each figure below is one ``signoff sim signoff/homrail.toml BENCH --corner C`` run at commit
-6dd1340, on the extracted assembly with every other block as its schematic. The b0ab4ad
-column comes from the CI run of 5c792b7, whose core is the same.
+8f2c583 (the catches of the monitor and the mirror and the kick capacitor drawn), on the
+extracted assembly with every other block as its schematic. The b0ab4ad columns come from
+the CI run of 5c792b7, whose core and benches are the same as b0ab4ad's.
 
-=======  =========  =========  ============  ============  ==============  ==============
-Corner   gm spread  b0ab4ad    In, VDD-0.1V  Ip, 0.1 V     Phase margin    b0ab4ad
-=======  =========  =========  ============  ============  ==============  ==============
-tt       1.112      1.105      59.8 uA       61.3 uA       53.0 deg
-ss_hot   1.103      1.098      55.4 uA       60.5 uA       55.3 deg
-ss_cold  1.127      1.139      57.0 uA       60.7 uA       53.0 deg        59.4 deg
-ff_cold  1.144      1.125      65.0 uA       62.3 uA       53.0 deg
-ff_hot   1.080      1.079      61.4 uA       61.7 uA       53.5 deg
-=======  =========  =========  ============  ============  ==============  ==============
+=======  =========  =========  ============  ============  ==============
+Corner   gm spread  b0ab4ad    In, VDD-0.1V  Ip, 0.1 V     Phase margin
+=======  =========  =========  ============  ============  ==============
+tt       1.087      1.105      60.0 uA       61.3 uA       60.5 deg
+ss_hot   1.143      1.098      55.6 uA       60.5 uA       62.2 deg
+ss_cold  1.126      1.139      57.2 uA       60.7 uA       60.4 deg
+ff_cold  1.117      1.125      65.2 uA       62.3 uA       60.5 deg
+ff_hot   1.085      1.079      61.7 uA       61.7 uA       61.0 deg
+=======  =========  =========  ============  ============  ==============
 
 The old CI run gave the worst phase margin only, 59.4 degrees at ss_cold. The n tail now
 reaches 65 uA at ff_cold against 61.9 uA before, because 13 equal fingers give the 13:1 ratio
-the schematic always asked for, where a 2 um diode against 13 um fingers gave about 12.4:1.
-That moved the gm spread there from 1.125 to 1.144 (the same on the schematic with the
-fingers as drawn).
+that the schematic always asked for, where a 2 um diode against 13 um fingers gave about
+12.4:1. The gm spread of 1.143 at ss_hot has its minimum at VCM = VDD and is the same on the
+schematic, so it comes with the catches and not with the wiring.
 
 The delay bench, worse edge, in ns:
 
 =======  ==============================  ==============================
 Corner   now (lo, mid, hi)               b0ab4ad (lo, mid, hi)
 =======  ==============================  ==============================
-tt       4.470, 4.495, 5.279             4.453, 4.475, 5.259
-ss_hot   6.040, 6.141, 6.971             6.020, 6.117, 6.949
+tt       4.475, 4.482, 5.279             4.453, 4.475, 5.259
+ss_hot   6.044, 6.096, 6.970             6.020, 6.117, 6.949
 =======  ==============================  ==============================
 
-The drawn core in ``signoff run --only drc,lvs,pex`` on each configuration:
+The model bench at tt gave a model agreement of 3.85 % and a model delay ratio of 1.097
+(4.33 % and 1.093 in the b0ab4ad CI run). With the planted fault of a wide n tail diode
+applied to a copy, its delay ratio read 1.807 against the limit of 1.4, on the state before
+the catches were drawn.
+
+The drawn core in ``signoff run --only drc,lvs`` on each configuration:
 
 ==========  ==========  ============  =====
 Cell        Area (um2)  DRC           LVS
 ==========  ==========  ============  =====
 hr_inpairs  656         no violation  match
-hr_gmeq     4722        no violation  match
-hr_core     5412        no violation  match
+hr_gmeq     5436        no violation  match
+hr_core     6175        no violation  match
 ==========  ==========  ============  =====
