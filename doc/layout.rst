@@ -151,7 +151,9 @@ extraction:
   ``spice.include``.
 - ``signoff/hr_inpairs.toml`` holds hr_inpairs alone to the pair capacitance row, and carries
   the planted fault of a swapped drain, which LVS must catch.
-- ``signoff/hr_gmeq.toml`` holds hr_gmeq alone to its area row.
+- ``signoff/hr_gmeq.toml`` holds hr_gmeq alone to its area row and to the row loop_node_cap,
+  which keeps the wiring on each node of the follower loop under 50 fF
+  (``layout/node_caps.py``).
 
 ``signoff/homrail.toml`` gives hr_core its layout, so every whole-circuit bench simulates the
 assembly's extraction. Its listing of hr_core hides the leaves' own layouts there, and the
