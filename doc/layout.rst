@@ -208,8 +208,7 @@ ss_hot   6.044, 6.096, 6.970             6.020, 6.117, 6.949
 
 The model bench at tt gave a model agreement of 3.85 % and a model delay ratio of 1.097
 (4.33 % and 1.093 in the b0ab4ad CI run). With the planted fault of a wide n tail diode
-applied to a copy, its delay ratio read 1.807 against the limit of 1.4, on the state before
-the catches were drawn.
+applied to a copy, its delay ratio read 1.809 against the limit of 1.4 at commit 8f2c583.
 
 The drawn core in ``signoff run --only drc,lvs`` on each configuration:
 
