@@ -20,7 +20,7 @@ set size(m5)   {pmos  0.75   2     1   2}
 set size(sink) {nmos  2      2     1   10}
 set size(m3)   {nmos  0.5    4     1   2}
 set size(m6)   {nmos  0.5    4     1   2}
-set size(nd)   {nmos  1      2     2   1}
+set size(nd)   {nmos  1      2     1   2}
 set size(nt)   {nmos  1      2     13  2}
 set size(sn)   {nmos  2      1     1   1}
 set size(cc)   {nmos  5      4     4   1}
@@ -30,7 +30,7 @@ set size(dmon) {pmos  3      0.5   1   2}
 set size(dva)  {pmos  1      2     1   2}
 set size(dsnk) {nmos  2      2     1   2}
 set size(dm3)  {nmos  0.5    4     1   2}
-set size(dnt)  {nmos  1      2     1   2}
+set size(dnt)  {nmos  1      2     1   4}
 set size(dpd)  {pmos  3.5    1     1   2}
 set size(rr)   {pmos  2      2     1   1}
 set size(cr)   {pmos  4      0.5   4   1}
@@ -48,8 +48,6 @@ box 0 0 0 0
 # Each entry is a size, then the gate, drain and source nets; a gate of "tie" marks a dummy
 # with every terminal on its row's tie. Even contacts are sources and odd ones drains.
 set nplan {
-    {dnt tie} {nt rn tailn vss} {nd rn rn vss} {nt rn tailn vss} {dnt tie}
-    -
     {dsnk tie} {sink nbias vcl vcr} {sink nbias vcr vss} {sink nbias vmon vr} {sink nbias vr vss}
     {sink nbias y yf1} {sink nbias y vss} {sink nbias yf1 yf2} {sink nbias yf2 vss} {sink nbias xc vss}
     {sink nbias lb_a xc} {dsnk tie}
@@ -72,6 +70,11 @@ set pplan {
     {dva tie} {m4 y y va} {m5 g6 lb_a va} {m5 g6 lb_a va} {m4 y y va} {dva tie}
 }
 set wellnets {vdd tailp va}
+
+# The n tail mirror is two rows at the left end of the n row, each a 13-finger half of xmnt
+# and one finger of xmnd, crossed so that both centroids fall in the middle of the pair.
+set tailupper {{dnt tie} {nt rn tailn vss} {nd rn rn vss} {dnt tie}}
+set taillower {{dnt tie} {nd rn rn vss} {nt rn tailn vss} {dnt tie}}
 set groupgap 2.0
 set wellgap 4.0
 
@@ -197,7 +200,7 @@ proc draw_tracks {} {
 }
 
 set keys {}
-foreach entry [concat $nplan $pplan] {
+foreach entry [concat $tailupper $taillower $nplan $pplan] {
     if {$entry ni {- |}} {lappend keys [lindex $entry 0]}
 }
 check_units $keys
@@ -210,7 +213,10 @@ foreach name [array names size] {
     if {$kind eq "nmos" && $w > $nheight} {set nheight $w}
 }
 set nyedge [expr {1.0 + $nheight}]
-set ngroups [place_groups [groups $nplan -] 0 $nyedge $groupgap]
+set upper [lindex [place_groups [groups $tailupper -] 0 $nyedge 0] 0]
+set lower [lindex [place_groups [groups $taillower -] 0 [expr {1.0 + [lindex $size(nt) 1]}] 0] 0]
+set tailx2 [span $upper x2 max]
+set ngroups [place_groups [groups $nplan -] [expr {$tailx2 + $groupgap}] $nyedge $groupgap]
 set nall [concat {*}$ngroups]
 set nstrip 0.0
 set nx2 [span $nall x2 max]
@@ -225,17 +231,24 @@ set xright [expr {max($nx2, $px2) + 0.8 + $wellmargin}]
 
 set reach [dict create]
 reach $nall vss reach
+reach $upper none reach
+foreach pair $upper {
+    lassign $pair entry dev
+    if {[lindex $entry 1] eq "tie"} {
+        for {set i 0} {$i <= [dict get $dev nf]} {incr i} {dict lappend reach vss [contact_x $dev $i]}
+    }
+}
 foreach pairs $pplanned wellnet $wellnets {reach $pairs $wellnet reach}
 set vsstap [expr {[dict get [lindex $nall 0 1] x2] + 0.65}]
 dict lappend reach vss $vsstap
 foreach pairs [lrange $pplanned 1 end] wellnet [lrange $wellnets 1 end] {
     dict lappend reach $wellnet [expr {[dict get [lindex $pairs 0 1] x2] + 0.65}]
 }
-set jogx [dict create tailn [expr {$xleft + 0.45}] tailp [expr {$xleft + 1.05}]]
-foreach net $leftpins {dict lappend reach $net [dict get $jogx $net]}
+set jogx [dict create tailn [expr {$xleft + 0.45}] tailp [expr {$xleft + 1.05}] rn [expr {$xleft + 1.65}]]
+foreach net [concat $leftpins rn] {dict lappend reach $net [dict get $jogx $net]}
 
-# The kick capacitor's plates come down at one x, over the gate of a long pMOS, where no pMOS
-# terminal drops on Metal4 within 0.6 um.
+# The kick capacitor's plates come down over the gates of long pMOS, where no pMOS terminal
+# drops on Metal4 within 0.6 um.
 set pdrops {}
 set candidates {}
 foreach pairs $pplanned {
@@ -248,16 +261,28 @@ foreach pairs $pplanned {
         }
     }
 }
+set kickside 5.0   ;# xckick, w and l
+set plate [expr {$kickside / 2.0 + 0.6}]
+proc clear_of {x drops} {
+    foreach px $drops {if {abs($px - $x) < 0.6} {return 0}}
+    return 1
+}
 set rnxs [dict get $reach rn]
 set kickgoal [expr {([tcl::mathfunc::min {*}$rnxs] + [tcl::mathfunc::max {*}$rnxs]) / 2.0}]
 set kickx {}
-foreach x $candidates {
-    set clear 1
-    foreach px $pdrops {if {abs($px - $x) < 0.6} {set clear 0}}
-    if {$clear && ($kickx eq {} || abs($x - $kickgoal) < abs($kickx - $kickgoal))} {set kickx $x}
+foreach x [lsort -real $candidates] {
+    if {![clear_of $x $pdrops]} continue
+    if {$kickx eq {} || abs($x - $kickgoal) < abs($kickx - $kickgoal)} {set kickx $x}
+}
+set islandx {}
+foreach x [lsort -real $candidates] {
+    if {$x >= $kickx + $plate + 0.8 && [clear_of $x $pdrops]} {
+        set islandx $x
+        break
+    }
 }
 dict lappend reach rn $kickx
-dict lappend reach tailp $kickx
+dict lappend reach tailp $islandx
 foreach net $rightpins {dict lappend reach $net [expr {$xright - 0.15}]}
 dict lappend reach en_hv [expr {$xright - 2.0}]
 set ybottom [expr {$nyedge + 1.3}]
@@ -277,6 +302,56 @@ foreach pairs $nall {
     wire_device $entry $dev vss $nstrip
 }
 strip_to_track nmos $vsstap $nstrip vss
+
+# TAIL MIRROR
+# The upper row reaches the channel for every terminal, vss included. The lower row's sources
+# go to the rail, and its drains and gates rise to two Metal3 buses between the rows, which
+# climb to the tailn and rn tracks on Metal4 in the left margin.
+foreach pair $upper {
+    lassign $pair entry dev
+    if {[lindex $entry 1] eq "tie"} {
+        gate_to_contact $dev 0
+        for {set i 0} {$i <= [dict get $dev nf]} {incr i} {sd_to_track $dev $i vss}
+    } else {
+        wire_device $entry $dev none $nstrip
+    }
+}
+set tailbus [expr {[dict get [lindex $lower 1 1] gy] + 0.7}]
+set rnbus [expr {$tailbus + 0.6}]
+set busx2 0
+foreach pair $lower {
+    lassign $pair entry dev
+    lassign $entry name gate drain
+    if {$gate eq "tie"} {
+        dummy_tied $dev $nstrip
+        continue
+    }
+    set bus [expr {$drain eq "rn" ? $rnbus : $tailbus}]
+    for {set i 0} {$i <= [dict get $dev nf]} {incr i} {
+        set x [contact_x $dev $i]
+        if {$i % 2} {
+            vline metal2 $x [expr {[dict get $dev m2y2] - 0.15}] $bus
+            via 2 $x $bus
+        } else {
+            sd_to_strip $dev $i $nstrip
+        }
+    }
+    set gx [dict get $dev gx]
+    set gy [dict get $dev gy]
+    rect metal1 [dict get $dev px1] [expr {$gy - 0.08}] $gx [expr {$gy + 0.08}]
+    via 1 $gx $gy
+    vline metal2 $gx $gy $rnbus
+    via 2 $gx $rnbus
+    set busx2 [expr {max($busx2, $gx)}]
+}
+hline metal3 $tailbus [dict get $jogx tailn] $busx2
+hline metal3 $rnbus [dict get $jogx rn] $busx2
+foreach net {tailn rn} bus [list $tailbus $rnbus] {
+    set x [dict get $jogx $net]
+    via 3 $x $bus
+    vline metal4 $x $bus [track_y $net]
+    via 3 $x [track_y $net]
+}
 
 set welltop 0
 foreach pairs $pplaced wellnet $wellnets {
@@ -310,23 +385,23 @@ foreach x [list $vddx1 $vddx2] {
 
 # KICK CAPACITOR
 # The MIM's bottom plate (rn) lies over the channel and takes a via stack down to the rn track.
-# The top plate (tailp) comes down on TopMetal1 to a Metal5 island over the tailp track.
-set kickside 5.0   ;# xckick, w and l
+# The top plate (tailp) reaches on TopMetal1 to a Metal5 island beside the plate, which drops
+# to the tailp track.
 set mim [magic::gencell_makecell sg13g2::cap_cmim w $kickside l $kickside]
 load $top
-set plate [expr {$kickside / 2.0 + 0.6}]
 set yrn [track_y rn]
 set ytp [track_y tailp]
-set kicky [expr {max($yrn + $plate - 0.6, $ytp + 0.5 + 0.3 + $plate)}]
+set kicky [expr {$yrn + $plate - 0.6}]
 getcell $mim child 0 0 parent $kickx $kicky
 select clear
 via 3 $kickx $yrn 0.2
 pad via4 $kickx $yrn 0.1
-via 3 $kickx $ytp 0.2
-rect metal6 [expr {$kickx - 0.82}] [expr {$ytp - 0.82}] [expr {$kickx + 0.82}] $kicky
-pad metal5 $kickx $ytp 0.5
-pad via4 $kickx $ytp 0.1
-pad via5 $kickx $ytp 0.31
+via 3 $islandx $ytp 0.2
+rect metal6 [expr {$kickx - 0.82}] [expr {min($ytp, $kicky) - 0.82}] [expr {$islandx + 0.82}] \
+    [expr {max($ytp, $kicky) + 0.82}]
+pad metal5 $islandx $ytp 0.5
+pad via4 $islandx $ytp 0.1
+pad via5 $islandx $ytp 0.31
 
 # PORTS
 # The tails face hr_inpairs on the left edge at the heights of the pin plan, the rest leave
