@@ -244,8 +244,9 @@ dict lappend reach vss $vsstap
 foreach pairs [lrange $pplanned 1 end] wellnet [lrange $wellnets 1 end] {
     dict lappend reach $wellnet [expr {[dict get [lindex $pairs 0 1] x2] + 0.65}]
 }
-set jogx [dict create tailn [expr {$xleft + 0.45}] tailp [expr {$xleft + 1.05}] rn [expr {$xleft + 1.65}]]
-foreach net [concat $leftpins rn] {dict lappend reach $net [dict get $jogx $net]}
+set jogx [dict create tailn [expr {$xleft + 0.45}] tailp [expr {$xleft + 1.05}]]
+foreach net $leftpins {dict lappend reach $net [dict get $jogx $net]}
+set rnriser [dict get [lindex $upper 2 1] gx]
 
 # The kick capacitor's plates come down over the gates of long pMOS, where no pMOS terminal
 # drops on Metal4 within 0.6 um.
@@ -276,7 +277,7 @@ foreach x [lsort -real $candidates] {
 }
 set islandx {}
 foreach x [lsort -real $candidates] {
-    if {$x >= $kickx + $plate + 0.8 && [clear_of $x $pdrops]} {
+    if {$x >= $kickx + $plate + 1.2 && [clear_of $x $pdrops]} {
         set islandx $x
         break
     }
@@ -304,9 +305,10 @@ foreach pairs $nall {
 strip_to_track nmos $vsstap $nstrip vss
 
 # TAIL MIRROR
-# The upper row reaches the channel for every terminal, vss included. The lower row's sources
-# go to the rail, and its drains and gates rise to two Metal3 buses between the rows, which
-# climb to the tailn and rn tracks on Metal4 in the left margin.
+# The upper row reaches the channel for every terminal, vss included. In the lower row the
+# sources go to the rail, the gates and the diode's drain join on a Metal1 bar that rises to
+# the rn track beside the upper diode's own gate via, and the drains meet on a Metal3 bus that
+# climbs to tailn on Metal4 in the left margin.
 foreach pair $upper {
     lassign $pair entry dev
     if {[lindex $entry 1] eq "tie"} {
@@ -316,8 +318,8 @@ foreach pair $upper {
         wire_device $entry $dev none $nstrip
     }
 }
-set tailbus [expr {[dict get [lindex $lower 1 1] gy] + 0.7}]
-set rnbus [expr {$tailbus + 0.6}]
+set gatey [dict get [lindex $lower 1 1] gy]
+set tailbus [expr {$gatey + 0.7}]
 set busx2 0
 foreach pair $lower {
     lassign $pair entry dev
@@ -326,32 +328,28 @@ foreach pair $lower {
         dummy_tied $dev $nstrip
         continue
     }
-    set bus [expr {$drain eq "rn" ? $rnbus : $tailbus}]
     for {set i 0} {$i <= [dict get $dev nf]} {incr i} {
         set x [contact_x $dev $i]
-        if {$i % 2} {
-            vline metal2 $x [expr {[dict get $dev m2y2] - 0.15}] $bus
-            via 2 $x $bus
-        } else {
+        set columntop [expr {[dict get $dev m2y2] - 0.15}]
+        if {$i % 2 == 0} {
             sd_to_strip $dev $i $nstrip
+        } elseif {$drain eq "rn"} {
+            rect metal1 [expr {$x - 0.15}] [expr {[dict get $dev y2] - 0.3}] [expr {$x + 0.15}] \
+                [expr {$gatey + 0.08}]
+        } else {
+            vline metal2 $x $columntop $tailbus
+            via 2 $x $tailbus
+            set busx2 [expr {max($busx2, $x)}]
         }
     }
-    set gx [dict get $dev gx]
-    set gy [dict get $dev gy]
-    rect metal1 [dict get $dev px1] [expr {$gy - 0.08}] $gx [expr {$gy + 0.08}]
-    via 1 $gx $gy
-    vline metal2 $gx $gy $rnbus
-    via 2 $gx $rnbus
-    set busx2 [expr {max($busx2, $gx)}]
 }
+rect metal1 [dict get [lindex $lower 1 1] px1] [expr {$gatey - 0.08}] $rnriser [expr {$gatey + 0.08}]
+via 1 $rnriser $gatey
+vline metal2 $rnriser $gatey [track_y rn]
 hline metal3 $tailbus [dict get $jogx tailn] $busx2
-hline metal3 $rnbus [dict get $jogx rn] $busx2
-foreach net {tailn rn} bus [list $tailbus $rnbus] {
-    set x [dict get $jogx $net]
-    via 3 $x $bus
-    vline metal4 $x $bus [track_y $net]
-    via 3 $x [track_y $net]
-}
+via 3 [dict get $jogx tailn] $tailbus
+vline metal4 [dict get $jogx tailn] $tailbus [track_y tailn]
+via 3 [dict get $jogx tailn] [track_y tailn]
 
 set welltop 0
 foreach pairs $pplaced wellnet $wellnets {
@@ -397,7 +395,8 @@ select clear
 via 3 $kickx $yrn 0.2
 pad via4 $kickx $yrn 0.1
 via 3 $islandx $ytp 0.2
-rect metal6 [expr {$kickx - 0.82}] [expr {min($ytp, $kicky) - 0.82}] [expr {$islandx + 0.82}] \
+rect metal6 $kickx [expr {$kicky - 0.82}] [expr {$islandx + 0.82}] [expr {$kicky + 0.82}]
+rect metal6 [expr {$islandx - 0.82}] [expr {min($ytp, $kicky) - 0.82}] [expr {$islandx + 0.82}] \
     [expr {max($ytp, $kicky) + 0.82}]
 pad metal5 $islandx $ytp 0.5
 pad via4 $islandx $ytp 0.1
