@@ -88,6 +88,16 @@ Coupled loop nets on packed tracks
    64.5 degrees at VCM = 0.1 V and 53.0 at VDD - 0.1 V at tt. The rest of the loss comes from
    the lighter lb_b and va, which raise the crossing from 14.6 to 20.4 MHz there.
 
+Loop margin lost to bias-line coupling on va
+   After the catches were added, the loop's phase margin on the extracted assembly was 60.5
+   degrees at tt. Redrawing the n tail mirror in two rows moved the tracks, and the margin at
+   VDD - 0.1 V fell to 53.3 degrees (loop bench, tt), though every loop node got lighter.
+   Dropping couplings from the extracted netlist one net at a time showed va as the cause
+   (59.0 degrees without va's couplings): the packer had put va beside pbias (10.6 fF) and
+   later beside nbias (7.8 fF), and both bias lines feed sources that return into the loop.
+   Keeping va off every neighbouring track gave 55.8 degrees for 0.6 um more height. We kept
+   the smaller cell, since every corner stays above 53 degrees against the limit of 45.
+
 Cell gap of 1 um in hr_gmeq
    Cutting the space between generator cells from 1.3 to 1.0 um to save area left the 0.4 um
    pads of neighbouring pMOS via stacks closer than 0.21 um, and KLayout's DRC failed M2.b,

@@ -87,8 +87,9 @@ Devices            Pattern      Units
 xmn1, xmn2         ABBA         two units of two 6.25 um fingers, drain in the middle
 xmp1, xmp2         ABBA         two units of four 5.75 um fingers, tail at the ends;
                                 dummies held off with the gate at vdd
-xmnt, xmnd         ABA          1 um fingers: xmnta and xmntb 13 each about the two of
-                                xmnd, so the 13:1 ratio is set by finger count
+xmnt, xmnd         crossed      1 um fingers in two rows: xmnta's 13 then one of xmnd
+                                above, one of xmnd then xmntb's 13 below, so the 13:1
+                                ratio is set by finger count and both centroids coincide
 xmpd, xmpm         ABBA         3.5 um halves between 3.5 um dummies
 xmcli, xmclo       ABBA         1.75 um halves about the centre of the pbias row
 pbias sources      symmetric    xmi0 in six 7 um units, whose centre is that of xmcli and
@@ -116,27 +117,34 @@ g6, dn, rn) never run on neighbouring tracks where they overlap. The n groups si
 groups they connect to: the tail mirror under the current sources, the sinks under the
 monitor, and M3, M6, the shunt and the enable switches under M4 and M5.
 
+The n tail mirror fills the height that the follower's 5 um MOS capacitor gives the n row
+with two rows of 1 um fingers. The upper row reaches the channel for every terminal, vss
+included. In the lower row the sources go to the rail, the gates and the diode's drain join
+on a Metal1 bar that rises to the rn track at the upper diode's own gate via, and the drains
+meet on a Metal3 bus between the rows, which climbs to tailn on Metal4 in the left margin.
+
 The kick capacitor xckick (cap_cmim, 5 um by 5 um, tailp to rn) is the kit's generator cell,
 placed over the channel above the current sources. Its bottom plate (rn, Metal5) reaches the
-rn track through Via4 and Via3. The top plate (tailp) comes down on TopMetal1 to a Metal5
-island beside the plate, which drops to the tailp track at the same x. That x lies over the
-gate of a long pMOS, so no pMOS terminal drops on Metal4 nearby.
+rn track through Via4 and Via3. The top plate (tailp) is led on TopMetal1 around the bottom
+plate to a Metal5 island, which drops to the tailp track. A first drawing ran the TopMetal1
+across the bottom plate, which added 14 fF from tailp to rn in the extraction. Both drops lie
+over the gates of long pMOS, where no pMOS terminal drops on Metal4 within 0.6 um.
 
 Loop nodes, wiring only (extracted, fF):
 
-==================  ====  ====  ==  ==  ==  ==  ==
-Layout              lb_a  lb_b  va  y   g6  dn  rn
-==================  ====  ====  ==  ==  ==  ==  ==
-b0ab4ad             45    55    52  57  50  50  56
-before the catches  13    22    41  30  42  44  38
-now                 12    17    19  45  46  36  39
-==================  ====  ====  ==  ==  ==  ==  ==
+=====================  ====  ====  ==  ==  ==  ==  ==
+Layout                 lb_a  lb_b  va  y   g6  dn  rn
+=====================  ====  ====  ==  ==  ==  ==  ==
+b0ab4ad                45    55    52  57  50  50  56
+now                    17    24    26  28  37  34  44
+=====================  ====  ====  ==  ==  ==  ==  ==
 
-The channel holds 13 tracks, against 21 before. The cell is 5,436 um2 (202.6 um by 26.7 um),
-4,722 um2 before the monitor and mirror catches were added, against the aim of 3,000 um2.
-The unit-finger tail mirror is 78 um long in one row, and most n devices are much shorter
-than the follower's 5 um MOS capacitor. The row gmeq_area in ``signoff/hr_gmeq.toml`` stands
-in ``signoff/pending``.
+The channel holds 15 tracks, against 21 before. The cell is 4,861 um2 (177.2 um by 27.3 um),
+against the aim of 3,000 um2. It was 4,722 um2 with the tail mirror in one row and before
+the catches of the monitor and the mirror were added, and 5,436 um2 with the catches and the
+one-row mirror. The pMOS row, 174 um long, now sets the width, and most devices in both rows
+are far lower than the row. The row gmeq_area in ``signoff/hr_gmeq.toml`` stands in
+``signoff/pending``.
 
 Building and checking
 ---------------------
@@ -177,21 +185,23 @@ Results
 -------
 
 Each figure below is one ``signoff sim signoff/homrail.toml BENCH --corner C`` run at commit
-8f2c583 (the catches of the monitor and the mirror and the kick capacitor drawn), on the
-extracted assembly with every other block as its schematic. The b0ab4ad columns come from
+fad1eaa (the catches of the monitor and the mirror and the kick capacitor drawn, the tail
+mirror in two rows), on the extracted assembly with every other block as its schematic. The b0ab4ad columns come from
 the CI run of 5c792b7, whose core and benches are the same as b0ab4ad's.
 
 =======  =========  =========  ============  ============  ==============
 Corner   gm spread  b0ab4ad    In, VDD-0.1V  Ip, 0.1 V     Phase margin
 =======  =========  =========  ============  ============  ==============
-tt       1.087      1.105      60.0 uA       61.3 uA       60.5 deg
-ss_hot   1.143      1.098      55.6 uA       60.5 uA       62.2 deg
-ss_cold  1.126      1.139      57.2 uA       60.7 uA       60.4 deg
-ff_cold  1.117      1.125      65.2 uA       62.3 uA       60.5 deg
-ff_hot   1.085      1.079      61.7 uA       61.7 uA       61.0 deg
+tt       1.087      1.105      60.0 uA       61.3 uA       53.3 deg
+ss_hot   1.143      1.098      55.6 uA       60.5 uA       55.8 deg
+ss_cold  1.126      1.139      57.2 uA       60.7 uA       53.3 deg
+ff_cold  1.117      1.125      65.2 uA       62.3 uA       53.2 deg
+ff_hot   1.085      1.079      61.7 uA       61.7 uA       53.9 deg
 =======  =========  =========  ============  ============  ==============
 
-The old CI run gave the worst phase margin only, 59.4 degrees at ss_cold. The n tail now
+The old CI run gave the worst phase margin only, 59.4 degrees at ss_cold. The margin is
+lowest at VCM = VDD - 0.1 V and depends on what the tracks put beside va (see the design
+failures). The n tail now
 reaches 65 uA at ff_cold against 61.9 uA before, because 13 equal fingers give the 13:1 ratio
 that the schematic always asked for, where a 2 um diode against 13 um fingers gave about
 12.4:1. The gm spread of 1.143 at ss_hot has its minimum at VCM = VDD and is the same on the
@@ -202,8 +212,8 @@ The delay bench, worse edge, in ns:
 =======  ==============================  ==============================
 Corner   now (lo, mid, hi)               b0ab4ad (lo, mid, hi)
 =======  ==============================  ==============================
-tt       4.475, 4.482, 5.279             4.453, 4.475, 5.259
-ss_hot   6.044, 6.096, 6.970             6.020, 6.117, 6.949
+tt       4.475, 4.481, 5.280             4.453, 4.475, 5.259
+ss_hot   6.044, 6.094, 6.971             6.020, 6.117, 6.949
 =======  ==============================  ==============================
 
 The model bench at tt gave a model agreement of 3.85 % and a model delay ratio of 1.097
@@ -216,6 +226,6 @@ The drawn core in ``signoff run --only drc,lvs`` on each configuration:
 Cell        Area (um2)  DRC           LVS
 ==========  ==========  ============  =====
 hr_inpairs  656         no violation  match
-hr_gmeq     5436        no violation  match
-hr_core     6175        no violation  match
+hr_gmeq     4861        no violation  match
+hr_core     5616        no violation  match
 ==========  ==========  ============  =====
