@@ -218,7 +218,7 @@ ss_hot   6.044, 6.094, 6.971             6.020, 6.117, 6.949
 
 The model bench at tt gave a model agreement of 3.85 % and a model delay ratio of 1.097
 (4.33 % and 1.093 in the b0ab4ad CI run). With the planted fault of a wide n tail diode
-applied to a copy, its delay ratio read 1.809 against the limit of 1.4 at commit 8f2c583.
+applied to a copy, its delay ratio read 1.802 against the limit of 1.4.
 
 The drawn core in ``signoff run --only drc,lvs`` on each configuration:
 
