@@ -72,9 +72,9 @@ xmcli sn pbias vdd vdd sg13_hv_pmos w=3.5u l=2u ng=2 as=1.19p ad=1.19p ps=9.18u 
 xmpd dn dn sn vdd sg13_hv_pmos w=7u l=1u ng=2 as=2.38p ad=2.38p ps=15.68u pd=15.68u       $ at most 5 uA, ABBA with xmpm
 xmclo so pbias vdd vdd sg13_hv_pmos w=3.5u l=2u ng=2 as=1.19p ad=1.19p ps=9.18u pd=9.18u   $ clamp, half unit, 5 uA
 xmpm rn dn so vdd sg13_hv_pmos w=7u l=1u ng=2 as=2.38p ad=2.38p ps=15.68u pd=15.68u       $ same as xmpd
-xmnd rn rn vss vss sg13_hv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u        $ two 1 um unit fingers, at most 5 uA
-xmnta tailn rn vss vss sg13_hv_nmos w=13u l=2u ng=13 as=2.38p ad=2.38p ps=18.76u pd=18.76u   $ 13 times in two halves about xmnd, clamp at 65 uA so the n pair matches the p pair at ss
-xmntb tailn rn vss vss sg13_hv_nmos w=13u l=2u ng=13 as=2.38p ad=2.38p ps=18.76u pd=18.76u   $ half of the n tail, 13 unit fingers
+xmnd rn rn vss vss sg13_hv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u        $ one 1 um unit finger in each row of the tail, at most 5 uA
+xmnta tailn rn vss vss sg13_hv_nmos w=13u l=2u ng=13 as=2.38p ad=2.38p ps=18.76u pd=18.76u   $ 13 times, one half in each row of the tail, clamp at 65 uA so the n pair matches the p pair at ss
+xmntb tailn rn vss vss sg13_hv_nmos w=13u l=2u ng=13 as=2.38p ad=2.38p ps=18.76u pd=18.76u   $ half of the n tail, 13 unit fingers in the other row
 
 * MIRROR CATCH
 * With In at its floor dn used to rest at VDD, 1.5 V from where xmpd conducts, and In came back
@@ -109,6 +109,8 @@ xmdm3a vss vss vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.
 xmdm3b vss vss vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ same as xmdm3a
 xmdnt1 vss vss vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ ends of the n tail mirror, one unit finger
 xmdnt2 vss vss vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ same as xmdnt1
+xmdnt3 vss vss vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ same as xmdnt1, lower row
+xmdnt4 vss vss vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ same as xmdnt1, lower row
 xmdpd1 vdd vdd vdd vdd sg13_hv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u          $ ends of xmpd and xmpm, one half finger
 xmdpd2 vdd vdd vdd vdd sg13_hv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u          $ same as xmdpd1
 
