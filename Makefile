@@ -27,7 +27,7 @@ build/rtl/hr_counter_cosim.vvp: rtl/hr_counter_cosim.sv rtl/hr_counter.sv
 	iverilog -g2012 -o $@ rtl/hr_counter_cosim.sv rtl/hr_counter.sv
 
 # CORE LAYOUT
-layout: $(CORE_CELLS:%=build/layout/%.gds)
+layout: $(CORE_CELLS:%=build/layout/%.gds) build/layout/hr_core.gds
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout
@@ -35,11 +35,16 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@
 
+build/layout/hr_core.gds: layout/hr_core.tcl layout/common.tcl $(CORE_CELLS:%=build/layout/%.gds)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/hr_core.log 2>&1 < /dev/null
+	test -s $@
+
 # The picture needs KLayout's Python module, which PYTHON_EXE has.
 layout-png: doc/layout.png
 
-doc/layout.png: layout/picture.py $(CORE_CELLS:%=build/layout/%.gds)
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/picture.py build/layout $@
+doc/layout.png: layout/picture.py build/layout/hr_core.gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/picture.py build/layout/hr_core.gds $@
 
 # COUNTER THROUGH THE KIT'S OPENROAD FLOW
 flow:
@@ -112,7 +117,7 @@ testmode-cells: rtl
 # LAYOUT RULES
 # LU.b and the wide-metal spacing on the drawn core, outside signoff.
 rules: layout
-	$(PYTHON) layout/rules.py build/layout/hr_inpairs.gds build/layout/hr_gmeq.gds
+	$(PYTHON) layout/rules.py build/layout/hr_core.gds
 
 test: rtl layout test-python test-rtl signoff
 

@@ -6,6 +6,13 @@ set trackpitch 0.6
 set wirewidth 0.3
 set unitgap 1.3
 
+# PIN PLAN
+# Both cells sit on one vss rail at y = 0 and meet at the edge where hr_inpairs ends and
+# hr_gmeq begins. The tails cross that edge on Metal3 at these heights.
+set railwidth 0.6
+set wellmargin 0.9   ;# half of NW.b1, so that abutted wells keep 1.8 um apart
+array set tailpin {tailn 10.95 tailp 21.1}
+
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -37,10 +44,13 @@ proc hline {layer y x1 x2} {
     rect $layer [expr {$x1 - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y + $h}]
 }
 
+set pins {}
+
 proc port_label {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make
+    lappend ::pins [list $name $layer $x $y]
 }
 
 # DEVICES
@@ -74,7 +84,7 @@ proc measure {kind w l nf} {
     return [dict get $devcache $key]
 }
 
-proc device {kind w l nf x yedge} {
+proc geometry {kind w l nf x yedge} {
     lassign [measure $kind $w $l $nf] cell diffbox polybox m2box
     lassign $diffbox dx1 dy1 dx2 dy2
     lassign $polybox px1 py1 px2 py2
@@ -84,9 +94,7 @@ proc device {kind w l nf x yedge} {
     } else {
         set y [expr {$yedge - $dy1}]
     }
-    getcell $cell child 0 0 parent $x $y
-    select clear
-    return [dict create kind $kind nf $nf l $l \
+    return [dict create kind $kind nf $nf l $l cell $cell x $x y $y \
         x1 [expr {$x + $dx1}] x2 [expr {$x + $dx2}] \
         y1 [expr {$y + $dy1}] y2 [expr {$y + $dy2}] \
         m2y1 [expr {$y + $my1}] m2y2 [expr {$y + $my2}] \
@@ -95,15 +103,28 @@ proc device {kind w l nf x yedge} {
         gx [expr {$x + $dx2 + 0.55}]]
 }
 
+proc device {kind w l nf x yedge} {
+    set dev [geometry $kind $w $l $nf $x $yedge]
+    getcell [dict get $dev cell] child 0 0 parent [dict get $dev x] [dict get $dev y]
+    select clear
+    return $dev
+}
+
 # Places a row of devices left to right, each entry {kind w l nf}, with the row's left
 # diffusion edge at x0 and its channel-side edge at yedge. Returns the devices in order.
-proc row {entries x0 yedge} {
+# With draw 0 it only returns where they would go.
+proc row {entries x0 yedge {draw 1}} {
     set out {}
     set x $x0
     foreach entry $entries {
         lassign $entry kind w l nf
         set width [expr {$nf * ($l + 0.38) + 0.3}]
-        lappend out [device $kind $w $l $nf [expr {$x + $width / 2.0}] $yedge]
+        set xc [expr {$x + $width / 2.0}]
+        if {$draw} {
+            lappend out [device $kind $w $l $nf $xc $yedge]
+        } else {
+            lappend out [geometry $kind $w $l $nf $xc $yedge]
+        }
         set x [expr {$x + $width + $::unitgap}]
     }
     return $out
@@ -244,10 +265,41 @@ proc check_units {keys} {
     }
 }
 
+# A supply rail on Metal1 across the whole cell, labelled at both ends.
+proc rail {net x1 x2 y} {
+    set h [expr {$::railwidth / 2.0}]
+    rect metal1 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    port_label $net metal1 [expr {$x1 + 0.2}] $y
+    port_label $net metal1 [expr {$x2 - 0.2}] $y
+}
+
+# A Metal3 pin from (x, y) to the cell edge at xedge, with a Metal4 jog when y is not the
+# pin's height.
+proc edge_pin {net x y xedge ypin} {
+    if {abs($y - $ypin) > 1e-6} {
+        via 3 $x $y
+        vline metal4 $x $y $ypin
+        via 3 $x $ypin
+    }
+    set h [expr {$::wirewidth / 2.0}]
+    if {$xedge > $x} {
+        rect metal3 [expr {$x - $h}] [expr {$ypin - $h}] $xedge [expr {$ypin + $h}]
+    } else {
+        rect metal3 $xedge [expr {$ypin - $h}] [expr {$x + $h}] [expr {$ypin + $h}]
+    }
+    set inset [expr {$xedge > $x ? -0.2 : 0.2}]
+    port_label $net metal3 [expr {$xedge + $inset}] $ypin
+}
+
 proc finish {name} {
     select top cell
     puts "$name bounding box [select bbox]"
     select clear
     file mkdir build/layout
     gds write build/layout/$name.gds
+
+    # The pin list lets the assembly label its ports without reading the cell back.
+    set handle [open build/layout/$name.pins w]
+    foreach pin $::pins {puts $handle $pin}
+    close $handle
 }
