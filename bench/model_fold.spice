@@ -27,8 +27,7 @@ xlven en en_hv enb_hv vddl vdd 0 hr_lvlup
 xlvtm tm tm_hv tmb_hv vddl vdd 0 hr_lvlup
 xbias ibias en_hv enb_hv nbias pbias ncas pcas vdd 0 hr_bias
 xtm inp inn gp gn out_hv outb_hv tm_hv tmb_hv en_hv enb_hv vdd 0 hr_tmloop
-xpairs gp gn tailn tailp ndp ndm pdp pdm vdd 0 hr_inpairs
-xgmeq tailp tailn loop loop nbias pbias en_hv enb_hv vdd 0 hr_gmeq
+xcore gp gn ndp ndm pdp pdm tailn tailp loop loop nbias pbias en_hv enb_hv vdd 0 hr_core
 xfold ndp ndm pdp pdm vo nbias pbias ncas pcas en_hv enb_hv vdd 0 hr_fcgain
 xout vo en en_hv enb_hv out_hv outb_hv out vdd vddl 0 hr_outbuf
 xwires gp gn tailn tailp ndp ndm pdp pdm vo out_hv outb_hv 0 hr_wires

@@ -1,4 +1,4 @@
-homrail model: summed gm and tail currents of hr_inpairs with hr_gmeq over VCM
+homrail model: summed gm and tail currents of the core over VCM
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
@@ -30,8 +30,7 @@ cshort vo_ac 0 1u
 
 * BLOCKS
 xbias ibias en_hv enb_hv nbias pbias ncas pcas vdd 0 hr_bias
-xpairs gp gn tailn tailp ndp_p ndm_p pdp_p pdm_p vdd 0 hr_inpairs
-xgmeq tailp tailn loop loop nbias pbias en_hv enb_hv vdd 0 hr_gmeq
+xcore gp gn ndp_p ndm_p pdp_p pdm_p tailn tailp loop loop nbias pbias en_hv enb_hv vdd 0 hr_core
 
 .control
 set wr_singlescale
