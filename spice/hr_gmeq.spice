@@ -16,6 +16,15 @@ xmrd vmon vmon vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xmrs1 vmon nbias vr vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ two unit sinks in series, 5 uA
 xmrs2 vr nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ unit device
 
+* MONITOR CATCH
+* The monitor gates couple tailp's jump of up to 2.5 V into vmon, which its diode cannot pull back,
+* so xmcat sinks from vmon once it rises past a copy of its own level.
+xmrr vrep vrep vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ copy of xmrd, sees no monitor gate
+xmcr vcl vcl vrep vdd sg13_hv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u        $ level shift, xmcat idles at a quarter of its density
+xmcrs1 vcl nbias vcr vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ two unit sinks in series, 5 uA
+xmcrs2 vcr nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ unit device
+xmcat vss vcl vmon vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ 1.25 uA idle, tens of uA once vmon is 0.2 V high
+
 * MONITOR SWITCH
 * The monitor is split 5:1 so that only Imon/6 reaches the loop input and the loop runs at a sixth of I0.
 * Drawn as AABABAA with 3 um fingers: xmmon1 five two-finger units, xmmon2 two one-finger units.
@@ -66,6 +75,19 @@ xmpm rn dn so vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u  
 xmnd rn rn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ unit geometry, at most 5 uA
 xmnta tailn rn vss vss sg13_hv_nmos w=13u l=2u as=4.42p ad=4.42p ps=26.68u pd=26.68u   $ 13 times in two halves about xmnd, clamp at 65 uA so the n pair matches the p pair at ss
 xmntb tailn rn vss vss sg13_hv_nmos w=13u l=2u as=4.42p ad=4.42p ps=26.68u pd=26.68u   $ half of the n tail
+
+* MIRROR CATCH
+* With In at its floor dn used to rest at VDD, 1.5 V from where xmpd conducts, and In came back
+* 15 ns late after a common-mode jump. xmqc holds dn just above that point instead.
+xmq1 q1 q1 vdd vdd sg13_hv_pmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u              $ copy of xmpd
+xmq2 vq vq q1 vdd sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u             $ wide, a small drop
+xmqs vq nbias vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ 1.25 uA, an eighth of a unit
+xmqc vss vq dn vdd sg13_hv_pmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ long, holds dn about 0.2 V above q1 so In stays off
+
+* N TAIL KICK
+* When the inputs leave the low rail, tailp climbs for several ns before the monitor conducts.
+* This MIM capacitor hands part of that edge to rn so the n tail is already rising.
+xckick tailp rn cap_cmim w=5u l=5u                                                             $ about 37 fF, lifts rn as tailp leaves the low rail
 
 * ENABLE SWITCHES
 xmxoff lb_a enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum, holds the shunt off
