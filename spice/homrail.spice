@@ -16,9 +16,13 @@ xtm inp inn gp gn out_hv outb_hv tm_hv tmb_hv en_hv enb_hv vdd vss hr_tmloop
 xpairs gp gn tailn tailp ndp ndm pdp pdm vdd vss hr_inpairs
 xgmeq tailp tailn loop loop nbias pbias en_hv enb_hv vdd vss hr_gmeq
 
+* BIAS VALID
+xvalid ncas nbias en_hv ok_hv okb_hv vdd vss hr_valid
+
 * GAIN AND OUTPUT
-xfold ndp ndm pdp pdm vo nbias pbias ncas pcas en_hv enb_hv vdd vss hr_fcgain
-xout vo en en_hv enb_hv out_hv outb_hv out vdd vddl vss hr_outbuf
+* The fold's output and the output path wait for the bias-valid flag rather than EN.
+xfold ndp ndm pdp pdm vo nbias pbias ncas pcas en_hv okb_hv vdd vss hr_fcgain
+xout vo en ok_hv okb_hv out_hv outb_hv out vdd vddl vss hr_outbuf
 
 * ESTIMATED WIRE LOADS
 xwires gp gn tailn tailp ndp ndm pdp pdm vo out_hv outb_hv vss hr_wires

@@ -14,6 +14,11 @@ xmn2 latb inb vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=1
 xmp1 lat latb vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ weak so the pull-downs win at ff and 3.6 V
 xmp2 latb lat vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ same as xmp1
 
+* POWER-UP DEFAULT
+* While VDDL is below an hv threshold neither pull-down conducts and the latch would wake at random,
+* which can close the test loop as VDD comes up. xmdef tips it to out low and draws nothing after.
+xmdef latb lat vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ about as strong as a load, far weaker than xmn1
+
 * OUTPUT INVERTERS
 xmo1 out lat vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ switch gates across the macro, about 200 fF
 xmo2 out lat vdd vdd sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.68u       $ 2.5 times the n width for the mobility ratio

@@ -29,10 +29,16 @@ xmdnb ldb outb_hv vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u p
 xmdpa lda ldb vddl vddl sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ latch, sized for the OUT fall at ss_cold, sees VDDL only
 xmdpb ldb lda vddl vddl sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ same as xmdpa
 
+* BIAS-VALID READ
+* en_hv carries the bias-valid flag here. It reads as low in VDDL while VDD is absent, because
+* the level-down latch keeps whatever state it woke in and cannot be trusted then.
+xmvp okb en_hv vddl vddl sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ hv gate takes the 3.3 V flag, on with VDD absent
+xmvn okb en_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ minimum
+xvinv ok okb vddl vss sg13g2_inv_1
+xven en_ok en ok vddl vss sg13g2_and2_1
+
 * OUT DRIVER
-* EN itself gates OUT in the VDDL domain. While VDD ramps, en_hv is not yet defined and the
-* latch can settle either way, so only a gate on the EN pin holds OUT low then.
-xnout nd ldb en vddl vss sg13g2_nand2_2       $ ldb on the inner input, it switches
+xnout nd ldb en_ok vddl vss sg13g2_nand2_2    $ ldb on the inner input, it switches
 xiout out nd vddl vss sg13g2_inv_4            $ drives the 100 fF OUT load
 xndum ndx lda vddl vddl vss sg13g2_nand2_2    $ balances the latch load
 
