@@ -35,6 +35,15 @@ xrn2 gn nb vss rppd w=0.5u l=64u                                                
 xmnb1 nb loop out_hv vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ same as xmpb1
 xmnb2 nb loopb out_hv vdd sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.68u      $ same as xmpb2
 
+* INP BALANCE
+* The string TGs hang about 45 fF of junction and overlap on INN alone, which turns a fast
+* common-mode ramp through the source resistance into a differential step. Each dummy is half
+* as wide as a string TG with both diffusions on INP, so INP carries the same junction and overlap.
+xmdn1 inp vss inp vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ half of xmpa1, both sides on INP
+xmdn2 inp vss inp vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u      $ half of xmna1
+xmdp1 inp vdd inp vdd sg13_hv_pmos w=15u l=0.4u as=5.1p ad=5.1p ps=30.68u pd=30.68u        $ half of xmpa2, both sides on INP
+xmdp2 inp vdd inp vdd sg13_hv_pmos w=15u l=0.4u as=5.1p ad=5.1p ps=30.68u pd=30.68u        $ half of xmna2
+
 * WIRE LOADS
 cloop loop vss 10f     $ runs to eight TG gates
 cloopb loopb vss 10f
