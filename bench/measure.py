@@ -9,6 +9,7 @@ import sys
 OFFSET_ALLOWANCE_V = 0.015   # three sigma of the 5 mV offset limit
 DELAY_LIMIT_S = 10e-9
 ENABLE_LIMIT_S = 1e-6
+CMSLEW_START_S = 450e-9      # the cmslew bench's first ramp starts at 500 ns
 
 
 class MeasureError(Exception):
@@ -126,15 +127,52 @@ def enable_case(path, vddl, expect_high):
     return valid_time(times, out, rises[0], low, high)
 
 
-def enable_extra_edges(path, vddl, expect_high):
-    """OUT edges after EN rises beyond the one, or none, that the final level needs."""
+def enable_edges(path, vddl, expect_high):
+    """OUT edges after EN rises other than the one that takes OUT from its level at EN to its final level."""
     data = read_wrdata(path, ["time", "v(en)", "v(out)"])
     times, en, out = data["time"], data["v(en)"], data["v(out)"]
     rises = [t for t, sense in crossings(times, en, vddl / 2) if sense > 0]
     if len(rises) != 1:
         raise MeasureError(f"{path}: {len(rises)} EN rising edges, one expected")
     edges = [t for t, _ in crossings(times, out, vddl / 2) if t > rises[0]]
-    return max(0, len(edges) - (1 if expect_high else 0))
+    start_high = value_at(times, out, rises[0]) > vddl / 2
+    end_high = out[-1] > vddl / 2
+    if end_high == expect_high and start_high != expect_high:
+        return len(edges) - 1
+    return len(edges)
+
+
+# POWER-UP
+def supply_up_time(times, supply, final):
+    """First time the supply comes within 1 mV of its final value."""
+    for t, value in zip(times, supply):
+        if value >= final - 1e-3:
+            return t
+    raise MeasureError("supply never reaches its final value")
+
+
+def powerup_edges(times, vddl, out, vddl_final):
+    """OUT edges against half the present VDDL, from the time VDDL can run logic.
+
+    OUT found high at that time counts as an edge.
+    """
+    live = 0.4 * vddl_final
+    states = [o > v / 2 for v, o in zip(vddl, out) if v >= live]
+    if not states:
+        raise MeasureError("VDDL never reaches a logic level")
+    return int(states[0]) + sum(1 for a, b in zip(states, states[1:]) if a != b)
+
+
+def powerup_case(path, vdd_final, vddl_final, expect_high):
+    data = read_wrdata(path, ["time", "v(vdd)", "v(vddl)", "v(out)"])
+    times, vdd, vddl, out = data["time"], data["v(vdd)"], data["v(vddl)"], data["v(out)"]
+    t_up = max(supply_up_time(times, vdd, vdd_final), supply_up_time(times, vddl, vddl_final))
+    if times[-1] < t_up + ENABLE_LIMIT_S:
+        raise MeasureError(f"{path}: waveform ends {times[-1] - t_up:.3g} s after the last supply is up")
+    edges = powerup_edges(times, vddl, out, vddl_final)
+    if not expect_high:
+        return edges, 0.0
+    return edges - 1, valid_time(times, out, t_up, 0.9 * vddl_final, 1.1 * vddl_final)
 
 
 # FUNCTION
@@ -200,29 +238,91 @@ def function_run(path, vddl):
     return decision_errors(data["time"], vid, data["v(out)"], data["v(en)"], vddl)
 
 
+# COMMON-MODE SLEW
+def false_edges(times, vid, out, vddl, t_start):
+    """OUT edges after t_start that no sign change of vid accounts for, plus sign changes that OUT misses.
+
+    A sign change of vid is answered by the first OUT edge of the same sense within the delay limit.
+    OUT on the wrong side at t_start counts once.
+    """
+    half = vddl / 2
+    if t_start <= times[0] or t_start >= times[-1]:
+        raise MeasureError("start of the count outside the waveform")
+    edges = [(t, sense) for t, sense in crossings(times, out, half) if t > t_start]
+    expected = [(t, sense) for t, sense in crossings(times, vid, 0.0) if t > t_start]
+    used = set()
+    missing = 0
+    for t_cross, sense in expected:
+        hit = next((k for k, (t, s) in enumerate(edges)
+                    if k not in used and s == sense and t_cross <= t <= t_cross + DELAY_LIMIT_S), None)
+        if hit is None:
+            missing += 1
+        else:
+            used.add(hit)
+    wrong_start = (value_at(times, out, t_start) > half) != (value_at(times, vid, t_start) > 0)
+    return len(edges) - len(used) + missing + int(wrong_start)
+
+
+def cmslew_figures(folder, vddl):
+    data = read_wrdata(os.path.join(folder, "cmslew.dat"), ["time", "v(sp)", "v(sn)", "v(out)"])
+    vid = [p - n for p, n in zip(data["v(sp)"], data["v(sn)"])]
+    print(f"cm_slew_edges = {false_edges(data['time'], vid, data['v(out)'], vddl, CMSLEW_START_S)}")
+
+
+def enable_figures(folder, vddl):
+    worst = 0.0
+    edges = 0
+    for vcm in ("lo", "mid", "hi"):
+        for sign, high in (("pos", True), ("neg", False)):
+            path = os.path.join(folder, f"enable_{vcm}_{sign}.dat")
+            t_valid = enable_case(path, vddl, high) * 1e9
+            count = enable_edges(path, vddl, high)
+            print(f"t_valid_{vcm}_{sign}_ns = {t_valid:.4g}")
+            print(f"enable_edges_{vcm}_{sign} = {count}")
+            worst = max(worst, t_valid)
+            edges += count
+    print(f"t_valid_ns = {worst:.4g}")
+    print(f"enable_edges = {edges}")
+
+
+def powerup_figures(folder, vdd, vddl):
+    edges_low = edges_high = 0
+    worst = 0.0
+    for ramp in ("1e-6", "1e-4"):
+        for order, name in (("0", "vddl_first"), ("1", "vdd_first"), ("2", "together")):
+            label = f"{name}_{'1us' if ramp == '1e-6' else '100us'}"
+            for mv, high in (("-20", False), ("20", True)):
+                path = os.path.join(folder, f"powerup_{order}_{ramp}_{mv}.dat")
+                edges, t_valid = powerup_case(path, vdd, vddl, high)
+                if high:
+                    print(f"t_high_{label}_ns = {t_valid * 1e9:.4g}")
+                    edges_high += max(edges, 0)
+                    worst = max(worst, t_valid * 1e9)
+                else:
+                    print(f"edges_{label} = {edges}")
+                    edges_low += edges
+    print(f"powerup_edges = {edges_low}")
+    print(f"powerup_extra_edges_high = {edges_high}")
+    print(f"powerup_t_high_ns = {worst:.4g}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("function", "enable"):
-        print("usage: measure.py function|enable", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("function", "enable", "powerup", "cmslew"):
+        print("usage: measure.py function|enable|powerup|cmslew", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vddl = float(os.environ["SIGNOFF_VDDL"])
     try:
+        vddl = float(os.environ["SIGNOFF_VDDL"])
         if argv[1] == "function":
             for name, value in function_run(os.path.join(folder, "function.dat"), vddl).items():
                 print(f"{name} = {value}")
+        elif argv[1] == "enable":
+            enable_figures(folder, vddl)
+        elif argv[1] == "cmslew":
+            cmslew_figures(folder, vddl)
         else:
-            worst = 0.0
-            extra = 0
-            for vcm in ("lo", "mid", "hi"):
-                for sign, high in (("pos", True), ("neg", False)):
-                    path = os.path.join(folder, f"enable_{vcm}_{sign}.dat")
-                    t_valid = enable_case(path, vddl, high) * 1e9
-                    print(f"t_valid_{vcm}_{sign}_ns = {t_valid:.4g}")
-                    worst = max(worst, t_valid)
-                    extra += enable_extra_edges(path, vddl, high)
-            print(f"t_valid_ns = {worst:.4g}")
-            print(f"out_extra_edges = {extra}")
-    except MeasureError as error:
+            powerup_figures(folder, float(os.environ["SIGNOFF_VDD"]), vddl)
+    except (MeasureError, KeyError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
     return 0

@@ -82,8 +82,9 @@ def test_enable_main_takes_worst_case(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["t_valid_ns"]) == pytest.approx(700, abs=3)
     assert float(printed["t_valid_lo_pos_ns"]) == pytest.approx(400, abs=3)
-    # each low case starts high here and falls once after EN
-    assert printed["out_extra_edges"] == "3"
+    # a low case that starts high and falls once has settled with its one edge
+    assert printed["enable_edges"] == "0"
+    assert printed["enable_edges_hi_neg"] == "0"
 
 
 def test_enable_missing_case_fails(tmp_path, monkeypatch):
@@ -92,45 +93,226 @@ def test_enable_missing_case_fails(tmp_path, monkeypatch):
     assert measure.main(["measure.py", "enable"]) == 1
 
 
-def test_extra_edges_clean_rise(tmp_path):
+def test_enable_edges_clean_rise(tmp_path):
     times, en, out = enable_wave(300e-9)
     path = tmp_path / "e.dat"
     write(path, ["time", "v(en)", "v(out)"], zip(times, en, out))
-    assert measure.enable_extra_edges(str(path), VDDL, True) == 0
+    assert measure.enable_edges(str(path), VDDL, True) == 0
 
 
-def test_extra_edges_glitch_counts_two(tmp_path):
+def test_enable_edges_glitch_counts_two(tmp_path):
     times, en, out = enable_wave(100e-9, glitch=1.6e-6)
     path = tmp_path / "e.dat"
     write(path, ["time", "v(en)", "v(out)"], zip(times, en, out))
-    assert measure.enable_extra_edges(str(path), VDDL, True) == 2
+    assert measure.enable_edges(str(path), VDDL, True) == 2
 
 
-def test_extra_edges_low_case_pulse(tmp_path):
+def test_enable_edges_low_case_pulse(tmp_path):
     times = grid(3e-6, 1e-9)
     en = [VDDL if t >= 1e-6 else 0.0 for t in times]
     out = [VDDL if 1.1e-6 <= t < 1.15e-6 else 0.0 for t in times]
     path = tmp_path / "e.dat"
     write(path, ["time", "v(en)", "v(out)"], zip(times, en, out))
-    assert measure.enable_extra_edges(str(path), VDDL, False) == 2
-    assert measure.enable_extra_edges(str(path), VDDL, True) == 1
+    assert measure.enable_edges(str(path), VDDL, False) == 2
+    # a case that ends on the wrong level has no settling edge
+    assert measure.enable_edges(str(path), VDDL, True) == 2
 
 
-def test_extra_edges_before_enable_not_counted(tmp_path):
+def test_enable_edges_before_enable_not_counted(tmp_path):
     times = grid(3e-6, 1e-9)
     en = [VDDL if t >= 1e-6 else 0.0 for t in times]
     out = [VDDL if 0.5e-6 <= t < 0.6e-6 else 0.0 for t in times]
     path = tmp_path / "e.dat"
     write(path, ["time", "v(en)", "v(out)"], zip(times, en, out))
-    assert measure.enable_extra_edges(str(path), VDDL, False) == 0
+    assert measure.enable_edges(str(path), VDDL, False) == 0
 
 
-def test_extra_edges_no_enable_edge_fails(tmp_path):
+def test_enable_edges_no_enable_edge_fails(tmp_path):
     times = grid(3e-6, 1e-9)
     path = tmp_path / "e.dat"
     write(path, ["time", "v(en)", "v(out)"], zip(times, [0.0] * len(times), [0.0] * len(times)))
     with pytest.raises(measure.MeasureError):
-        measure.enable_extra_edges(str(path), VDDL, False)
+        measure.enable_edges(str(path), VDDL, False)
+
+
+def test_enable_edges_rise_fall_rise(tmp_path):
+    times = grid(3e-6, 1e-9)
+    en = [VDDL if t >= 1e-6 else 0.0 for t in times]
+    out = [VDDL if 1.1e-6 <= t < 1.15e-6 or t >= 1.3e-6 else 0.0 for t in times]
+    path = tmp_path / "e.dat"
+    write(path, ["time", "v(en)", "v(out)"], zip(times, en, out))
+    assert measure.enable_edges(str(path), VDDL, True) == 2
+    assert measure.enable_edges(str(path), VDDL, False) == 3
+
+
+def test_enable_main_sums_edges(tmp_path, monkeypatch, capsys):
+    times = grid(3e-6, 1e-9)
+    en = [VDDL if t >= 1e-6 else 0.0 for t in times]
+    for vcm in ("lo", "mid", "hi"):
+        for sign in ("pos", "neg"):
+            if (vcm, sign) == ("mid", "pos"):
+                out = [VDDL if 1.1e-6 <= t < 1.15e-6 or t >= 1.3e-6 else 0.0 for t in times]
+            elif (vcm, sign) == ("lo", "neg"):
+                out = [VDDL if 1.1e-6 <= t < 1.15e-6 else 0.0 for t in times]
+            else:
+                out = [VDDL if sign == "pos" and t >= 1.2e-6 else 0.0 for t in times]
+            write(tmp_path / f"enable_{vcm}_{sign}.dat", ["time", "v(en)", "v(out)"], zip(times, en, out))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDL", str(VDDL))
+    assert measure.main(["measure.py", "enable"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert printed["enable_edges_mid_pos"] == "2"
+    assert printed["enable_edges_lo_neg"] == "2"
+    assert printed["enable_edges_hi_pos"] == "0"
+    assert printed["enable_edges"] == "4"
+
+
+# POWER-UP
+VDD = 3.3
+
+
+def powerup_wave(order, out_at, ramp=1e-6):
+    """Supplies ramped one after the other (order 0 VDDL first, 1 VDD first) or together."""
+    times = grid(2 * ramp + 1.5e-6, ramp / 1000)
+    start_vdd = ramp if order == 0 else 0.0
+    start_vddl = ramp if order == 1 else 0.0
+
+    def ramp_to(t, start, final):
+        return final * min(1.0, max(0.0, (t - start) / ramp))
+
+    vdd = [ramp_to(t, start_vdd, VDD) for t in times]
+    vddl = [ramp_to(t, start_vddl, VDDL) for t in times]
+    out = [v if out_at(t) else 0.0 for t, v in zip(times, vddl)]
+    return times, vdd, vddl, out
+
+
+def test_powerup_edges_high_while_vdd_absent(tmp_path):
+    # OUT follows VDDL up and falls when VDD arrives
+    times, vdd, vddl, out = powerup_wave(0, lambda t: t < 1.5e-6)
+    assert measure.powerup_edges(times, vddl, out, VDDL) == 2
+
+
+def test_powerup_edges_quiet(tmp_path):
+    times, vdd, vddl, out = powerup_wave(2, lambda t: False)
+    assert measure.powerup_edges(times, vddl, out, VDDL) == 0
+
+
+def test_powerup_time_after_last_supply(tmp_path):
+    # VDD first, so the last supply is up at 2 us, and OUT rises at 2.4 us
+    times, vdd, vddl, out = powerup_wave(1, lambda t: t >= 2.4e-6)
+    path = tmp_path / "p.dat"
+    write(path, ["time", "v(vdd)", "v(vddl)", "v(out)"], zip(times, vdd, vddl, out))
+    edges, t_high = measure.powerup_case(str(path), VDD, VDDL, True)
+    assert edges == 0
+    assert t_high == pytest.approx(0.4e-6, abs=0.01e-6)
+    edges, t_high = measure.powerup_case(str(path), VDD, VDDL, False)
+    assert edges == 1
+
+
+def test_powerup_cut_short_fails(tmp_path):
+    # an aborted run: the file stops 0.5 us after the last supply is up
+    times, vdd, vddl, out = powerup_wave(0, lambda t: False)
+    rows = [row for row in zip(times, vdd, vddl, out) if row[0] <= 2.5e-6]
+    path = tmp_path / "p.dat"
+    write(path, ["time", "v(vdd)", "v(vddl)", "v(out)"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.powerup_case(str(path), VDD, VDDL, False)
+
+
+def test_powerup_supply_short_fails():
+    times = grid(1e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_up_time(times, [0.5 * VDD] * len(times), VDD)
+
+
+def test_powerup_main_sums_orders(tmp_path, monkeypatch, capsys):
+    for ramp in ("1e-6", "1e-4"):
+        for order in ("0", "1", "2"):
+            for mv in ("-20", "20"):
+                if mv == "-20" and (order, ramp) == ("1", "1e-4"):
+                    at = lambda t: 150e-6 < t < 151e-6  # noqa: E731
+                elif mv == "-20":
+                    at = lambda t: False  # noqa: E731
+                elif (order, ramp) == ("0", "1e-6"):
+                    at = lambda t: t > 2.7e-6  # noqa: E731
+                else:
+                    last = float(ramp) * (1 if order == "2" else 2)
+                    at = lambda t, last=last: t > last + 0.1e-6  # noqa: E731
+                times, vdd, vddl, out = powerup_wave(int(order), at, float(ramp))
+                write(tmp_path / f"powerup_{order}_{ramp}_{mv}.dat", ["time", "v(vdd)", "v(vddl)", "v(out)"],
+                      zip(times, vdd, vddl, out))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VDDL", str(VDDL))
+    assert measure.main(["measure.py", "powerup"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert printed["powerup_edges"] == "2"
+    assert printed["edges_vdd_first_100us"] == "2"
+    assert float(printed["powerup_t_high_ns"]) == pytest.approx(700, abs=5)
+    assert float(printed["t_high_vddl_first_1us_ns"]) == pytest.approx(700, abs=5)
+
+
+def test_powerup_main_missing_case_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VDDL", str(VDDL))
+    assert measure.main(["measure.py", "powerup"]) == 1
+
+
+# COMMON-MODE SLEW
+def slew_wave(out_at):
+    """+20 mV until 800 ns, then -20 mV; OUT as out_at says."""
+    times = grid(1.2e-6, 0.5e-9)
+    vid = [0.02 if t < 800e-9 else -0.02 for t in times]
+    out = [VDDL if out_at(t) else 0.0 for t in times]
+    return times, vid, out
+
+
+def test_false_edges_clean():
+    times, vid, out = slew_wave(lambda t: t < 804e-9)
+    assert measure.false_edges(times, vid, out, VDDL, 450e-9) == 0
+
+
+def test_false_edges_pulse_during_ramp():
+    # a low pulse of 2 ns at 505 ns while +20 mV is held
+    times, vid, out = slew_wave(lambda t: t < 804e-9 and not 505e-9 <= t < 507e-9)
+    assert measure.false_edges(times, vid, out, VDDL, 450e-9) == 2
+
+
+def test_false_edges_missing_and_late():
+    # OUT never falls: one missing edge; OUT falls 30 ns late: missing plus one unmatched
+    times, vid, out = slew_wave(lambda t: True)
+    assert measure.false_edges(times, vid, out, VDDL, 450e-9) == 1
+    times, vid, out = slew_wave(lambda t: t < 830e-9)
+    assert measure.false_edges(times, vid, out, VDDL, 450e-9) == 2
+
+
+def test_false_edges_wrong_sense_and_start():
+    # OUT low from the start, then a rise at the intended fall
+    times, vid, out = slew_wave(lambda t: t >= 804e-9)
+    assert measure.false_edges(times, vid, out, VDDL, 450e-9) == 3
+
+
+def test_false_edges_start_outside_fails():
+    times, vid, out = slew_wave(lambda t: True)
+    with pytest.raises(measure.MeasureError):
+        measure.false_edges(times, vid, out, VDDL, 2e-6)
+
+
+def test_cmslew_main(tmp_path, monkeypatch, capsys):
+    times, vid, out = slew_wave(lambda t: t < 804e-9 and not 600e-9 <= t < 602e-9)
+    rows = zip(times, [0.5 + v / 2 for v in vid], [0.5 - v / 2 for v in vid], out)
+    write(tmp_path / "cmslew.dat", ["time", "v(sp)", "v(sn)", "v(out)"], rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDL", str(VDDL))
+    assert measure.main(["measure.py", "cmslew"]) == 0
+    assert capsys.readouterr().out.strip() == "cm_slew_edges = 2"
+
+
+def test_cmslew_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDL", str(VDDL))
+    assert measure.main(["measure.py", "cmslew"]) == 1
 
 
 # FUNCTION
