@@ -23,13 +23,20 @@ OUT = ROOT / "build" / "crossings"
 # delay for the fold, output path, bias and input gates, enable for the level-up and start-up.
 CROSSING_BENCHES = ["gm", "loop", "delay", "enable"]
 
+# The gm bench again with IBIAS off its nominal 10 uA, at every corner of the lock and of
+# the crossings. Each is a copy of the gm deck written into the build folder.
+IBIAS_UA = [8, 12]
+IBIAS_LINE = "ib vdd ibias 10u"
+IBIAS_BENCHES = [f"gm_ib{current}" for current in IBIAS_UA]
+
 # Bench figures printed beside the rows.
 EXTRA_FIGURES = {
     "gm": ["gm_min_us", "in_hi_ua"],
     "loop": [],
     "delay": ["tpd_max_ns", "ppair_margin_mv", "nsink_margin_mv"],
-    "enable": [],
+    "enable": ["enable_edges"],
 }
+EXTRA_FIGURES.update({bench: ["gm_min_us", "gm_max_us", "vcm_at_min_v"] for bench in IBIAS_BENCHES})
 
 MISMATCH_RUNS = [
     ("gm", "tt", ["spread", "gm_min_us", "gm_max_us"]),
@@ -161,9 +168,11 @@ def load_config(path):
 
 # RUNNING
 
-def run_signoff(config, bench, corner, out, samples, jobs):
+def run_signoff(config, bench, corner, out, samples, jobs, schematic=False):
     command = ["signoff", "sim", str(config), bench, "--corner", corner,
                "--samples", str(samples), "-j", str(jobs), "--out", str(out)]
+    if schematic:
+        command.append("--schematic")
     out.mkdir(parents=True, exist_ok=True)
     log = out.parent / f"{out.name}.log"
     with log.open("w") as handle:
@@ -181,15 +190,46 @@ def git_commit():
     return commit + (" with uncommitted changes" if dirty else "")
 
 
-def crossing_rows(config_path, jobs):
+def ibias_deck(gm_deck, current_ua):
+    """The gm deck with its IBIAS source set to another current."""
+    text = Path(gm_deck).read_text()
+    if text.count(IBIAS_LINE) != 1:
+        raise RecordError(f"{shown(gm_deck)}: '{IBIAS_LINE}' found {text.count(IBIAS_LINE)} times, once expected")
+    return text.replace(IBIAS_LINE, f"ib vdd ibias {current_ua}u")
+
+
+def ibias_config(folder, base_config):
+    """A configuration that adds the IBIAS copies of the gm bench, each with its spread row."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f'include = "{Path(base_config).relative_to(ROOT)}"', ""]
+    for current, bench in zip(IBIAS_UA, IBIAS_BENCHES):
+        deck = folder / f"{bench}.spice"
+        deck.write_text(ibias_deck(ROOT / "bench" / "gm.spice", current))
+        lines += ["[[bench]]", f'name = "{bench}"', f'deck = "{deck.relative_to(ROOT)}"', "",
+                  "[[spec]]", f'name = "gm_spread_ib{current}"', f'figure = "{bench}.spread"',
+                  "max = 1.15", f'about = "gm spread with IBIAS at {current} uA"', ""]
+    path = folder / "ibias.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def crossing_rows(config_path, jobs, schematic=False, ibias=False):
     config = load_config(config_path)
     about = {spec["name"]: spec.get("about", spec["name"]) for spec in config["spec"]}
-    runs = [(bench, corner) for corner in config["own_corner"] for bench in CROSSING_BENCHES]
+    if ibias:
+        path = ibias_config(OUT / "ibias", config_path)
+        for current in IBIAS_UA:
+            about[f"gm_spread_ib{current}"] = f"gm spread with IBIAS at {current} uA"
+        every_corner = [corner["name"] for corner in config["corner"]]
+        runs = [(bench, corner, path) for corner in every_corner for bench in IBIAS_BENCHES]
+    else:
+        runs = [(bench, corner, config_path) for corner in config["own_corner"] for bench in CROSSING_BENCHES]
 
     def one(run):
-        bench, corner = run
-        out = OUT / f"{bench}_{corner}"
-        code, log = run_signoff(config_path, bench, corner, out, 0, 1)
+        bench, corner, path = run
+        out = (OUT / "ibias_runs" if bench in IBIAS_BENCHES else OUT) / f"{bench}_{corner}"
+        code, log = run_signoff(path, bench, corner, out, 0, 1, schematic)
         lines = []
         try:
             rows, status = read_values(out / "spec")
@@ -212,11 +252,11 @@ def crossing_rows(config_path, jobs):
     return [line for lines in results for line in lines]
 
 
-def mismatch_rows(config_path, jobs):
+def mismatch_rows(config_path, jobs, schematic=False):
     lines = []
     for bench, corners, names in MISMATCH_RUNS:
         out = OUT / f"mismatch_{bench}"
-        code, log = run_signoff(config_path, bench, corners, out, 40, jobs)
+        code, log = run_signoff(config_path, bench, corners, out, 40, jobs, schematic)
         bench_dir = out / "spec" / bench
         for corner in corners.split(","):
             samples = sorted(bench_dir.glob(f"{corner}_sample_*"))
@@ -254,10 +294,10 @@ def rst_table(header, rows):
     return "\n".join(out)
 
 
-def bench_tables(rows):
+def bench_tables(rows, benches):
     """One table a bench: a line a corner, a column a row or figure, each value with its status."""
     tables = []
-    for bench in CROSSING_BENCHES:
+    for bench in benches:
         mine = [row for row in rows if row[1] == bench]
         names = list(dict.fromkeys(row[2] for row in mine))
         corners = list(dict.fromkeys(row[0] for row in mine))
@@ -292,22 +332,32 @@ def replace_section(text, name, body):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=["crossings", "mismatch"])
+    parser.add_argument("record", choices=["crossings", "mismatch", "ibias"])
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate the drawn cells' schematics instead of their extraction")
     args = parser.parse_args(argv)
 
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     commit = git_commit()
     if args.record == "crossings":
-        rows = crossing_rows(ROOT / "bench" / "crossings.toml", args.jobs)
+        rows = crossing_rows(ROOT / "bench" / "crossings.toml", args.jobs, args.schematic)
         view = netlist_view(OUT)
         body = (f"`make crossings` on {stamp}, commit {commit}: each bench at each corner of\n"
                 f"``bench/crossings.toml`` as one run of ``signoff sim``, nominal devices, on\n"
                 f"{view}. A status is signoff's own verdict on the row, and signoff words it\n"
                 f"\"on the schematic\" whenever any block of the run is a schematic.\n\n"
-                + bench_tables(rows))
+                + bench_tables(rows, CROSSING_BENCHES))
+    elif args.record == "ibias":
+        rows = crossing_rows(ROOT / "bench" / "crossings.toml", args.jobs, args.schematic, ibias=True)
+        view = netlist_view(OUT / "ibias_runs")
+        body = (f"``bench/crossings.py ibias`` on {stamp}, commit {commit}: the gm bench with IBIAS at\n"
+                f"{' and '.join(str(c) for c in IBIAS_UA)} uA at the lock's five corners and every corner of\n"
+                f"``bench/crossings.toml``, one run of ``signoff sim`` each, nominal devices, on\n"
+                f"{view}. The limit is the gm spread row's 1.15.\n\n"
+                + bench_tables(rows, IBIAS_BENCHES))
     else:
-        rows = mismatch_rows(ROOT / "bench" / "mismatch.toml", args.jobs)
+        rows = mismatch_rows(ROOT / "bench" / "mismatch.toml", args.jobs, args.schematic)
         view = netlist_view(OUT)
         body = (f"`make mismatch` on {stamp}, commit {commit}: 40 fixed-seed mismatch samples a\n"
                 f"corner through ``signoff sim``, on {view}. Sigma is the sample standard\n"

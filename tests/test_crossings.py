@@ -100,3 +100,36 @@ def test_empty_post_log_fails(tmp_path):
     (tmp_path / "post.log").write_text("Traceback (most recent call last):\n")
     with pytest.raises(crossings.RecordError):
         crossings.bench_figures(tmp_path)
+
+
+# IBIAS COPIES
+def test_ibias_deck_sets_current(tmp_path):
+    deck = tmp_path / "gm.spice"
+    deck.write_text("title\nib vdd ibias 10u\nrib ibias 0 10meg\n")
+    text = crossings.ibias_deck(deck, 12)
+    assert "ib vdd ibias 12u\n" in text
+    assert "10u" not in text
+    assert "rib ibias 0 10meg" in text
+
+
+def test_ibias_deck_without_source_fails(tmp_path):
+    deck = tmp_path / "gm.spice"
+    deck.write_text("title\nib vdd ibias 10.5u\n")
+    with pytest.raises(crossings.RecordError):
+        crossings.ibias_deck(deck, 8)
+    deck.write_text("ib vdd ibias 10u\nib vdd ibias 10u\n")
+    with pytest.raises(crossings.RecordError):
+        crossings.ibias_deck(deck, 8)
+
+
+def test_ibias_config_lists_benches_and_rows(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "gm.spice").write_text("gm\nib vdd ibias 10u\n")
+    path = crossings.ibias_config(tmp_path / "build" / "ibias", tmp_path / "bench" / "crossings.toml")
+    config = crossings.tomllib.loads(path.read_text())
+    assert config["include"] == "bench/crossings.toml"
+    assert [bench["name"] for bench in config["bench"]] == ["gm_ib8", "gm_ib12"]
+    assert [spec["figure"] for spec in config["spec"]] == ["gm_ib8.spread", "gm_ib12.spread"]
+    assert all(spec["max"] == 1.15 for spec in config["spec"])
+    assert "ib vdd ibias 8u" in (tmp_path / "build" / "ibias" / "gm_ib8.spice").read_text()
