@@ -4,8 +4,8 @@ Crossings and mismatch
 The lock's five corners are not every case that the specification's ranges allow. Before the
 corners count as closed, each block's shortest bench runs once at the crossings below, outside
 CI, and a short mismatch run records how the spread of the main figures moves. The sections
-below the headings are written by ``bench/crossings.py`` from ``make crossings`` and
-``make mismatch``, each naming its run.
+below the headings are written by ``bench/crossings.py`` from ``make crossings``, its
+``ibias`` record and ``make mismatch``, each naming its run.
 
 Crossings
 ---------
@@ -234,6 +234,195 @@ One figure misses, a stretch row of the specification:
 
 - The stretch delay (6 ns) misses wherever ss_hot's does, at the hot crossings with slow
   pMOS or low supply, up to 6.95 ns at ss_hot_bcs. It is a stretch row and gates nothing.
+
+Bias current
+------------
+
+IBIAS comes from outside the macro, so the gm spread is also recorded with IBIAS at 8 and
+12 uA, 20 % either side of its nominal 10 uA. ``python3 bench/crossings.py ibias`` writes a
+copy of the gm deck for each current into the build folder and runs it at the lock's five
+corners and every crossing.
+
+.. section: ibias
+
+``bench/crossings.py ibias`` on 2026-12-25, commit 52103ea with uncommitted changes: the gm bench with IBIAS at
+8 and 12 uA at the lock's five corners and every corner of
+``bench/crossings.toml``, one run of ``signoff sim`` each, nominal devices, on
+the schematic of every block. The limit is the gm spread row's 1.15.
+
+``gm_ib8``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm_spread_ib8
+     - gm_min_us
+     - gm_max_us
+     - vcm_at_min_v
+   * - tt
+     - 1.07 (met)
+     - 289
+     - 309.4
+     - 2.52
+   * - ss_hot
+     - 1.113 (met)
+     - 227.3
+     - 252.9
+     - 3
+   * - ss_cold
+     - 1.133 (met)
+     - 299.2
+     - 338.9
+     - 2.1
+   * - ff_cold
+     - 1.102 (met)
+     - 339.9
+     - 374.5
+     - 0
+   * - ff_hot
+     - 1.091 (met)
+     - 245.8
+     - 268.1
+     - 0
+   * - ff_hot_lowv
+     - 1.084 (met)
+     - 243.8
+     - 264.2
+     - 3
+   * - ss_hot_bcs
+     - 1.113 (met)
+     - 227.3
+     - 252.9
+     - 3
+   * - ss_cold_bcs
+     - 1.133 (met)
+     - 299.2
+     - 338.9
+     - 2.1
+   * - ff_cold_wcs
+     - 1.099 (met)
+     - 340.8
+     - 374.5
+     - 0
+   * - ff_hot_wcs
+     - 1.088 (met)
+     - 246.4
+     - 268.1
+     - 0
+   * - sf_hot
+     - 1.138 (met)
+     - 230.1
+     - 261.8
+     - 3
+   * - sf_cold
+     - 1.134 (met)
+     - 319.9
+     - 362.8
+     - 2.79
+   * - fs_hot
+     - 1.077 (met)
+     - 237.1
+     - 255.3
+     - 0
+   * - fs_cold
+     - 1.103 (met)
+     - 329
+     - 363
+     - 0
+   * - ss_cold_highv
+     - 1.115 (met)
+     - 314.4
+     - 350.4
+     - 2.7
+
+``gm_ib12``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm_spread_ib12
+     - gm_min_us
+     - gm_max_us
+     - vcm_at_min_v
+   * - tt
+     - 1.105 (met)
+     - 363.9
+     - 402.2
+     - 3.3
+   * - ss_hot
+     - 1.161 (missed)
+     - 281.8
+     - 327.3
+     - 3
+   * - ss_cold
+     - 1.144 (met)
+     - 379.8
+     - 434.4
+     - 2.04
+   * - ff_cold
+     - 1.113 (met)
+     - 430.9
+     - 479.5
+     - 2.76
+   * - ff_hot
+     - 1.107 (met)
+     - 314
+     - 347.6
+     - 3.6
+   * - ff_hot_lowv
+     - 1.161 (missed)
+     - 295.6
+     - 343.1
+     - 3
+   * - ss_hot_bcs
+     - 1.161 (missed)
+     - 281.8
+     - 327.3
+     - 3
+   * - ss_cold_bcs
+     - 1.144 (met)
+     - 379.8
+     - 434.4
+     - 2.04
+   * - ff_cold_wcs
+     - 1.113 (met)
+     - 430.9
+     - 479.5
+     - 2.76
+   * - ff_hot_wcs
+     - 1.107 (met)
+     - 314
+     - 347.6
+     - 3.6
+   * - sf_hot
+     - 1.194 (missed)
+     - 284.7
+     - 339.9
+     - 3
+   * - sf_cold
+     - 1.153 (missed)
+     - 402.9
+     - 464.4
+     - 2.73
+   * - fs_hot
+     - 1.124 (met)
+     - 293.9
+     - 330.5
+     - 3
+   * - fs_cold
+     - 1.101 (met)
+     - 422.6
+     - 465.5
+     - 0
+   * - ss_cold_highv
+     - 1.132 (met)
+     - 396.8
+     - 449.4
+     - 2.64
+
+.. section: ibias end
 
 Mismatch
 --------

@@ -161,6 +161,63 @@ Narrow fingers in the current sources
    hr_bias. The sources are now whole 7 um units like the diode, and xmnt is two wide
    halves, which brings Ip back to 60.5 uA.
 
+Monitor and n tail slow after overload and common-mode jumps
+   The recovery bench (extracted core, tt) gave 16.4 ns for a 20 mV decision after 200 ns
+   with INP at 0 V and INN at VDD - 0.1 V, and 23.5 ns 30 ns after a jump of VCM from
+   0.1 V to VDD - 0.1 V. When tailp climbs by up to 2.5 V, the monitor's gate and well
+   capacitance lifts vmon above VDD, and only the 5 uA sink pulls it back (about 20 ns).
+   With In at its floor, dn rested at VDD, 1.5 V from where xmpd conducts, and rn then
+   climbed on the 5 uA of the clamp source for another 15 ns. The tries, each a scratch run
+   of the worst overload at tt on the schematic unless noted:
+
+   ===  ===========================================================  ============================
+   Try  Change                                                       Result
+   ===  ===========================================================  ============================
+   1    vmon driven by a flipped follower with a 10 uA pull-up       vmon and tailp rang at about
+                                                                     8 ns, OUT toggled
+   2    catch on vmon from an unloaded copy of its diode, and a      11.9 ns, gm spread 1.151 at
+        catch holding dn 0.1 V above conduction                      tt (In floor too high)
+   3    try 2 with a 30 fF MIM capacitor from tailp to rn            8.3 ns
+   4    dn held 0.2 V above conduction (xmqc 1/3 um)                 9.0 ns, gm spread 1.138 at
+                                                                     ss_cold, 1.136 at ss_hot
+   5    kick capacitor of 0, 13, 21, 30, 37, 45, 54 and 96 fF        19.1, 10.0, 9.3, 9.0, 8.8,
+        at tt, and 30, 37 and 45 fF at ss_hot (the 37 and 45 fF      9.0, 9.4, 10.8 ns; 9.9, 9.7
+        runs came after the input dummies and the bias-valid flag)   and 9.6 ns at ss_hot
+   6    kick taken from a diode under the monitor's dump devices     12.5 ns
+        instead of tailp, so it moves only at high VCM
+   ===  ===========================================================  ============================
+
+   A catch on dn 0.1 V above conduction (try 2) or with xmqc 2 um long left In's floor high
+   enough to lift the gm spread to 1.155 at ss_cold and 1.157 at ss_hot. The design is try 4
+   with the 37 fF kick. Note that the kick also pulls rn down when tailp falls at mid-rail,
+   and rn then creeps back on the floor current for hundreds of ns. An overload at VDD/2
+   that follows a mid-rail state is the second-worst case for that reason (9.25 ns at
+   ss_hot, schematic).
+
+False OUT edges under a fast common-mode ramp
+   With +-20 mV held and VCM ramped between 0.1 V and VDD - 0.1 V at 1 V/ns, OUT fell for
+   4 ns at the end of the rising ramp with +20 mV and rose for 1.3 to 2.6 ns on the
+   falling ramp with -20 mV (cmslew bench, tt, schematic). INN carried 39 fF more than INP
+   (156.6 against 195.8 fF, the string TGs), which the dummies on INP now match to 0.4 fF.
+   The edges stayed, so the imbalance was not their main cause. During the ramp vo is
+   pushed by 0.3 V towards the far clamp, past the next inverter's threshold, while the
+   pairs hand the tail current over and the tail nodes are charged. The tries, each a
+   scratch run of the cmslew bench at tt on the schematic:
+
+   ===  ==========================================================  ======================
+   Try  Change                                                      False edges
+   ===  ==========================================================  ======================
+   1    dummy TGs on INP                                            4
+   2    fold sinks 40/2 um instead of 80/1.5 um                     4
+   3    fold sinks 40/0.75 um (a quarter of the gate area)          0, offset not run
+   4    25, 50 and 100 fF from each input gate to each tail, so     4, with longer pulses
+        the sources rather than the pairs charge the tails
+   ===  ==========================================================  ======================
+
+   Try 3 shortens the mirror pole at mg, but 60/1 um sinks already gave 4.74 mV of offset
+   sigma (see above), so a quarter of today's area would break the 5 mV row. The design
+   keeps try 1, and cm_slew_edges stays missed.
+
 Gain stage and output path
 --------------------------
 
@@ -189,6 +246,37 @@ OUT high during power-up
    did not hold outb_hv high, and the level-down latch settled with OUT high. A NAND on
    the EN pin itself now gates the OUT driver in the VDDL domain, and the same run then
    counts no decision error.
+
+OUT high while VDD comes up after VDDL
+   With EN tied high, VDDL up first and VDD ramped over 1 us, the level-down latch woke
+   with OUT high, and the NAND on EN passed it. A flag in the VDD domain (hr_valid) now
+   says the bias is valid, and hr_outbuf reads it into VDDL through an hv inverter, which
+   gives low while VDD is absent. The first flag, a latch set once ncas passed about half
+   its value, tripped at VDD = 1 V because the bias had not started and nothing held the
+   flag clear, and the powerup bench still counted 12 edges at tt. The flag now also waits
+   for VDD to clear ncas by about a pMOS threshold, which is when the ncas replica
+   regulates, and a 37 fF MIM capacitor to VDD keeps it clear during fast ramps.
+
+Extra OUT edges at every enable
+   The enable bench counted 12 extra OUT edges over its six cases at tt (schematic). ncas
+   stays near 0 V for about 130 ns after EN, the bottom cascodes are off, and vo rises and
+   falls back. The fold's vo switch and the output path's enable now take the bias-valid
+   flag instead of EN, so vo is held low until ncas has come up and the first edge is the
+   decision. The bench now counts none, and t_valid moved from 198.6 to 212.7 ns at tt.
+
+Level-ups that woke at random while VDDL ramps
+   With VDD up and VDDL ramping over 100 us, en_hv sat at 2.4 V with VDDL at 0.36 V, vo
+   oscillated with a period of about 40 ns for tens of microseconds, and the powerup case
+   ran for more than 10 minutes. Below an hv threshold on VDDL neither pull-down of a
+   level-up conducts, so its latch wakes at random. Which level-up closed the loop was not
+   isolated. A small nMOS from latb to VSS, gated by lat, now tips both level-ups to out
+   low, and the case takes 22 s (scratch run, tt, schematic).
+
+Timestep failure in the powerup bench
+   One case (VDD first, 1 us ramps, -20 mV) stopped at 1.68 us with "timestep too small"
+   on the ibias node, and the bench still printed figures from the other files. The step is
+   now at most a two-hundredth of the ramp, and the measure fails a case whose waveform does
+   not run past the enable time after the last supply.
 
 Model
 -----
