@@ -283,6 +283,7 @@ def enable_figures(folder, vddl):
             edges += count
     print(f"t_valid_ns = {worst:.4g}")
     print(f"enable_edges = {edges}")
+    print(f"out_extra_edges = {edges}")  # the datasheet's name for the same count
 
 
 def powerup_figures(folder, vdd, vddl):

@@ -165,6 +165,7 @@ def test_enable_main_sums_edges(tmp_path, monkeypatch, capsys):
     assert printed["enable_edges_lo_neg"] == "2"
     assert printed["enable_edges_hi_pos"] == "0"
     assert printed["enable_edges"] == "4"
+    assert printed["out_extra_edges"] == "4"
 
 
 # POWER-UP
