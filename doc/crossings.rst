@@ -20,9 +20,9 @@ The corners are in ``bench/crossings.toml``. Each block is covered by its shorte
 
 .. section: crossings
 
-`make crossings` on 2026-12-25, commit 1060a13: each bench at each corner of
+`make crossings` on 2026-12-25, commit f0506e0: each bench at each corner of
 ``bench/crossings.toml`` as one run of ``signoff sim``, nominal devices, on
-the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other block. A status is signoff's own verdict on the row, and signoff words it
+the extracted layout of hr_core and the schematic of every other block. A status is signoff's own verdict on the row, and signoff words it
 "on the schematic" whenever any block of the run is a schematic.
 
 ``gm``
@@ -35,45 +35,45 @@ the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other blo
      - gm_min_us
      - in_hi_ua
    * - ff_hot_lowv
-     - 1.092 (met)
-     - 273.2
-     - 58.8
+     - 1.122 (met)
+     - 272.2
+     - 58.4
    * - ss_hot_bcs
-     - 1.098 (met)
-     - 256.5
-     - 56.06
+     - 1.143 (met)
+     - 255.4
+     - 55.63
    * - ss_cold_bcs
-     - 1.139 (met)
-     - 340.6
-     - 54.59
+     - 1.126 (met)
+     - 348.3
+     - 57.24
    * - ff_cold_wcs
-     - 1.125 (met)
-     - 381.3
-     - 61.87
+     - 1.114 (met)
+     - 391.8
+     - 65.22
    * - ff_hot_wcs
-     - 1.077 (met)
-     - 286
-     - 61.92
+     - 1.083 (met)
+     - 285.9
+     - 61.65
    * - sf_hot
-     - 1.119 (met)
-     - 259.5
-     - 56.21
+     - 1.171 (missed)
+     - 258.4
+     - 55.78
    * - sf_cold
-     - 1.147 (met)
-     - 362.5
-     - 58.7
+     - 1.132 (met)
+     - 372.3
+     - 61.83
    * - fs_hot
-     - 1.092 (met)
-     - 266.2
-     - 58.56
+     - 1.094 (met)
+     - 269.2
+     - 58.15
    * - fs_cold
-     - 1.146 (met)
-     - 363.2
-     - 61.4
+     - 1.121 (met)
+     - 378
+     - 64.73
    * - ss_cold_highv
-     - 1.127 (met)
-     - 356.6
-     - 58.37
+     - 1.114 (met)
+     - 366.1
+     - 61.49
 
 ``loop``
 
@@ -83,25 +83,25 @@ the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other blo
    * - Corner
      - equalizer_stability
    * - ff_hot_lowv
-     - 59.85 deg (met)
+     - 54.3 deg (met)
    * - ss_hot_bcs
-     - 60.87 deg (met)
+     - 55.82 deg (met)
    * - ss_cold_bcs
-     - 59.41 deg (met)
+     - 53.4 deg (met)
    * - ff_cold_wcs
-     - 60.57 deg (met)
+     - 53.17 deg (met)
    * - ff_hot_wcs
-     - 60.25 deg (met)
+     - 53.86 deg (met)
    * - sf_hot
-     - 59.73 deg (met)
+     - 54.57 deg (met)
    * - sf_cold
-     - 59.77 deg (met)
+     - 53.22 deg (met)
    * - fs_hot
-     - 60.16 deg (met)
+     - 54.27 deg (met)
    * - fs_cold
-     - 60.7 deg (met)
+     - 52.88 deg (met)
    * - ss_cold_highv
-     - 59.91 deg (met)
+     - 52.86 deg (met)
 
 ``delay``
 
@@ -117,85 +117,85 @@ the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other blo
      - delay_ratio_all
      - tpd_max_ns
    * - ff_hot_lowv
-     - 5.407 ns (met)
-     - 5.433 ns (met)
-     - 6.215 ns (met)
-     - 1.149 (met)
-     - 6.215 ns (missed)
-     - 1.149 (met)
-     - 6.215
+     - 5.431 ns (met)
+     - 5.421 ns (met)
+     - 6.252 ns (met)
+     - 1.153 (met)
+     - 6.252 ns (missed)
+     - 1.153 (met)
+     - 6.252
    * - ss_hot_bcs
-     - 6.009 ns (met)
-     - 6.107 ns (met)
-     - 6.945 ns (met)
+     - 6.056 ns (met)
+     - 6.112 ns (met)
+     - 6.999 ns (met)
      - 1.156 (met)
-     - 6.945 ns (missed)
+     - 6.999 ns (missed)
      - 1.156 (met)
-     - 6.945
+     - 6.999
    * - ss_cold_bcs
-     - 4.421 ns (met)
-     - 4.479 ns (met)
-     - 5.228 ns (met)
-     - 1.191 (met)
-     - 5.228 ns (met)
-     - 1.191 (met)
-     - 5.228
+     - 4.467 ns (met)
+     - 4.525 ns (met)
+     - 5.277 ns (met)
+     - 1.187 (met)
+     - 5.277 ns (met)
+     - 1.187 (met)
+     - 5.277
    * - ff_cold_wcs
-     - 3.627 ns (met)
-     - 3.631 ns (met)
-     - 4.388 ns (met)
-     - 1.21 (met)
-     - 4.388 ns (met)
-     - 1.21 (met)
-     - 4.388
+     - 3.666 ns (met)
+     - 3.666 ns (met)
+     - 4.446 ns (met)
+     - 1.213 (met)
+     - 4.446 ns (met)
+     - 1.213 (met)
+     - 4.446
    * - ff_hot_wcs
-     - 5.075 ns (met)
-     - 5.082 ns (met)
-     - 5.917 ns (met)
-     - 1.166 (met)
-     - 5.917 ns (met)
-     - 1.166 (met)
-     - 5.917
+     - 5.097 ns (met)
+     - 5.067 ns (met)
+     - 5.953 ns (met)
+     - 1.175 (met)
+     - 5.953 ns (met)
+     - 1.175 (met)
+     - 5.953
    * - sf_hot
-     - 5.733 ns (met)
-     - 5.776 ns (met)
-     - 6.578 ns (met)
-     - 1.147 (met)
-     - 6.578 ns (missed)
-     - 1.147 (met)
-     - 6.578
+     - 5.767 ns (met)
+     - 5.765 ns (met)
+     - 6.625 ns (met)
+     - 1.149 (met)
+     - 6.625 ns (missed)
+     - 1.149 (met)
+     - 6.625
    * - sf_cold
-     - 3.871 ns (met)
-     - 3.879 ns (met)
-     - 4.642 ns (met)
-     - 1.205 (met)
-     - 4.642 ns (met)
-     - 1.205 (met)
-     - 4.642
+     - 3.914 ns (met)
+     - 3.914 ns (met)
+     - 4.698 ns (met)
+     - 1.207 (met)
+     - 4.698 ns (met)
+     - 1.207 (met)
+     - 4.698
    * - fs_hot
-     - 5.625 ns (met)
-     - 5.684 ns (met)
-     - 6.525 ns (met)
+     - 5.663 ns (met)
+     - 5.689 ns (met)
+     - 6.567 ns (met)
      - 1.16 (met)
-     - 6.525 ns (missed)
+     - 6.567 ns (missed)
      - 1.16 (met)
-     - 6.525
+     - 6.567
    * - fs_cold
-     - 3.813 ns (met)
-     - 3.823 ns (met)
-     - 4.601 ns (met)
-     - 1.207 (met)
-     - 4.601 ns (met)
-     - 1.207 (met)
-     - 4.601
+     - 3.854 ns (met)
+     - 3.86 ns (met)
+     - 4.66 ns (met)
+     - 1.209 (met)
+     - 4.66 ns (met)
+     - 1.209 (met)
+     - 4.66
    * - ss_cold_highv
-     - 4.157 ns (met)
-     - 4.172 ns (met)
-     - 4.952 ns (met)
+     - 4.202 ns (met)
+     - 4.212 ns (met)
+     - 5.008 ns (met)
      - 1.193 (met)
-     - 4.952 ns (met)
+     - 5.008 ns (met)
      - 1.193 (met)
-     - 4.952
+     - 5.008
 
 ``enable``
 
@@ -204,26 +204,98 @@ the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other blo
 
    * - Corner
      - enable_time
+     - enable_edges
    * - ff_hot_lowv
-     - 223.6 ns (met)
+     - 239.1 ns (met)
+     - 0
    * - ss_hot_bcs
-     - 239.2 ns (met)
+     - 255.3 ns (met)
+     - 0
    * - ss_cold_bcs
-     - 224.7 ns (met)
+     - 229 ns (met)
+     - 0
    * - ff_cold_wcs
-     - 211.8 ns (met)
+     - 217.6 ns (met)
+     - 0
    * - ff_hot_wcs
-     - 226.9 ns (met)
+     - 238.7 ns (met)
+     - 0
    * - sf_hot
-     - 231.3 ns (met)
+     - 246.7 ns (met)
+     - 0
    * - sf_cold
-     - 216.9 ns (met)
+     - 220.7 ns (met)
+     - 0
    * - fs_hot
-     - 231.2 ns (met)
+     - 247.5 ns (met)
+     - 0
    * - fs_cold
-     - 219.2 ns (met)
+     - 223.6 ns (met)
+     - 0
    * - ss_cold_highv
-     - 228.1 ns (met)
+     - 233 ns (met)
+     - 0
+
+``recovery``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - overload_recovery
+     - overload_recovery_stretch
+     - cm_jump_recovery
+     - overload_ratio
+   * - ff_hot_lowv
+     - 10.19 ns (missed)
+     - 1.86 (missed)
+     - 6.701 ns (met)
+     - 1.86
+   * - ss_hot_bcs
+     - 10.88 ns (missed)
+     - 1.726 (missed)
+     - 7.591 ns (met)
+     - 1.726
+   * - ss_cold_bcs
+     - 8.976 ns (met)
+     - 1.962 (missed)
+     - 5.207 ns (met)
+     - 1.962
+   * - ff_cold_wcs
+     - 7.342 ns (met)
+     - 2.337 (missed)
+     - 4.378 ns (met)
+     - 2.337
+   * - ff_hot_wcs
+     - 8.287 ns (met)
+     - 1.659 (missed)
+     - 6.179 ns (met)
+     - 1.659
+   * - sf_hot
+     - 10.36 ns (missed)
+     - 1.78 (missed)
+     - 7.133 ns (met)
+     - 1.78
+   * - sf_cold
+     - 7.368 ns (met)
+     - 2.195 (missed)
+     - 4.613 ns (met)
+     - 2.195
+   * - fs_hot
+     - 10.55 ns (missed)
+     - 1.841 (missed)
+     - 7.085 ns (met)
+     - 1.841
+   * - fs_cold
+     - 7.092 ns (met)
+     - 2.105 (missed)
+     - 4.578 ns (met)
+     - 2.105
+   * - ss_cold_highv
+     - 7.748 ns (met)
+     - 2.07 (missed)
+     - 4.908 ns (met)
+     - 2.07
 
 .. section: crossings end
 

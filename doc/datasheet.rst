@@ -26,8 +26,8 @@ Block diagram
           |     |      |  hr_outbuf: 3.3 V inverters --+--> out_hv, outb_hv
           |     +------+---------------- out_hv, outb_hv
           |                level-down, lv buffer ---------> OUT (1.2 V, 100 fF)
-    IBIAS ---> hr_bias (mirrors, cascode gates, EN gating)
-    EN, TM --> hr_lvlup x2 (1.2 V -> 3.3 V)
+    IBIAS ---> hr_bias (mirrors, cascode gates, EN gating) --> hr_valid (bias-valid flag)
+    EN, TM --> hr_lvlup x2 (1.2 V -> 3.3 V)          hr_tailslew (p tail lift after overload)
     CLK, RST_N, MEAS --> hr_counter (sg13g2_stdcell) <-- OUT --> COUNT[11:0], OVF, DONE
 
 Ports
@@ -65,7 +65,7 @@ VDD                     3.0 V    3.3 V    3.6 V
 VDDL                    1.08 V   1.2 V    1.32 V   the kit's 1.2 V cells, plus and minus 10%
 Temperature             -40 C    27 C     125 C
 INP, INN                VSS               VDD      delay rows hold from 0.1 V to VDD - 0.1 V
-IBIAS                            10 uA             sunk from the pin; no other value simulated
+IBIAS                            10 uA             sunk from the pin; see the open items
 OUT load                                  100 fF
 CLK                     5 MHz    40 MHz   50 MHz   40 MHz in the test-mode bench
 ======================  =======  =======  =======  ==========================================
@@ -292,20 +292,40 @@ The summed gm of both pairs with the equalizer, loaded by the folded cascode, ov
 input range at the five corners (bench ``gm``), and the input offset of 40 fixed-seed
 mismatch samples at tt (bench ``offset``), both from ``make characterise``.
 
-Enable
-------
+Enable and power-up
+-------------------
 
 EN is a 1.2 V input and is level-shifted to 3.3 V inside the macro. With EN low every current
-is off and OUT is held low by a gate in the VDDL domain. After EN rises, the bias and the
-square-root loop settle, and OUT is valid within the enable time of the table above.
+is off and OUT is held low in the VDDL domain. After EN rises, the bias and the square-root
+loop settle, and OUT is valid within the enable time of the table above.
 
-OUT can toggle before it is valid. In the enable bench of the CI run of commit 5c792b7, OUT
-made one high pulse in each of the six cases (two extra edges a case) at every corner,
-whatever the input polarity. At tt it rose 124 to 144 ns after EN and fell 52 to 67 ns later,
-and then settled to the input's sign (the bench's waveforms, read at VDDL/2). The gate that
-holds OUT low is a NAND on EN itself in the VDDL domain, so OUT follows whatever the 3.3 V
-path does while the bias comes up. The bench does not show which node passes its trip
-point. A system must ignore OUT for the enable time after EN rises.
+OUT is also held low until the bias is valid. A flag in the VDD domain (hr_valid) rises once
+the fold's bottom cascode gate regulates, and the output path ANDs it with EN in the VDDL
+domain through an hv inverter, which reads the flag as low while VDD is absent. The fold
+output waits for the same flag. So OUT makes no edge after EN other than the one that
+settles it (row enable_edges), and none while the supplies come up in any order with the
+input at -20 mV (row powerup_edges: VDDL first, VDD first and together, over 1 us and
+100 us). With +20 mV, OUT is high within the enable time after the last supply is up (row
+powerup_time). In the powerup bench, OUT with +20 mV may rise before the bias is valid and
+fall back once before it settles high: the bench prints those edges as
+``powerup_extra_edges_high``, and no row holds them.
+
+Overload and fast common mode
+-----------------------------
+
+A zero-cross comparator sees an input driven to a rail for most of a switching period. The
+recovery bench holds one input at a rail and the other at the opposite far end for 200 ns,
+then asks for a 20 mV decision near each rail and at mid-rail (row overload_recovery), and
+jumps the common mode between 0.1 V and VDD - 0.1 V with 100 mV held before a 20 mV
+decision 30 ns later (row cm_jump_recovery). A catch on the monitor's reference, a catch on
+the n tail mirror, a 37 fF kick capacitor from the p tail to the n tail mirror and a tail
+slew block (hr_tailslew) keep those decisions within the 10 ns of the delay rows. The stretch row
+overload_recovery_stretch compares each overload decision with the same edge after a plain
+100 mV underdrive and aims at 1.5 times at most; it is missed.
+
+With 1 V/ns common-mode ramps rail to rail and 20 mV held, OUT makes false pulses at the
+end of a ramp (row cm_slew_edges, missed and listed as open). The input capacitances of INP
+and INN are matched by dummy gates on INP, and the cmslew bench prints both.
 
 Test mode
 ---------
@@ -349,19 +369,15 @@ Model
 -----
 
 ``model/homrail.sv`` is a real-number SystemVerilog model of the macro with the same ports,
-for chip simulations in Icarus. It instantiates the counter's RTL on its own OUT. OUT follows
-the sign of INP - INN, less the systematic offset, after a delay worked out for each edge:
-
-    t_pd = tau_in ln(1 + Vud/Vod) + C dV / I(Vod) + t_fold(VCM) + t_out
-
-Here I(V) = Itail tanh(gm V / Itail) is the current that the pairs steer into the fold, dV is
-the smaller of I(Vud) R and the clamp swing at the fold output, t_fold is the delay with which
-that current reaches the output node, and t_out is the output path from the first inverter
-to OUT. gm, Itail and t_fold are tables over VCM. Every parameter comes from block runs of the
-model bench (``bench/model.py``) at the same corner, and ``make model`` writes the tt values
-to ``model/homrail_tt.svh``. EN low holds OUT low, OUT is valid after the enable time, and TM
-closes the loop through the step of k VDD, so the model oscillates with a half-period of one
-delay.
+for chip simulations in Icarus. It instantiates the counter's RTL on its own OUT. It
+integrates the gate voltage, the fold current, the fold output node between its clamps and
+the first inverter, so a reversal before the decision cancels and a ramp trips where the
+charge on the fold output carries it. gm, the tail currents and the fold delay are tables over VCM. Every
+parameter comes from block runs of the model bench (``bench/model.py``) at the same corner,
+one set a corner of the lock (``model/homrail_<corner>.svh``, written by ``make model``). OUT
+stays low until both supplies are up and the enable time has passed, and is X while EN, TM, a
+supply or an input is not a number. The test loop is closed at the 3.3 V outputs, as in the
+circuit. The model's equations, parameters and their runs are in ``doc/model.rst``.
 
 .. section: model
 
@@ -378,37 +394,36 @@ transistors             4.453        4.475        5.260              1.181
 
 .. section: model end
 
-At tt the output path is about 2.5 ns of the 4.5 ns delay, which is why the delay moves
-much less than the summed gm does. The model's own ratio over VCM stays below the
-transistors', because the clamp swings, the fold node and the output path are read at
-mid-rail only, so the model is within about 6% of the transistors at each of the three common
-modes and no closer. It leaves IBIAS and the supply levels aside, except VDD in the test
-loop's step. Its test loop is closed at OUT, so in test mode it counts fewer periods than the
-transistors, whose loop is closed before the level-down (109 against 129 at tt, 40 MHz CLK,
-in the counter bench and the testmode bench of the CI run of commit 5c792b7).
+The model bench also holds the model's error at 5 and 100 mV of overdrive and on a 1 mV/ns
+ramp, at tt and ss_hot, within 15% (rows model_error_5mv, model_error_20mv,
+model_error_100mv and model_error_ramp).
 
 Layout
 ------
 
 .. image:: layout.png
 
-The input pairs and the equalizer (hr_inpairs and hr_gmeq) are drawn in Magic by Tcl
-scripts from the kit's sg13_hv device generators, clean in the kit's KLayout DRC and matched
-in netgen LVS, and every figure above uses their extracted capacitance. Every other analog
-block is simulated from its schematic with junction areas and estimated wire loads, and is
-not drawn yet.
+The core is drawn in Magic by Tcl scripts from the kit's sg13_hv device generators: the input
+pairs (hr_inpairs) and the equalizer (hr_gmeq) abutted into one assembly (hr_core) with the
+tail wires drawn, clean in the kit's KLayout DRC and matched in netgen LVS. Every figure
+above uses the assembly's extracted capacitance. Every other analog block, hr_valid and
+hr_tailslew included, is simulated from its schematic with junction areas and estimated
+wire loads, and is not drawn yet.
 
 ==========  ==========  ========================================================
 Cell        Area (um2)  Matching
 ==========  ==========  ========================================================
-hr_inpairs  579         n and p pairs each ABBA, with a dummy finger at each end
-hr_gmeq     4814        monitor AABABAA, square-root devices ABBA, tail sources
-                        interleaved with the other pbias sources
+hr_inpairs  INPAIRS_AREA  n and p pairs each ABBA, dummy fingers at the ends, tracks
+                        mirror-symmetric about tailn
+hr_gmeq     GMEQ_AREA   monitor AABABAA, square-root devices and mirrors ABBA, n tail
+                        mirror in crossed unit fingers, tail sources interleaved
+hr_core     CORE_AREA   the two cells abutted
 ==========  ==========  ========================================================
 
-The areas come from ``signoff/core.toml`` in the CI run of commit 5c792b7. Every N+ area
-outside a well lies within 13 um of a substrate tie, and the project's rule script finds no
-LU.b and no wide-metal spacing violation. ``doc/layout.rst`` gives the plan of the cells.
+The areas come from ``signoff/core.toml`` in LAYOUT_RUN. Every N+ area outside a well lies
+within 13 um of a substrate tie, and the project's rule script finds no LU.b and no
+wide-metal spacing violation. ``doc/layout.rst`` gives the plan of the cells and the
+capacitance of each twin node.
 
 .. section: flow
 
@@ -448,14 +463,19 @@ File                              Use
 Open items
 ----------
 
-Two stretch rows of the specification are missed. Both are listed in ``signoff/pending`` with
-their recorded attempts. A stretch row is printed and gates nothing.
+Each item below is listed in ``signoff/pending`` with its best figure and its recorded
+attempts. A stretch row is printed and gates nothing.
 
-- The stretch delay of 6 ns is missed at ss_hot (6.95 ns). Seven sizings of the fold sinks and
-  cascodes are recorded in the design failures, and the one that met it raised the offset sigma
-  to 4.74 mV.
-- The stretch offset sigma of 3 mV is missed at VCM = 0.1 V and VDD/2 (3.07 and 3.05 mV).
+- The stretch delay of 6 ns is missed at ss_hot, and the stretch offset sigma of 3 mV at
+  VCM = 0.1 V and VDD/2. Both are traded against each other through the fold sinks.
+- False OUT edges under 1 V/ns common-mode ramps (row cm_slew_edges). The hand-over between
+  the pairs moves the current in both fold branches at once, and the sinks' shared gate
+  follows only after its pole.
+- overload_recovery_stretch: decisions after an overload take up to OVERLOAD_RATIO times the
+  same edge after a plain underdrive, against an aim of 1.5.
+- hr_gmeq is larger than its aim of 3,000 um2.
+- With IBIAS at 12 uA, 20% above its rated 10 uA, the gm spread misses 1.15 at some
+  crossings (IBIAS_12_WORST); at 8 uA it holds. No value between 10 and 12 uA was simulated.
 
 The other analog blocks are not drawn yet, so the macro has no top-level layout and no total
-area. The model's output path delay does not move with overdrive or VCM, and OUT is not
-blanked between EN rising and the end of the enable time.
+area.

@@ -5,7 +5,7 @@ Two readings of the plan found the faults below: the first before any circuit wa
 the second later, against the specification. Each fault came with a concrete case. The
 table keeps the case, how much it matters, what we changed, and the bench or run that
 watches it.
-Benches named here are the decks in ``bench/``; their figures are in the README.
+Benches named here are the decks in ``bench/``; their figures are in the datasheet and the notes that it links.
 
 Plan review
 -----------
@@ -205,3 +205,152 @@ outside the four corners of the first lock.
        once at ten crossings outside CI.
      - ``make crossings`` and its table in the crossings notes.
 
+
+Review for silicon
+------------------
+
+A reading of the netlists and the layout of b0ab4ad, with runs outside the rows, for what a
+buck converter does in ordinary use: an input held at a rail for most of a period, supplies
+in any order, EN toggled in light load, a switch node slewing volts a nanosecond. Each case
+was measured on b0ab4ad, schematic with the extracted core, one run each. Every fix has a row
+of our own in ``signoff/homrail.toml`` at every corner unless the row says otherwise, or a
+run named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - tt and ss_hot. INN at VDD - 0.1 V and INP at 0 V for 200 ns, then +20 mV near the
+       top rail: OUT after 18.75 and 18.61 ns. VCM jumping from 0.1 V to VDD - 0.1 V, then
+       +20 mV 30 ns later: 11.19 and 15.2 ns. tailp's jump lifts vmon through the
+       monitor's gates, In waits at its floor, and after an overload tailp must climb
+       from 0.65 V on the tail current alone.
+     - high
+     - A catch pulls vmon back once it passes a copy of its own level; a catch holds dn
+       just above conduction so In restarts at once; a 37 fF MIM capacitor from tailp to
+       rn starts the n tail with tailp's edge; hr_tailslew, two nMOS stacks gated by both
+       inputs, lifts tailp when both inputs leave it far below. Each try is in the design
+       failures.
+     - recovery bench: rows overload_recovery (8 overloads, both edges, three VCMs) and
+       cm_jump_recovery (four jumps), 10 ns at every corner; overload_recovery_stretch,
+       1.5 times the same edge after plain underdrive, which misses.
+   * - 20
+     - tt and ss_cold, EN high, VDDL up before VDD ramping over 10 us: OUT high for
+       0.50 to 1.64 us; with both supplies together it pulses. The level-down's latch
+       keeps the state it woke in and the NAND on EN passes it.
+     - high
+     - hr_valid, a flag in the VDD domain, rises once ncas regulates; hr_outbuf reads it
+       through an hv inverter that gives low while VDD is absent and ANDs it with EN.
+       Each level-up wakes with its output low.
+     - powerup bench: three orders, 1 us and 100 us ramps, rows powerup_edges (-20 mV,
+       no edge) and powerup_time (+20 mV, OUT high within the enable time of the last
+       supply).
+   * - 21
+     - Every corner, each EN edge: the enable bench counted 12 extra OUT edges over its
+       six cases. ncas stays near 0 V for about 130 ns after EN and vo rises meanwhile.
+     - medium
+     - The fold's vo switch and the output path wait for the bias-valid flag of row 20
+       instead of EN.
+     - enable bench: row enable_edges beside the locked enable_time.
+   * - 22
+     - tt, 1 V/ns common-mode ramps rail to rail with +-20 mV held: false OUT pulses of
+       1.5 to 1.9 ns. INN carried about 45 fF more than INP (the divider's TGs).
+     - medium
+     - Dummy TGs on INP, half the width of the string's, match the loads to within
+       1 %. The false edges stay: the hand-over from Ip to In is a common-mode step of
+       about 60 uA in each fold branch, which vo takes at once and the sinks' gate only
+       after its pole. Five tries are in the design failures, and the row stands in
+       pending.
+     - cmslew bench: row cm_slew_edges (missed, pending) and input_balance_stretch,
+       with INP's and INN's input capacitance printed.
+   * - 23
+     - fs_cold and sf_cold with IBIAS at 12 uA: gm spread 1.164 and 1.155 against 1.15.
+       The mismatch record predated the offset source change (delay ratio 1.399 in one
+       sample of 40).
+     - medium
+     - IBIAS at 8 and 12 uA recorded at every crossing; the misses at 12 uA are listed
+       in pending. The mismatch record rerun at the merged commit.
+     - ``bench/crossings.py ibias`` and ``make mismatch``, both in the crossings notes.
+   * - 24
+     - Drawn core: track order ndp ndm tailn gp gn pdp pdm vdd gave ndp 8.44 fF against
+       ndm 11.61 fF and gn to pdp 4.05 fF against gp to pdm 0.15 fF; a 1 V/ns
+       common-mode step made -3.31/+1.80 uA of differential current.
+     - medium
+     - Tracks mirror-symmetric about tailn, the longer drop of each twin matched by
+       running the other on. Worst twin mismatch 1.9 % (extracted).
+     - pair_caps.py on the extraction: row pair_cap_mismatch on hr_inpairs and on the
+       assembly, 5 % at most.
+   * - 25
+     - Drawn core: the tail mirror set its ratio by finger width with centroids 5.5 um
+       apart, xmpd and xmpm side by side without dummies near a well edge, xmcli and
+       xmclo 25 um apart.
+     - medium
+     - Every pair that sets In, Ip or the offset drawn from equal fingers about a common
+       centre with end dummies, listed in the layout notes.
+     - LVS of hr_gmeq and hr_core (every dummy is in the schematic); gm_spread on the
+       extracted assembly; the mismatch record.
+   * - 26
+     - hr_gmeq was 4,814 um2 with 21 full-width Metal3 tracks, and its loop nodes
+       carried 45 to 57 fF.
+     - low
+     - Tracks packed by span, n groups under the p groups they feed, the tail mirror in
+       two rows. Loop nodes now 17 to 44 fF, the phase margin above 53 degrees. The
+       area, 4,861 um2 with the catches and the kick capacitor, misses 3,000 um2.
+     - rows loop_node_cap and gmeq_area (pending) on hr_gmeq; equalizer_stability.
+   * - 27
+     - The cells did not fit: tails on different layers and heights, pins on the left
+       edge only, supply stubs, NWell at the boundary, the tail wire not drawn.
+     - medium
+     - A pin plan for both cells (rails on both edges, tails facing at one height and
+       layer, wells 0.9 um inside), the abutted assembly ``layout/hr_core.tcl`` with the
+       tail wires, and the kick capacitor drawn.
+     - ``signoff/core.toml`` on the assembly: DRC, LVS, gm_spread and pair_cap_mismatch;
+       every whole-circuit bench simulates the assembly's extraction.
+   * - 28
+     - Model, 1 mV/ns ramp: from 28 ns to 9.7 us depending on the simulator's step,
+       against 6.73 ns on the transistors.
+     - high
+     - The model is event-true: vo integrates the fold current between its clamps, so a
+       reversal cancels and a ramp trips where the charge carries it.
+     - model bench: row model_error_ramp at tt and ss_hot.
+   * - 29
+     - Model error against overdrive: +118 % at 2 mV, +42 % at 5 mV, +17 % at 100 mV.
+     - medium
+     - Parameters from block runs (gm, t_fold, C, Iload, Vos, tau_in, output path), one
+       set a corner.
+     - model bench: rows model_error_5mv, model_error_20mv, model_error_100mv and
+       model_error_ramp, 15 % at tt and ss_hot, beside the locked model_agreement.
+   * - 30
+     - Model at the edges of use: OUT followed the inputs with the supplies at 0, X on
+       TM was ignored, and only tt parameters existed.
+     - medium
+     - OUT low until both supplies are up and the enable time has passed; X from EN,
+       TM, the supplies and the inputs; a parameter set for each corner of the lock.
+     - the model's own tests in ``tests/`` and the cocotb counter bench.
+   * - 31
+     - Test mode in the model counted 109 against the transistors' 129: the model
+       closed its loop at OUT, and the cocotb case compared the model with itself.
+     - medium
+     - The model closes the loop at out_hv as hr_tmloop does; the cocotb test_mode case
+       compares its COUNT with the transistors' testmode COUNT.
+     - cocotb test_mode case in the counter bench row.
+   * - 32
+     - Row 9 said that the kit-cell testmode time was in pending; it was not, and
+       ``make testmode-cells`` predated the last change to the counter.
+     - low
+     - Row 9 corrected; ``make testmode-cells`` rerun at tt on the merged circuit.
+     - TESTMODE_CELLS
+   * - 33
+     - Style: spice files opened with a paragraph of history, device comments named the
+       device instead of its size's reason, and the README repeated the datasheet's
+       tables.
+     - low
+     - Block files open with the block's job; size comments give the reason; the
+       README links the datasheet and the notes.
+     - reading of every file in ``spice/`` and of the README.

@@ -236,7 +236,34 @@ Monitor and n tail slow after overload and common-mode jumps
    inputs sit an n threshold above tailp. tailp then reached 3.0 V 4 ns sooner, and the same
    bench gave 8.49 ns at ff_hot (4 um stacks; 8 um gave 8.05 ns), with cm_jump_recovery
    6.17 ns (scratch runs of the recovery bench at ff_hot, extracted core). The design keeps
-   the 4 um stacks.
+   the 4 um stacks for the next run. At ss_hot the row still missed: 10.53 ns for the
+   overload near the top rail (11.83 ns without hr_tailslew) and 10.76 ns for the mid-rail
+   overload, INN from 0 V to VDD/2 + 20 mV with INP at VDD/2 (10.72 ns without). At
+   mid-rail the monitor is off, In sits at its floor and only the p pair carries gm, so the
+   decision waits for tailp to climb 1.65 V on the 60 uA tail; the inputs then sit only
+   0.85 V above tailp, too little for a two-device stack. Try 8 added to hr_tailslew a
+   follower of the lower input: two small pMOS replicas of the pair put a node m one replica
+   VSG above the lower input, and an nMOS follower from VDD lifts tailp towards m less a
+   threshold. Scratch runs of the recovery bench at ss_hot (extracted core), worst overload,
+   top rail and mid-rail:
+
+   ========================================================  =====================
+   hr_tailslew                                               ns
+   ========================================================  =====================
+   4 um stacks only                                          10.53, 10.76
+   replicas 1/2 um, 4 um follower                            9.87, 8.56; the plain
+                                                             steps at 0.1 V moved,
+                                                             so it conducts there
+   replicas 1/1 um, 20 uA, 8 um follower                     9.84, 8.44; conducts
+   replicas 1/1.5 um, 4 um follower                          10.21, 9.07
+   replicas 1/1 um, 4 um follower, 4 um stacks               10.20, 9.67
+   replicas 1/1 um, 4 um follower, 8 um stacks               10.04, 9.70
+   replicas 1/1 um, 4 um follower, 12 um stacks              9.92, 9.72
+   ========================================================  =====================
+
+   The design is the last line. A DC sweep of VCM with the whole comparator found the
+   follower passing 1.8 uA at VCM = 0 at ff_hot (0.6 uA at 0.3 V, 3 % of the tail at most),
+   48 nA at ss_hot and about 1 nA at tt. The replica source adds 10 uA of supply current.
 
 False OUT edges under a fast common-mode ramp
    With +-20 mV held and VCM ramped between 0.1 V and VDD - 0.1 V at 1 V/ns, OUT fell for

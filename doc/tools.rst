@@ -57,6 +57,12 @@ signoff
   fault's row uses. We stopped it, since that amounts to a whole run. The model fault was
   judged instead by ``--only =spec --items=model_delay_ratio`` in a patched copy, and the
   clean row by ``--items=model_agreement``. A comma list in ``--items`` judged nothing.
+- signoff maps a schematic probe path onto an extracted netlist only below an instance
+  placed in the deck itself. A probe two levels down into an extracted cell
+  (``xcomp.xcore.xgmeq.vmon``) must name the flat extracted net instead
+  (``xcomp.xcore.xgmeq_vmon``), and the same line then fails under ``--schematic``.
+- ``signoff sim`` without ``--out`` writes to ``build/signoff/NAME.sim.BENCH`` every time,
+  so two runs of one bench at once need their own ``--out``.
 - A fault whose bench crashes is no catch. The first slip tried for the model, a narrow
   cascode-bias diode in hr_bias, left the n pair with no gain near VDD, so the transistors
   never switched there and the model bench stopped without a figure.

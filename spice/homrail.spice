@@ -16,7 +16,7 @@ xtm inp inn gp gn out_hv outb_hv tm_hv tmb_hv en_hv enb_hv vdd vss hr_tmloop
 xcore gp gn ndp ndm pdp pdm tailn tailp loop loop nbias pbias en_hv enb_hv vdd vss hr_core
 
 * P TAIL SLEW
-xslew gp gn tailp vdd vss hr_tailslew
+xslew gp gn tailp pbias vdd vss hr_tailslew
 
 * BIAS VALID
 xvalid ncas nbias en_hv ok_hv okb_hv vdd vss hr_valid

@@ -5,16 +5,16 @@
 * P TAIL
 * Six unit devices, interleaved with the other pbias sources in one row.
 xmi0a tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ I0 = 60 uA, six unit sources
-xmi0b tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
-xmi0c tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
-xmi0d tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
-xmi0e tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
-xmi0f tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
+xmi0b tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ 10 uA, the pbias unit, so I0 matches the other sources in the row
+xmi0c tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ same as xmi0b
+xmi0d tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ same as xmi0b
+xmi0e tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ same as xmi0b
+xmi0f tailp pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ same as xmi0b
 
 * MONITOR REFERENCE
 xmrd vmon vmon vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ high overdrive puts vmon about 1.3 V below VDD
 xmrs1 vmon nbias vr vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ two unit sinks in series, 5 uA
-xmrs2 vr nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ unit device
+xmrs2 vr nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ second of the two series units that give 5 uA
 
 * MONITOR CATCH
 * The monitor gates couple tailp's jump of up to 2.5 V into vmon, which its diode cannot pull back,
@@ -22,47 +22,47 @@ xmrs2 vr nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xmrr vrep vrep vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ copy of xmrd, sees no monitor gate
 xmcr vcl vcl vrep vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=2.72p ad=2.72p ps=13.64u pd=13.64u  $ level shift, xmcat idles at a quarter of its density, four 4 um fingers like xmcat
 xmcrs1 vcl nbias vcr vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ two unit sinks in series, 5 uA
-xmcrs2 vcr nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ unit device
+xmcrs2 vcr nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ second of the two series units that give 5 uA
 xmcat vss vcl vmon vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ 1.25 uA idle, tens of uA once vmon is 0.2 V high
 
 * MONITOR SWITCH
 * The monitor is split 5:1 so that only Imon/6 reaches the loop input and the loop runs at a sixth of I0.
 * Drawn as AABABAA with 3 um fingers: xmmon1 five two-finger units, xmmon2 two one-finger units.
 xmmon1a vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ 5/6 of Imon, dumped to vss
-xmmon1b vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ unit of xmmon1
-xmmon1c vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ unit of xmmon1
-xmmon1d vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ unit of xmmon1
-xmmon1e vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ unit of xmmon1
+xmmon1b vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ same two-finger unit as xmmon1a, so the 5:1 split is set by count
+xmmon1c vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ same as xmmon1b
+xmmon1d vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ same as xmmon1b
+xmmon1e vss vmon tailp tailp sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ same as xmmon1b
 xmmon2a y vmon tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ 1/6 of Imon, same L as the p pair
-xmmon2b y vmon tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u      $ unit of xmmon2
+xmmon2b y vmon tailp tailp sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ same one-finger unit as xmmon2a
 
 * LOOP INPUT SINKS
 xmys y nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ I0/6, so M4 carries Ip/6 + floor
 xmyf1 y nbias yf1 vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ floor, three unit sinks in series, about 3 uA
-xmyf2 yf1 nbias yf2 vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ unit device
-xmyf3 yf2 nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ unit device
+xmyf2 yf1 nbias yf2 vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ second of the three series units that give the 3 uA floor
+xmyf3 yf2 nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ third of the three series units
 
 * REFERENCE PAIR
 * M6 and M3 are each two 0.5 um halves in an ABBA row.
 xmid g6 pbias vdd vdd sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u   $ Id = 2.5 uA, quarter unit
-xm6a g6 g6 vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ same as M3
-xm6b g6 g6 vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ half of M6
+xm6a g6 g6 vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ half of M6, same size as M3 so Id sets In
+xm6b g6 g6 vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ other half of M6, ABBA with M3
 xm5a lb_a g6 va va sg13_hv_pmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u      $ sets the loop constant, tuned for gm spread
 xm5b lb_a g6 va va sg13_hv_pmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u      $ half of M5, ABBA with M4
 xmic1 lb_a nbias xc vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ Ic = 5 uA, two unit sinks in series
-xmic2 xc nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ unit device
+xmic2 xc nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ second of the two series units that give Ic = 5 uA
 
 * FOLLOWER SHUNT
 xmiba va pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ 20 uA in two units beside the va well, covers Ic + M4 at most 13 uA
-xmibb va pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ unit source
+xmibb va pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ second 10 uA unit of the shunt
 xmsn va lb_b vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ takes the rest, 2 to 12 uA
 xmcc vss lb_b vss vss sg13_hv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ about 0.4 pF, dominant pole of the follower loop
 
 * SQUARE-ROOT PAIR
 xm4a y y va va sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ Ip/6 + floor, 3 to 13 uA, narrow so that In follows the pairs' gm law
-xm4b y y va va sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ half of M4
+xm4b y y va va sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ other half of M4, ABBA with M5
 xm3a dn y vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ In/12 + offset, long L for square law
-xm3b dn y vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ half of M3
+xm3b dn y vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ other half of M3, ABBA with M6
 
 * N TAIL MIRROR AND CLAMP
 * M3 carries a small offset more than the mirror. A larger one holds In off too long as Ip falls and
@@ -91,7 +91,7 @@ xckick tailp rn cap_cmim w=5u l=5u                                              
 
 * ENABLE SWITCHES
 xmxoff lb_a enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum, holds the shunt off
-xmvaoff va enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ minimum
+xmvaoff va enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ minimum, a switch that grounds va with EN low
 xmyoff y enb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ minimum, holds M3 off
 
 * END DUMMIES

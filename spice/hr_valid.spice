@@ -16,7 +16,7 @@ xcpu okb_hv vdd cap_cmim w=5u l=5u                                              
 xmrst okb_hv en_hv vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ clears the flag with EN low
 
 * FLAG DRIVER
-xmfn ok_hv okb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmfp ok_hv okb_hv vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfn ok_hv okb_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ minimum, drives the flag into two hv gates
+xmfp ok_hv okb_hv vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ twice the n width for a centred threshold
 
 .ends hr_valid

@@ -272,7 +272,7 @@ async def slow_loop(dut, freq_mhz):
 
 
 # TEST MODE
-# COUNT read by the transistors' testmode bench at tt, 40 MHz CLK, in the CI run of commit 5c792b7.
+# COUNT read by the transistors' testmode bench at tt, 40 MHz CLK: signoff sim at commit f0506e0, extracted core.
 TRANSISTOR_COUNT = 129
 
 # The specification holds the model's delay to within 15 % of the transistors'. COUNT goes as
