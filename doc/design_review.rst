@@ -234,9 +234,9 @@ run named here.
      - high
      - A catch pulls vmon back once it passes a copy of its own level; a catch holds dn
        just above conduction so In restarts at once; a 37 fF MIM capacitor from tailp to
-       rn starts the n tail with tailp's edge; hr_tailslew, two nMOS stacks gated by both
-       inputs, lifts tailp when both inputs leave it far below. Each try is in the design
-       failures.
+       rn starts the n tail with tailp's edge; hr_tailslew lifts tailp when both inputs
+       leave it far below, by a follower of the lower input and by two nMOS stacks gated
+       by both inputs. Eight tries are in the design failures.
      - recovery bench: rows overload_recovery (8 overloads, both edges, three VCMs) and
        cm_jump_recovery (four jumps), 10 ns at every corner; overload_recovery_stretch,
        1.5 times the same edge after plain underdrive, which misses.

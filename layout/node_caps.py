@@ -4,7 +4,7 @@
 import os
 import sys
 
-from pair_caps import NetlistError, node_total, read_subckt
+from pair_caps import NetlistError, node_total, report
 
 
 def measure(caps, nets, wanted):
@@ -24,15 +24,7 @@ def main(argv):
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path:
         raise SystemExit("node_caps: SIGNOFF_NETLIST is not set")
-    try:
-        with open(path) as handle:
-            caps, ports = read_subckt(handle.read(), cell)
-        nets = set(ports) | {net for key in caps for net in key}
-        figures = measure(caps, nets, wanted)
-    except (OSError, NetlistError) as error:
-        raise SystemExit(f"node_caps: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    report("node_caps", path, cell, lambda caps, nets: measure(caps, nets, wanted))
 
 
 if __name__ == "__main__":

@@ -118,6 +118,24 @@ def measure(caps, nets):
     return figures
 
 
+def read_cell(path, cell):
+    """The cell's capacitors and every net they or its ports name."""
+    with open(path) as handle:
+        caps, ports = read_subckt(handle.read(), cell)
+    return caps, set(ports) | {net for key in caps for net in key}
+
+
+def report(tool, path, cell, figures_of):
+    """Prints the figures of one cell of a netlist, or stops with the reason it could not."""
+    try:
+        caps, nets = read_cell(path, cell)
+        figures = figures_of(caps, nets)
+    except (OSError, NetlistError) as error:
+        raise SystemExit(f"{tool}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
 def main(argv):
     if len(argv) not in (2, 3):
         raise SystemExit("usage: pair_caps.py CELL [NETLIST]  (NETLIST defaults to $SIGNOFF_NETLIST)")
@@ -125,16 +143,7 @@ def main(argv):
     path = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_NETLIST")
     if not path:
         raise SystemExit("pair_caps: no netlist given and SIGNOFF_NETLIST is not set")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-        caps, ports = read_subckt(text, cell)
-        nets = set(ports) | {net for key in caps for net in key}
-        figures = measure(caps, nets)
-    except (OSError, NetlistError) as error:
-        raise SystemExit(f"pair_caps: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    report("pair_caps", path, cell, measure)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 import os
-import subprocess
 import sys
 
 import pytest
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "layout", "node_caps.py")
+sys.path.insert(0, os.path.dirname(__file__))
+from caps_script import run_reader  # noqa: E402
 
 
 def netlist(caps, cell="hr_gmeq"):
@@ -19,13 +19,7 @@ def run(tmp_path, text, *nets, environment=None):
     path = tmp_path / "extracted.spice"
     path.write_text(text)
     env = dict(os.environ, SIGNOFF_NETLIST=str(path)) if environment is None else environment
-    result = subprocess.run([sys.executable, SCRIPT, "hr_gmeq", *nets], capture_output=True, text=True,
-                            env=env)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return run_reader("node_caps.py", ["hr_gmeq", *nets], env)
 
 
 def test_totals_and_largest_in_both_orders(tmp_path):

@@ -1,10 +1,10 @@
 import os
-import subprocess
 import sys
 
 import pytest
 
-SCRIPT = os.path.join(os.path.dirname(__file__), "..", "layout", "pair_caps.py")
+sys.path.insert(0, os.path.dirname(__file__))
+from caps_script import run_reader  # noqa: E402
 PORTS = "gp gn tailn tailp ndp ndm pdp pdm vdd vss"
 
 
@@ -28,12 +28,7 @@ BALANCED = [
 def run(tmp_path, text, cell="hr_inpairs"):
     path = tmp_path / "extracted.spice"
     path.write_text(text)
-    result = subprocess.run([sys.executable, SCRIPT, cell, str(path)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return run_reader("pair_caps.py", [cell, str(path)])
 
 
 def test_balanced_pairs_read_zero(tmp_path):
@@ -100,10 +95,8 @@ def test_garbled_input_fails(tmp_path, text, message):
 
 
 def test_missing_netlist_fails(tmp_path):
-    result = subprocess.run([sys.executable, SCRIPT, "hr_inpairs", str(tmp_path / "none.spice")],
-                            capture_output=True, text=True)
+    result, _ = run_reader("pair_caps.py", ["hr_inpairs", str(tmp_path / "none.spice")])
     assert result.returncode != 0
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_NETLIST"}
-    result = subprocess.run([sys.executable, SCRIPT, "hr_inpairs"], capture_output=True, text=True,
-                            env=environment)
+    result, _ = run_reader("pair_caps.py", ["hr_inpairs"], environment)
     assert result.returncode != 0
