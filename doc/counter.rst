@@ -124,8 +124,8 @@ does not model.
 
 Every window also checks that DONE is low after MEAS and that COUNT, OVF and DONE stay still
 for 20 CLK cycles and three loop periods after DONE rises. The test-mode case compares the
-model's count with the transistors' COUNT of 129 from the testmode bench at tt in the CI run of
-commit 5c792b7. The specification allows the model's delay 15 % either way, and COUNT goes as
+model's count with the transistors' COUNT of 129 from the testmode bench at tt (``signoff sim``
+at commit f0506e0, the core extracted; the CI runs of 5c792b7 and CI_COMMIT read the same). The specification allows the model's delay 15 % either way, and COUNT goes as
 the inverse of the loop's half-period, which gives the range above.
 
 DONE rises once the window flag returned from the OUT domain has fallen. Only when the flag

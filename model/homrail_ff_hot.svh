@@ -15,9 +15,9 @@
 `define HR_TAU_RISE 4.33093e-09
 `define HR_U_RISE 0.0411271
 `define HR_T_HV_RISE 4.95e-10
-`define HR_T_LD_RISE 2.07001e-10
-`define HR_TAU_FALL 5.84565e-09
-`define HR_U_FALL 0.0304702
-`define HR_T_HV_FALL 6.55e-10
-`define HR_T_LD_FALL 3.95131e-11
-`define HR_T_ENABLE 2.32296e-07
+`define HR_T_LD_RISE 2.0698e-10
+`define HR_TAU_FALL 5.56729e-09
+`define HR_U_FALL 0.0335934
+`define HR_T_HV_FALL 6.3e-10
+`define HR_T_LD_FALL 3.95682e-11
+`define HR_T_ENABLE 2.3643e-07

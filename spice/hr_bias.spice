@@ -23,7 +23,7 @@ xmpoff pbias en_hv vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u p
 * ncas is built on a replica of the p pair with its gate at VSS, so the bottom fold nodes follow
 * the pair's VT over process and temperature. The rppd drop moves them below the replica's source
 * by a fixed 57 mV, which leaves the pair 0.1 V past VDSsat at VCM = 0.1 V and the sinks saturated.
-xmcn1 ntop pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ 10 uA from one pbias unit, halved by the replica sinks below
+xmcn1 ntop pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ 10 uA from one pbias unit: 5 uA down xmcn2, 5 uA through xrcn
 xmcn2 ntop ntop nrep vss sg13_hv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u     $ 5 uA, xmncl's current density at mid-range
 xmcn3 nrep vss vss nrep sg13_hv_pmos w=92u l=0.5u ng=4 as=31.28p ad=31.28p ps=184.7u pd=184.7u   $ p pair replica at a twelfth of its density, own well like the pair
 xrcn ntop ncas vss rppd w=0.5u l=22u                                                        $ 11.5 kOhm, 57 mV at 5 uA

@@ -33,9 +33,9 @@ xmdpb ldb lda vddl vddl sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u p
 * en_hv carries the bias-valid flag here. It reads as low in VDDL while VDD is absent, because
 * the level-down latch keeps whatever state it woke in and cannot be trusted then.
 xmvp okb en_hv vddl vddl sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ hv gate takes the 3.3 V flag, on with VDD absent
-xmvn okb en_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ minimum
-xvinv ok okb vddl vss sg13g2_inv_1
-xven en_ok en ok vddl vss sg13g2_and2_1
+xmvn okb en_hv vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ minimum, pulls okb low once the flag rises
+xvinv ok okb vddl vss sg13g2_inv_1                 $ kit cell, drives one gate
+xven en_ok en ok vddl vss sg13g2_and2_1          $ kit cell, OUT enabled only with EN and the flag
 
 * OUT DRIVER
 xnout nd ldb en_ok vddl vss sg13g2_nand2_2    $ ldb on the inner input, it switches
