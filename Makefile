@@ -110,7 +110,7 @@ plots: layout-png
 datasheet:
 	$(PYTHON) bench/datasheet.py $(SIGNOFF_RUN) --made "$(RUN_NAME)"
 
-# The testmode bench with the counter in kit cells takes about half an hour at one corner.
+# The testmode bench with the counter in kit cells takes about 40 minutes at one corner.
 testmode-cells: rtl
 	signoff sim bench/testmode_cells.toml testmode_cells --corner tt --out build/signoff/testmode_cells
 

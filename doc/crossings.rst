@@ -20,7 +20,7 @@ The corners are in ``bench/crossings.toml``. Each block is covered by its shorte
 
 .. section: crossings
 
-`make crossings` on 2026-12-25, commit f0506e0: each bench at each corner of
+`make crossings` on 2026-12-25, commit 3cf43d5: each bench at each corner of
 ``bench/crossings.toml`` as one run of ``signoff sim``, nominal devices, on
 the extracted layout of hr_core and the schematic of every other block. A status is signoff's own verdict on the row, and signoff words it
 "on the schematic" whenever any block of the run is a schematic.
@@ -117,16 +117,16 @@ the extracted layout of hr_core and the schematic of every other block. A status
      - delay_ratio_all
      - tpd_max_ns
    * - ff_hot_lowv
-     - 5.431 ns (met)
-     - 5.421 ns (met)
-     - 6.252 ns (met)
-     - 1.153 (met)
-     - 6.252 ns (missed)
-     - 1.153 (met)
-     - 6.252
+     - 5.41 ns (met)
+     - 5.426 ns (met)
+     - 6.248 ns (met)
+     - 1.155 (met)
+     - 6.248 ns (missed)
+     - 1.155 (met)
+     - 6.248
    * - ss_hot_bcs
-     - 6.056 ns (met)
-     - 6.112 ns (met)
+     - 6.055 ns (met)
+     - 6.124 ns (met)
      - 6.999 ns (met)
      - 1.156 (met)
      - 6.999 ns (missed)
@@ -134,68 +134,68 @@ the extracted layout of hr_core and the schematic of every other block. A status
      - 6.999
    * - ss_cold_bcs
      - 4.467 ns (met)
-     - 4.525 ns (met)
-     - 5.277 ns (met)
-     - 1.187 (met)
-     - 5.277 ns (met)
-     - 1.187 (met)
-     - 5.277
+     - 4.535 ns (met)
+     - 5.278 ns (met)
+     - 1.188 (met)
+     - 5.278 ns (met)
+     - 1.188 (met)
+     - 5.278
    * - ff_cold_wcs
-     - 3.666 ns (met)
-     - 3.666 ns (met)
-     - 4.446 ns (met)
-     - 1.213 (met)
-     - 4.446 ns (met)
-     - 1.213 (met)
-     - 4.446
+     - 3.664 ns (met)
+     - 3.667 ns (met)
+     - 4.442 ns (met)
+     - 1.212 (met)
+     - 4.442 ns (met)
+     - 1.212 (met)
+     - 4.442
    * - ff_hot_wcs
-     - 5.097 ns (met)
+     - 5.07 ns (met)
      - 5.067 ns (met)
-     - 5.953 ns (met)
-     - 1.175 (met)
-     - 5.953 ns (met)
-     - 1.175 (met)
-     - 5.953
+     - 5.948 ns (met)
+     - 1.174 (met)
+     - 5.948 ns (met)
+     - 1.174 (met)
+     - 5.948
    * - sf_hot
-     - 5.767 ns (met)
-     - 5.765 ns (met)
-     - 6.625 ns (met)
+     - 5.764 ns (met)
+     - 5.772 ns (met)
+     - 6.623 ns (met)
      - 1.149 (met)
-     - 6.625 ns (missed)
+     - 6.623 ns (missed)
      - 1.149 (met)
-     - 6.625
+     - 6.623
    * - sf_cold
-     - 3.914 ns (met)
-     - 3.914 ns (met)
-     - 4.698 ns (met)
-     - 1.207 (met)
-     - 4.698 ns (met)
-     - 1.207 (met)
-     - 4.698
+     - 3.913 ns (met)
+     - 3.917 ns (met)
+     - 4.695 ns (met)
+     - 1.206 (met)
+     - 4.695 ns (met)
+     - 1.206 (met)
+     - 4.695
    * - fs_hot
-     - 5.663 ns (met)
-     - 5.689 ns (met)
-     - 6.567 ns (met)
-     - 1.16 (met)
-     - 6.567 ns (missed)
-     - 1.16 (met)
-     - 6.567
+     - 5.654 ns (met)
+     - 5.697 ns (met)
+     - 6.566 ns (met)
+     - 1.161 (met)
+     - 6.566 ns (missed)
+     - 1.161 (met)
+     - 6.566
    * - fs_cold
-     - 3.854 ns (met)
-     - 3.86 ns (met)
-     - 4.66 ns (met)
+     - 3.853 ns (met)
+     - 3.862 ns (met)
+     - 4.659 ns (met)
      - 1.209 (met)
-     - 4.66 ns (met)
+     - 4.659 ns (met)
      - 1.209 (met)
-     - 4.66
+     - 4.659
    * - ss_cold_highv
      - 4.202 ns (met)
-     - 4.212 ns (met)
-     - 5.008 ns (met)
+     - 4.215 ns (met)
+     - 5.007 ns (met)
      - 1.193 (met)
-     - 5.008 ns (met)
+     - 5.007 ns (met)
      - 1.193 (met)
-     - 5.008
+     - 5.007
 
 ``enable``
 
@@ -206,34 +206,34 @@ the extracted layout of hr_core and the schematic of every other block. A status
      - enable_time
      - enable_edges
    * - ff_hot_lowv
-     - 239.1 ns (met)
+     - 244.1 ns (met)
      - 0
    * - ss_hot_bcs
-     - 255.3 ns (met)
+     - 260.5 ns (met)
      - 0
    * - ss_cold_bcs
-     - 229 ns (met)
+     - 233.7 ns (met)
      - 0
    * - ff_cold_wcs
-     - 217.6 ns (met)
+     - 221.9 ns (met)
      - 0
    * - ff_hot_wcs
-     - 238.7 ns (met)
+     - 243.7 ns (met)
      - 0
    * - sf_hot
-     - 246.7 ns (met)
+     - 251.8 ns (met)
      - 0
    * - sf_cold
-     - 220.7 ns (met)
+     - 225.1 ns (met)
      - 0
    * - fs_hot
-     - 247.5 ns (met)
+     - 252.6 ns (met)
      - 0
    * - fs_cold
-     - 223.6 ns (met)
+     - 228.1 ns (met)
      - 0
    * - ss_cold_highv
-     - 233 ns (met)
+     - 237.6 ns (met)
      - 0
 
 ``recovery``
@@ -247,66 +247,73 @@ the extracted layout of hr_core and the schematic of every other block. A status
      - cm_jump_recovery
      - overload_ratio
    * - ff_hot_lowv
-     - 10.19 ns (missed)
-     - 1.86 (missed)
-     - 6.701 ns (met)
-     - 1.86
+     - 8.747 ns (met)
+     - 1.519 (missed)
+     - 6.753 ns (met)
+     - 1.519
    * - ss_hot_bcs
-     - 10.88 ns (missed)
-     - 1.726 (missed)
-     - 7.591 ns (met)
-     - 1.726
+     - 10.29 ns (missed)
+     - 1.561 (missed)
+     - 7.665 ns (met)
+     - 1.561
    * - ss_cold_bcs
-     - 8.976 ns (met)
-     - 1.962 (missed)
-     - 5.207 ns (met)
-     - 1.962
+     - 8.469 ns (met)
+     - 1.847 (missed)
+     - 5.209 ns (met)
+     - 1.847
    * - ff_cold_wcs
-     - 7.342 ns (met)
-     - 2.337 (missed)
-     - 4.378 ns (met)
-     - 2.337
+     - 5.48 ns (met)
+     - 1.618 (missed)
+     - 4.373 ns (met)
+     - 1.618
    * - ff_hot_wcs
-     - 8.287 ns (met)
-     - 1.659 (missed)
-     - 6.179 ns (met)
-     - 1.659
+     - 8.353 ns (met)
+     - 1.625 (missed)
+     - 6.214 ns (met)
+     - 1.625
    * - sf_hot
-     - 10.36 ns (missed)
-     - 1.78 (missed)
-     - 7.133 ns (met)
-     - 1.78
+     - 9.404 ns (met)
+     - 1.552 (missed)
+     - 7.197 ns (met)
+     - 1.552
    * - sf_cold
-     - 7.368 ns (met)
-     - 2.195 (missed)
-     - 4.613 ns (met)
-     - 2.195
+     - 6.038 ns (met)
+     - 1.709 (missed)
+     - 4.609 ns (met)
+     - 1.709
    * - fs_hot
-     - 10.55 ns (missed)
-     - 1.841 (missed)
-     - 7.085 ns (met)
-     - 1.841
+     - 9.175 ns (met)
+     - 1.564 (missed)
+     - 7.139 ns (met)
+     - 1.564
    * - fs_cold
-     - 7.092 ns (met)
-     - 2.105 (missed)
-     - 4.578 ns (met)
-     - 2.105
+     - 5.928 ns (met)
+     - 1.559 (missed)
+     - 4.571 ns (met)
+     - 1.559
    * - ss_cold_highv
-     - 7.748 ns (met)
-     - 2.07 (missed)
-     - 4.908 ns (met)
-     - 2.07
+     - 6.529 ns (met)
+     - 1.692 (missed)
+     - 4.906 ns (met)
+     - 1.692
 
 .. section: crossings end
 
-Every block works at every crossing, and every locked row holds there. The gm spread, which
-missed our 1.15 at fs_cold (1.152) before the M3 offset current was lowered from about 0.7 to
-0.67 uA (xmoff 7.3 um long, see "gm spread at the skewed cold crossings" in the design
-failures), now meets it everywhere, with 1.146 at fs_cold and 1.147 at sf_cold the closest.
-One figure misses, a stretch row of the specification:
+Every block works at every crossing, and every locked row holds there. Two rows of our own
+miss, besides the stretch rows:
 
-- The stretch delay (6 ns) misses wherever ss_hot's does, at the hot crossings with slow
-  pMOS or low supply, up to 6.95 ns at ss_hot_bcs. It is a stretch row and gates nothing.
+- gm_spread at sf_hot, 1.171 against 1.15. Before the catches of the monitor and of the tail
+  mirror were added for the overload recovery, it met 1.15 at every crossing (1.146 at
+  fs_cold the closest, ``make crossings`` at commit 1060a13). The mirror catch raised the
+  spread at the corners where it was tried (see "Monitor and n tail slow after overload and
+  common-mode jumps" in the design failures), which makes it the likely cause here; it was
+  not isolated at sf_hot.
+- overload_recovery at ss_hot_bcs, 10.29 ns against 10 (9.92 ns at ss_hot, whose passives
+  are wcs).
+
+Both stand in ``signoff/pending``. The stretch delay (6 ns) misses wherever ss_hot's does,
+at the hot crossings with slow pMOS or low supply, up to 7.0 ns at ss_hot_bcs, and
+overload_recovery_stretch misses at every crossing (1.52 to 1.85). Stretch rows gate nothing.
 
 Bias current
 ------------
@@ -318,10 +325,10 @@ corners and every crossing.
 
 .. section: ibias
 
-``bench/crossings.py ibias`` on 2026-12-25, commit 52103ea with uncommitted changes: the gm bench with IBIAS at
+``bench/crossings.py ibias`` on 2026-12-25, commit daaba30 with uncommitted changes: the gm bench with IBIAS at
 8 and 12 uA at the lock's five corners and every corner of
 ``bench/crossings.toml``, one run of ``signoff sim`` each, nominal devices, on
-the schematic of every block. The limit is the gm spread row's 1.15.
+the extracted layout of hr_core and the schematic of every other block. The limit is the gm spread row's 1.15.
 
 ``gm_ib8``
 
@@ -334,80 +341,80 @@ the schematic of every block. The limit is the gm spread row's 1.15.
      - gm_max_us
      - vcm_at_min_v
    * - tt
-     - 1.07 (met)
-     - 289
-     - 309.4
-     - 2.52
+     - 1.076 (met)
+     - 289.6
+     - 311.6
+     - 0
    * - ss_hot
-     - 1.113 (met)
-     - 227.3
+     - 1.118 (met)
+     - 226.2
      - 252.9
      - 3
    * - ss_cold
-     - 1.133 (met)
-     - 299.2
-     - 338.9
-     - 2.1
+     - 1.115 (met)
+     - 305.8
+     - 340.9
+     - 2.09
    * - ff_cold
-     - 1.102 (met)
+     - 1.121 (met)
      - 339.9
-     - 374.5
+     - 381
      - 0
    * - ff_hot
-     - 1.091 (met)
+     - 1.09 (met)
      - 245.8
-     - 268.1
+     - 268
      - 0
    * - ff_hot_lowv
-     - 1.084 (met)
-     - 243.8
-     - 264.2
+     - 1.087 (met)
+     - 242.8
+     - 264.1
      - 3
    * - ss_hot_bcs
-     - 1.113 (met)
-     - 227.3
+     - 1.118 (met)
+     - 226.2
      - 252.9
      - 3
    * - ss_cold_bcs
-     - 1.133 (met)
-     - 299.2
-     - 338.9
-     - 2.1
+     - 1.115 (met)
+     - 305.8
+     - 340.9
+     - 2.09
    * - ff_cold_wcs
-     - 1.099 (met)
+     - 1.118 (met)
      - 340.8
-     - 374.5
+     - 381
      - 0
    * - ff_hot_wcs
      - 1.088 (met)
      - 246.4
-     - 268.1
+     - 268
      - 0
    * - sf_hot
-     - 1.138 (met)
-     - 230.1
-     - 261.8
+     - 1.142 (met)
+     - 229.1
+     - 261.7
      - 3
    * - sf_cold
-     - 1.134 (met)
-     - 319.9
-     - 362.8
-     - 2.79
+     - 1.119 (met)
+     - 328.5
+     - 367.8
+     - 2.78
    * - fs_hot
-     - 1.077 (met)
+     - 1.076 (met)
      - 237.1
-     - 255.3
+     - 255.2
      - 0
    * - fs_cold
-     - 1.103 (met)
+     - 1.123 (met)
      - 329
-     - 363
+     - 369.6
      - 0
    * - ss_cold_highv
-     - 1.115 (met)
-     - 314.4
-     - 350.4
-     - 2.7
+     - 1.102 (met)
+     - 322.7
+     - 355.6
+     - 2.69
 
 ``gm_ib12``
 
@@ -420,82 +427,87 @@ the schematic of every block. The limit is the gm spread row's 1.15.
      - gm_max_us
      - vcm_at_min_v
    * - tt
-     - 1.105 (met)
-     - 363.9
-     - 402.2
+     - 1.102 (met)
+     - 366.9
+     - 404.4
      - 3.3
    * - ss_hot
-     - 1.161 (missed)
-     - 281.8
-     - 327.3
+     - 1.17 (missed)
+     - 279.7
+     - 327.1
      - 3
    * - ss_cold
-     - 1.144 (met)
-     - 379.8
-     - 434.4
-     - 2.04
+     - 1.133 (met)
+     - 387.1
+     - 438.7
+     - 2.02
    * - ff_cold
-     - 1.113 (met)
-     - 430.9
-     - 479.5
-     - 2.76
+     - 1.115 (met)
+     - 437.1
+     - 487.1
+     - 0
    * - ff_hot
-     - 1.107 (met)
-     - 314
-     - 347.6
+     - 1.113 (met)
+     - 312.2
+     - 347.4
      - 3.6
    * - ff_hot_lowv
-     - 1.161 (missed)
-     - 295.6
-     - 343.1
+     - 1.168 (missed)
+     - 293.7
+     - 342.9
      - 3
    * - ss_hot_bcs
-     - 1.161 (missed)
-     - 281.8
-     - 327.3
+     - 1.17 (missed)
+     - 279.7
+     - 327.1
      - 3
    * - ss_cold_bcs
-     - 1.144 (met)
-     - 379.8
-     - 434.4
-     - 2.04
+     - 1.133 (met)
+     - 387.1
+     - 438.7
+     - 2.02
    * - ff_cold_wcs
-     - 1.113 (met)
-     - 430.9
-     - 479.5
-     - 2.76
+     - 1.111 (met)
+     - 438.4
+     - 487.1
+     - 0
    * - ff_hot_wcs
-     - 1.107 (met)
-     - 314
-     - 347.6
+     - 1.113 (met)
+     - 312.2
+     - 347.4
      - 3.6
    * - sf_hot
-     - 1.194 (missed)
-     - 284.7
-     - 339.9
+     - 1.202 (missed)
+     - 282.6
+     - 339.7
      - 3
    * - sf_cold
-     - 1.153 (missed)
-     - 402.9
-     - 464.4
-     - 2.73
+     - 1.141 (met)
+     - 412.4
+     - 470.5
+     - 2.72
    * - fs_hot
-     - 1.124 (met)
-     - 293.9
-     - 330.5
+     - 1.132 (met)
+     - 291.9
+     - 330.3
      - 3
    * - fs_cold
-     - 1.101 (met)
+     - 1.119 (met)
      - 422.6
-     - 465.5
+     - 473.1
      - 0
    * - ss_cold_highv
-     - 1.132 (met)
-     - 396.8
-     - 449.4
-     - 2.64
+     - 1.122 (met)
+     - 405.9
+     - 455.6
+     - 2.63
 
 .. section: ibias end
+
+At 8 uA the spread holds 1.15 everywhere (1.142 at sf_hot the closest). At 12 uA it misses
+at sf_hot (1.202), ss_hot and ss_hot_bcs (1.17) and ff_hot_lowv (1.168), all hot and at
+3.0 V, each with its least gm at VCM = 3 V, the top of the range.
+The misses are listed in ``signoff/pending``, and the datasheet rates IBIAS at 10 uA only.
 
 Mismatch
 --------
@@ -505,8 +517,8 @@ The locked offset rows stay at tt, 40 samples, in CI.
 
 .. section: mismatch
 
-`make mismatch` on 2026-12-25, commit 303bbd3: 40 fixed-seed mismatch samples a
-corner through ``signoff sim``, on the extracted layout of hr_gmeq, hr_inpairs and the schematic of every other block. Sigma is the sample standard
+`make mismatch` on 2026-12-25, commit daaba30 with uncommitted changes: 40 fixed-seed mismatch samples a
+corner through ``signoff sim``, on the extracted layout of hr_core and the schematic of every other block. Sigma is the sample standard
 deviation.
 
 .. list-table::
@@ -524,97 +536,97 @@ deviation.
      - gm
      - spread
      - 40
-     - 1.12
-     - 0.0211
-     - 1.093 to 1.203
+     - 1.108
+     - 0.018
+     - 1.078 to 1.17
      -  
    * - tt
      - gm
      - gm_min_us
      - 40
-     - 317.6
-     - 11.3
-     - 282.9 to 340.1
+     - 327
+     - 9.89
+     - 298 to 343.9
      -  
    * - tt
      - gm
      - gm_max_us
      - 40
-     - 355.7
-     - 12.2
-     - 337.5 to 379.7
+     - 362.2
+     - 10.7
+     - 345 to 390.8
      -  
    * - tt
      - delay
      - tpd_ratio
      - 40
      - 1.234
-     - 0.0452
-     - 1.181 to 1.399
+     - 0.0373
+     - 1.18 to 1.312
      -  
    * - tt
      - delay
      - tpd_ratio_all
      - 40
      - 1.234
-     - 0.0452
-     - 1.181 to 1.399
+     - 0.0373
+     - 1.18 to 1.312
      -  
    * - tt
      - delay
      - tpd_max_ns
      - 40
-     - 5.385
-     - 0.357
-     - 5.092 to 7.165
+     - 5.531
+     - 0.274
+     - 5.118 to 6.166
      -  
    * - ss_hot
      - offset
      - vos_lo_mv
      - 40
-     - 0.7299
-     - 3.04
-     - -6.172 to 7.051
+     - 0.05768
+     - 3.42
+     - -6.211 to 10.53
      -  
    * - ss_hot
      - offset
      - vos_mid_mv
      - 40
-     - 0.5782
-     - 3.06
-     - -6.337 to 6.881
+     - -0.1087
+     - 3.25
+     - -5.871 to 9.787
      -  
    * - ss_hot
      - offset
      - vos_hi_mv
      - 40
-     - 0.1504
-     - 2.83
-     - -9.606 to 4.44
+     - -0.8528
+     - 2.9
+     - -6.889 to 5.725
      -  
    * - ff_hot
      - offset
      - vos_lo_mv
      - 40
-     - 1.777
-     - 3.07
-     - -4.495 to 7.905
+     - 1.022
+     - 3.57
+     - -5.535 to 11.83
      -  
    * - ff_hot
      - offset
      - vos_mid_mv
      - 40
-     - 1.519
-     - 3.05
-     - -4.742 to 7.536
+     - 0.7056
+     - 3.38
+     - -5.411 to 10.92
      -  
    * - ff_hot
      - offset
      - vos_hi_mv
      - 40
-     - -0.01789
-     - 2.87
-     - -10.6 to 3.755
+     - -1.064
+     - 2.81
+     - -6.751 to 4.852
      -  
 
 .. section: mismatch end

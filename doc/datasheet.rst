@@ -81,8 +81,8 @@ The delay is the time from the differential input at the pins crossing zero to O
 VDDL/2, for a 20 mV overdrive after a 100 mV underdrive, with 1 kOhm in series with each
 input and 100 fF on OUT. The worse of the rising and falling edges is given. The five corners
 are tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C) and
-ff_hot (3.6 V, 125 C). The core (hr_inpairs and hr_gmeq) is simulated from its extracted
-layout with capacitance, and every other block from its schematic with junction areas and
+ff_hot (3.6 V, 125 C). The core (hr_inpairs and hr_gmeq abutted as hr_core) is simulated
+from its extracted layout with capacitance, and every other block from its schematic with junction areas and
 estimated wire loads.
 
 .. section: electrical
@@ -306,9 +306,10 @@ output waits for the same flag. So OUT makes no edge after EN other than the one
 settles it (row enable_edges), and none while the supplies come up in any order with the
 input at -20 mV (row powerup_edges: VDDL first, VDD first and together, over 1 us and
 100 us). With +20 mV, OUT is high within the enable time after the last supply is up (row
-powerup_time). In the powerup bench, OUT with +20 mV may rise before the bias is valid and
-fall back once before it settles high: the bench prints those edges as
-``powerup_extra_edges_high``, and no row holds them.
+powerup_time). With +20 mV and both supplies ramped together over 100 us, OUT rose for 15 ns
+at VDD = 1.98 V before it settled high at 2.41 V (``signoff sim`` of the powerup bench at tt,
+commit f0506e0). The bench prints such edges as ``powerup_extra_edges_high``, and no row
+holds them.
 
 Overload and fast common mode
 -----------------------------
@@ -474,8 +475,11 @@ attempts. A stretch row is printed and gates nothing.
 - overload_recovery_stretch: decisions after an overload take up to OVERLOAD_RATIO times the
   same edge after a plain underdrive, against an aim of 1.5.
 - hr_gmeq is larger than its aim of 3,000 um2.
+- Outside the five corners (``doc/crossings.rst``), the gm spread misses 1.15 at sf_hot
+  (1.171) and the overload recovery misses 10 ns at ss_hot with bcs passives (10.29 ns).
 - With IBIAS at 12 uA, 20% above its rated 10 uA, the gm spread misses 1.15 at some
-  crossings (IBIAS_12_WORST); at 8 uA it holds. No value between 10 and 12 uA was simulated.
+  crossings, up to 1.202 at sf_hot and 1.17 at ss_hot (``bench/crossings.py ibias`` at commit
+  daaba30); at 8 uA it holds. No value between 10 and 12 uA was simulated.
 
 The other analog blocks are not drawn yet, so the macro has no top-level layout and no total
 area.

@@ -94,9 +94,10 @@ Plan review
      - medium
      - CLK at 40 MHz with a 32-cycle window, the direct delay as a separate short
        transient, planted faults aimed at short benches.
-     - testmode bench run time at ff_cold. The target of 6 minutes is not met: the
-       run with the counter in kit cells took 32 minutes in a scratch ``signoff sim``
-       at ff_cold, and it is listed in pending.
+     - testmode bench run time at ff_cold. The target of 6 minutes is not met with
+       the counter in kit cells: 32 minutes in a scratch ``signoff sim`` at ff_cold, and
+       41 minutes at tt in ``make testmode-cells`` at commit 3cf43d5 (row 32). It
+       stays outside CI and is listed in pending.
    * - 10
      - ss_hot, VCM = VDD - 0.1 V. The 1 kOhm source and input TG into about 120 fF of
        gates add about 0.6 ns that the delay budget left out.
@@ -345,7 +346,8 @@ run named here.
        ``make testmode-cells`` predated the last change to the counter.
      - low
      - Row 9 corrected; ``make testmode-cells`` rerun at tt on the merged circuit.
-     - TESTMODE_CELLS
+     - ``make testmode-cells`` at commit 3cf43d5, tt: COUNT 129, the same as the
+       testmode bench with the counter co-simulated, in 41 minutes beside other runs.
    * - 33
      - Style: spice files opened with a paragraph of history, device comments named the
        device instead of its size's reason, and the README repeated the datasheet's

@@ -55,7 +55,7 @@ Other targets, none of them run in CI:
 | `make mismatch` | 40-sample runs of gm spread and delay ratio at tt and of the offset at ss_hot and ff_hot, written to `doc/crossings.rst` |
 | `make flow` | the counter through the kit's OpenROAD flow into `build/flow/`, then its route and slack figures |
 | `make flow-png` | writes `doc/counter_layout.png` from the flow's GDS |
-| `make testmode-cells` | the testmode bench with the counter in kit cells at tt (about half an hour) |
+| `make testmode-cells` | the testmode bench with the counter in kit cells at tt (about 40 minutes) |
 | `make characterise` | the datasheet sweeps (delay against VCM with the fixed-tail fixture, delay against overdrive, gm, offset samples) into `build/characterise/` |
 | `make plots` | the datasheet's plots in `doc/` from those sweeps (`PLOT_PYTHON` must have matplotlib) |
 | `make datasheet` | the datasheet's tables from a whole signoff run (`SIGNOFF_RUN`, named by `RUN_NAME`) and the sweeps |
