@@ -107,8 +107,10 @@ plots: layout-png
 	$(PLOT_PYTHON) bench/plots.py build/characterise
 
 # Fills the electrical table of doc/datasheet.rst from a whole signoff run, named by RUN_NAME.
+# DATASHEET_FLAGS=--keep-sweeps leaves the delay-against-VCM table of an earlier characterise run.
+DATASHEET_FLAGS ?=
 datasheet:
-	$(PYTHON) bench/datasheet.py $(SIGNOFF_RUN) --made "$(RUN_NAME)"
+	$(PYTHON) bench/datasheet.py $(SIGNOFF_RUN) --made "$(RUN_NAME)" $(DATASHEET_FLAGS)
 
 # The testmode bench with the counter in kit cells takes about 40 minutes at one corner.
 testmode-cells: rtl

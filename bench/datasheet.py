@@ -230,6 +230,16 @@ def replace_section(text, body, name="electrical"):
     return f"{head}{start}\n{body}\n\n{end}{tail}"
 
 
+def sweep_body(characterise):
+    """The delay-against-VCM table of a make characterise run, with the commit it ran at."""
+    stamp = characterise / "commit"
+    if not stamp.is_file():
+        raise RecordError(f"no {stamp}: run make characterise first")
+    body = textwrap.fill(f"make characterise at commit {stamp.read_text().strip()}, bench vcm_sweep, "
+                         f"worse edge over the eleven common modes:", 96)
+    return body + f"\n\n{vcm_table(characterise)}"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="a signoff run folder of signoff/homrail.toml")
@@ -237,6 +247,8 @@ def main():
     parser.add_argument("--characterise", type=Path, default=ROOT / "build" / "characterise",
                         help="the folder that make characterise writes")
     parser.add_argument("--flow", type=Path, help="the flow's work folder (default: beside the run)")
+    parser.add_argument("--keep-sweeps", action="store_true",
+                        help="leave the delay-against-VCM section as it stands, with the commit it names")
     args = parser.parse_args()
     if args.flow is None:
         args.flow = args.run.resolve().parents[2] / "build" / "flow"
@@ -247,13 +259,8 @@ def main():
         text = replace_section(DOC.read_text(), body)
         body = f"{args.made}, testmode bench:\n\n{testmode_table(args.run)}"
         text = replace_section(text, body, "testmode")
-        stamp = args.characterise / "commit"
-        if not stamp.is_file():
-            raise RecordError(f"no {stamp}: run make characterise first")
-        body = textwrap.fill(f"make characterise at commit {stamp.read_text().strip()}, bench vcm_sweep, "
-                             f"worse edge over the eleven common modes:", 96)
-        body += f"\n\n{vcm_table(args.characterise)}"
-        text = replace_section(text, body, "vcm")
+        if not args.keep_sweeps:
+            text = replace_section(text, sweep_body(args.characterise), "vcm")
         body = f"{args.made}, model bench at tt:\n\n{model_table(args.run)}"
         text = replace_section(text, body, "model")
         body = flow_text(args.run, args.flow, args.made)

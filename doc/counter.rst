@@ -119,14 +119,15 @@ does not model.
    * - test_mode
      - TM high, INN at mid-rail
      - from 129 / 1.15 to 129 / 0.85 (112.2 to 151.8), no OVF
-     - 143
+     - 142
 
 
 Every window also checks that DONE is low after MEAS and that COUNT, OVF and DONE stay still
 for 20 CLK cycles and three loop periods after DONE rises. The test-mode case compares the
 model's count with the transistors' COUNT of 129 from the testmode bench at tt (``signoff sim``
-at commit f0506e0, the core extracted; the CI runs of 5c792b7 and CI_COMMIT read the same). The specification allows the model's delay 15 % either way, and COUNT goes as
-the inverse of the loop's half-period, which gives the range above.
+at commit f0506e0, the core extracted; the CI runs of 5c792b7 and e1bc720 read the same). The
+specification allows the model's delay 15 % either way, and COUNT goes as the inverse of the
+loop's half-period, which gives the range above.
 
 DONE rises once the window flag returned from the OUT domain has fallen. Only when the flag
 never came back does it rise four CLK cycles after the window closes, and the OUT domain's
@@ -134,12 +135,12 @@ flag is then held clear until the next window, so a dead loop reads 0. A loop th
 after returning the flag leaves DONE low until the next MEAS or RST_N, because a restart
 would still move COUNT.
 
-In a run of ``bench/counter.py`` at commit 33bce98 the bench passed all 18 cases
-in 2 minutes 47 seconds, with the counts in the table. The model's loop counted 143, 10.9 %
-above the transistors. The model as it was before, with its loop closed at OUT, counted 109 in
+In the counter bench of the CI run of commit e1bc720 all 18 cases passed in 165 seconds,
+with the counts in the table. The model's loop counted 142, 10.1 % above the transistors. The model as it was before, with its loop closed at OUT, counted 109 in
 the CI run of commit 5c792b7 and falls outside the range. On the counter as it was before the hold
 flip-flop, the four slow_loop cases and stalled_loop failed in a scratch run, since DONE rose
 on the four-cycle timeout while the OUT domain could still count. The planted fault (a window
-one CLK cycle short) failed 13 cases in the same CI run, with the reset test still passing.
+one CLK cycle short) failed 12 cases in the CI run of commit e1bc720 (13 in that of 5c792b7),
+with the reset test still passing.
 
 

@@ -631,9 +631,9 @@ deviation.
 
 .. section: mismatch end
 
-Under mismatch the delay ratio at tt reached 1.399 in one sample of 40, against the
-specification's 1.4 on nominal devices, and the longest delay of any sample was 7.2 ns. An
-offset of a few mV takes a fair part of a 20 mV overdrive, so the delay rows are only as
-robust as the offset. The gm spread exceeds our 1.15 in some samples (up to 1.203), which
-the nominal row does not see. The mismatch run is from before the M3 offset change and was
-not repeated.
+Under mismatch the delay ratio at tt reached 1.312 in the worst sample of 40, against the
+specification's 1.4 on nominal devices, and the longest delay of any sample was 6.17 ns. The
+record before the offset source change and the catches (commit 303bbd3) had reached 1.399.
+The gm spread exceeds our 1.15 in some samples (up to 1.17), which the nominal row does not
+see. The offset sigma at ss_hot and ff_hot, 2.8 to 3.6 mV, stays within the 5 mV of the
+locked rows, which CI judges at tt.

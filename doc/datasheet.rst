@@ -87,7 +87,7 @@ estimated wire loads.
 
 .. section: electrical
 
-CI run of commit 5c792b7 (signoff run signoff/homrail.toml). Min and max span the five corners,
+CI run of commit e1bc720 (signoff run signoff/homrail.toml). Min and max span the five corners,
 and typ is tt. Rows run at tt alone give typ only.
 
 .. list-table::
@@ -101,87 +101,136 @@ and typ is tt. Rows run at tt alone give typ only.
      - Limit
      - View
    * - Propagation delay, VCM = 0.1 V
-     - 3.621
-     - 4.453
-     - 6.02
+     - 3.659
+     - 4.495
+     - 6.065
      - ns
      - 10 max
      - extracted core
    * - Propagation delay, VCM = VDD/2
-     - 3.626
-     - 4.475
-     - 6.117
+     - 3.662
+     - 4.507
+     - 6.132
      - ns
      - 10 max
      - extracted core
    * - Propagation delay, VCM = VDD - 0.1 V
-     - 4.384
-     - 5.26
-     - 6.949
+     - 4.438
+     - 5.304
+     - 7.003
      - ns
      - 10 max
      - extracted core
    * - Delay ratio over the three VCMs
-     - 1.154
+     - 1.155
      - 1.181
-     - 1.211
+     - 1.213
      - 
      - 1.4 max
      - extracted core
    * - Offset sigma, VCM = 0.1 V, 40 samples
      - 
-     - 3.066
+     - 3.555
      - 
      - mV
      - 5 max
      - extracted core
    * - Offset sigma, VCM = VDD/2, 40 samples
      - 
-     - 3.052
+     - 3.417
      - 
      - mV
      - 5 max
      - extracted core
    * - Offset sigma, VCM = VDD - 0.1 V, 40 samples
      - 
-     - 2.924
+     - 2.867
      - 
      - mV
      - 5 max
      - extracted core
    * - Systematic offset, largest of three VCMs
-     - 0.2724
-     - 0.2724
-     - 1.636
+     - 0.2366
+     - 0.2366
+     - 1.693
      - mV
      - 5 max
      - extracted core
    * - Hysteresis, VCM = VDD/2
-     - 0.9201
-     - 1.122
-     - 1.463
+     - 0.8639
+     - 1.11
+     - 1.384
      - mV
      - 
      - extracted core
    * - Supply current, normal mode
      - 
-     - 333.6
+     - 348.8
      - 
      - uA
      - 400 max
      - extracted core
    * - Enable time, EN to valid OUT
-     - 211.7
-     - 224.7
-     - 239.2
+     - 220.4
+     - 236.8
+     - 261
      - ns
      - 1000 max
      - extracted core
-   * - Extra OUT edges before valid, six cases
-     - 12
-     - 12
-     - 12
+   * - Extra OUT edges after EN, six cases
+     - 0
+     - 0
+     - 0
      - 
+     - 0
+     - extracted core
+   * - OUT edges during power-up, -20 mV, six ramps
+     - 0
+     - 0
+     - 0
+     - 
+     - 0
+     - extracted core
+   * - OUT high after the last supply, +20 mV
+     - 0
+     - 0
+     - 121.1
+     - ns
+     - 1000 max
+     - extracted core
+   * - Delay after 200 ns of overload, worst case
+     - 5.525
+     - 8.28
+     - 9.925
+     - ns
+     - 10 max
+     - extracted core
+   * - Delay 30 ns after a common-mode jump
+     - 4.368
+     - 5.351
+     - 7.689
+     - ns
+     - 10 max
+     - extracted core
+   * - False OUT edges, 1 V/ns common-mode ramps
+     - 4
+     - 4
+     - 6
+     - 
+     - 0
+     - extracted core
+   * - Input capacitance, INP
+     - 213.9
+     - 218.5
+     - 225.7
+     - fF
+     - 
+     - extracted core
+   * - Input capacitance, INN
+     - 213.3
+     - 217.8
+     - 224.9
+     - fF
      - 
      - extracted core
    * - Test-mode COUNT, 40 MHz CLK, VCM = VDD/2
@@ -192,30 +241,30 @@ and typ is tt. Rows run at tt alone give typ only.
      - 
      - extracted core
    * - Test-mode delay error
-     - -11.41
-     - -7.709
-     - -4.739
+     - -11.82
+     - -8.592
+     - -6.318
      - %
      - -20 to 20
      - extracted core
    * - Summed gm, least over VCM
-     - 256.5
-     - 323.8
-     - 381.3
+     - 255.4
+     - 331.2
+     - 390.7
      - uS
      - 
      - extracted core
    * - Summed gm spread over VCM
-     - 1.079
-     - 1.105
-     - 1.139
+     - 1.085
+     - 1.087
+     - 1.143
      - 
      - 1.15 max
      - extracted core
    * - Equalizer phase margin, worst VCM
-     - 59.41
-     - 59.79
-     - 60.87
+     - 53.23
+     - 53.31
+     - 55.76
      - deg
      - 45 min
      - extracted core
@@ -228,7 +277,7 @@ and typ is tt. Rows run at tt alone give typ only.
      - extracted core
    * - Model delay error, VCM = VDD/2
      - 
-     - 4.329
+     - -2.492
      - 
      - %
      - -15 to 15
@@ -346,16 +395,16 @@ specification holds that error within 20%.
 
 .. section: testmode
 
-CI run of commit 5c792b7 (signoff run signoff/homrail.toml), testmode bench:
+CI run of commit e1bc720 (signoff run signoff/homrail.toml), testmode bench:
 
 =======  =====  ===================  =================  =========  ====================
 Corner   COUNT  Inferred delay (ns)  Direct delay (ns)  Error (%)  Level-down rise (ns)
 =======  =====  ===================  =================  =========  ====================
-tt       129    3.101                3.360              -7.7       0.293
-ss_hot   97     4.124                4.548              -9.3       0.474
-ss_cold  131    3.053                3.447              -11.4      0.434
-ff_cold  160    2.500                2.672              -6.4       0.190
-ff_hot   115    3.478                3.651              -4.7       0.227
+tt       129    3.101                3.392              -8.6       0.294
+ss_hot   97     4.124                4.628              -10.9      0.475
+ss_cold  130    3.077                3.489              -11.8      0.436
+ff_cold  160    2.500                2.698              -7.3       0.190
+ff_hot   116    3.448                3.681              -6.3       0.227
 =======  =====  ===================  =================  =========  ====================
 
 .. section: testmode end
@@ -382,15 +431,15 @@ circuit. The model's equations, parameters and their runs are in ``doc/model.rst
 
 .. section: model
 
-CI run of commit 5c792b7 (signoff run signoff/homrail.toml), model bench at tt:
+CI run of commit e1bc720 (signoff run signoff/homrail.toml), model bench at tt:
 
-The model's delay at mid-rail is +4.3% against the transistors' (model_agreement, within 15%).
+The model's delay at mid-rail is -2.5% against the transistors' (model_agreement, within 15%).
 
 ======================  ===========  ===========  =================  =====
 Delay, worse edge (ns)  VCM = 0.1 V  VCM = VDD/2  VCM = VDD - 0.1 V  Ratio
 ======================  ===========  ===========  =================  =====
-model                   4.691        4.669        5.094              1.093
-transistors             4.453        4.475        5.260              1.181
+model                   4.433        4.395        5.178              1.186
+transistors             4.495        4.507        5.304              1.181
 ======================  ===========  ===========  =================  =====
 
 .. section: model end
@@ -414,14 +463,14 @@ wire loads, and is not drawn yet.
 ==========  ==========  ========================================================
 Cell        Area (um2)  Matching
 ==========  ==========  ========================================================
-hr_inpairs  INPAIRS_AREA  n and p pairs each ABBA, dummy fingers at the ends, tracks
+hr_inpairs  656         n and p pairs each ABBA, dummy fingers at the ends, tracks
                         mirror-symmetric about tailn
-hr_gmeq     GMEQ_AREA   monitor AABABAA, square-root devices and mirrors ABBA, n tail
+hr_gmeq     4861        monitor AABABAA, square-root devices and mirrors ABBA, n tail
                         mirror in crossed unit fingers, tail sources interleaved
-hr_core     CORE_AREA   the two cells abutted
+hr_core     5616        the two cells abutted
 ==========  ==========  ========================================================
 
-The areas come from ``signoff/core.toml`` in LAYOUT_RUN. Every N+ area outside a well lies
+The areas come from ``signoff/core.toml`` in the CI run of commit e1bc720. Every N+ area outside a well lies
 within 13 um of a substrate tie, and the project's rule script finds no LU.b and no
 wide-metal spacing violation. ``doc/layout.rst`` gives the plan of the cells and the
 capacitance of each twin node.
@@ -429,7 +478,7 @@ capacitance of each twin node.
 .. section: flow
 
 The counter is placed and routed by the kit's stock OpenROAD flow (CLK at 20 ns, OUT at 2.5 ns,
-a 5% derate, slow and fast corners). In the CI run of commit 5c792b7 (signoff run
+a 5% derate, slow and fast corners). In the CI run of commit e1bc720 (signoff run
 signoff/homrail.toml) it takes 184 cells (34 flip-flops) on a core of 6592 um2 at 47.0%
 utilisation, in a die of 14022 um2, with 0 routing violations.
 
@@ -472,7 +521,7 @@ attempts. A stretch row is printed and gates nothing.
 - False OUT edges under 1 V/ns common-mode ramps (row cm_slew_edges). The hand-over between
   the pairs moves the current in both fold branches at once, and the sinks' shared gate
   follows only after its pole.
-- overload_recovery_stretch: decisions after an overload take up to OVERLOAD_RATIO times the
+- overload_recovery_stretch: decisions after an overload take up to 1.86 times the
   same edge after a plain underdrive, against an aim of 1.5.
 - hr_gmeq is larger than its aim of 3,000 um2.
 - Outside the five corners (``doc/crossings.rst``), the gm spread misses 1.15 at sf_hot

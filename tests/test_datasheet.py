@@ -149,3 +149,8 @@ def test_bench_figures_from_the_post_log(tmp_path):
     (tmp_path / "post.log").write_text("nothing\n")
     with pytest.raises(datasheet.RecordError):
         datasheet.bench_figures(tmp_path)
+
+
+def test_sweep_body_without_a_characterise_run_fails(tmp_path):
+    with pytest.raises(datasheet.RecordError):
+        datasheet.sweep_body(tmp_path / "none")

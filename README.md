@@ -29,7 +29,26 @@ comparator recovers from an input held at a rail within its delay limit.
 
 ## Status
 
-CI_STATUS
+The figures of the datasheet's electrical table come from one run of `.ci/run` on a clean
+clone of commit e1bc720, on 2026-12-25, with an empty HOME and the shared folder beside it.
+It took 20 minutes 2 seconds on 8 cores and 116.3 core-minutes in all (user and system
+time), so about an hour on a 2-core machine; the aim of under 100 core-minutes was not met.
+It ran `signoff run` on every configuration in `signoff/`:
+
+| Configuration | Verdict | Open |
+|---|---|---|
+| `signoff/core.toml` (the abutted core, extracted) | SIGNOFF PASS | |
+| `signoff/hr_inpairs.toml` | SIGNOFF PASS | |
+| `signoff/homrail.toml` (every row of the specification and our own) | SIGNOFF OPEN | cm_slew_edges, 4 to 6 false edges |
+| `signoff/hr_gmeq.toml` | SIGNOFF OPEN | gmeq_area, 4,861 um2 against 3,000 |
+
+Only SIGNOFF PASS is signed off. Every locked row is met at each corner it is judged at, with the core
+simulated from its extracted layout and every other block from its schematic. The open rows
+and the stretch rows that miss stand in `signoff/pending` with their best figures and
+recorded attempts, and CI prints that list. All four planted faults were caught: a swapped
+drain in the n pair's layout by LVS, the p-pair replica's well tied to VDD by the gm spread
+row (5.78 at ss_hot), a wide n tail diode by the model's delay ratio (1.556 at tt) and a
+counter window one CLK cycle short by the counter bench (12 failed cases).
 
 ## Use
 
@@ -58,7 +77,7 @@ Other targets, none of them run in CI:
 | `make testmode-cells` | the testmode bench with the counter in kit cells at tt (about 40 minutes) |
 | `make characterise` | the datasheet sweeps (delay against VCM with the fixed-tail fixture, delay against overdrive, gm, offset samples) into `build/characterise/` |
 | `make plots` | the datasheet's plots in `doc/` from those sweeps (`PLOT_PYTHON` must have matplotlib) |
-| `make datasheet` | the datasheet's tables from a whole signoff run (`SIGNOFF_RUN`, named by `RUN_NAME`) and the sweeps |
+| `make datasheet` | the datasheet's tables from a whole signoff run (`SIGNOFF_RUN`, named by `RUN_NAME`) and the sweeps (`DATASHEET_FLAGS=--keep-sweeps` keeps the sweep table of an earlier run) |
 
 ## Tools
 
