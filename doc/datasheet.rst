@@ -371,7 +371,7 @@ decision 30 ns later (row cm_jump_recovery). A catch on the monitor's reference,
 the n tail mirror, a 37 fF kick capacitor from the p tail to the n tail mirror and a tail
 slew block (hr_tailslew) keep those decisions within the 10 ns of the delay rows. The stretch row
 overload_recovery_stretch compares each overload decision with the same edge after a plain
-100 mV underdrive and aims at 1.5 times at most; it is missed.
+100 mV underdrive and aims at 1.5 times at most. It is missed.
 
 With 1 V/ns common-mode ramps rail to rail and 20 mV held, OUT makes false pulses at the
 end of a ramp (row cm_slew_edges, missed and listed as open). The input capacitances of INP

@@ -233,20 +233,20 @@ run named here.
        monitor's gates, In waits at its floor, and after an overload tailp must climb
        from 0.65 V on the tail current alone.
      - high
-     - A catch pulls vmon back once it passes a copy of its own level; a catch holds dn
-       just above conduction so In restarts at once; a 37 fF MIM capacitor from tailp to
-       rn starts the n tail with tailp's edge; hr_tailslew lifts tailp when both inputs
-       leave it far below, by a follower of the lower input and by two nMOS stacks gated
-       by both inputs. Eight tries are in the design failures.
+     - A catch pulls vmon back once it passes a copy of its own level. A second catch
+       holds dn just above conduction, so In restarts at once. A 37 fF MIM capacitor from
+       tailp to rn starts the n tail with tailp's edge. hr_tailslew lifts tailp when both
+       inputs leave it far below, by a follower of the lower input and by two nMOS stacks
+       gated by both inputs. Eight tries are in the design failures.
      - recovery bench: rows overload_recovery (8 overloads, both edges, three VCMs) and
-       cm_jump_recovery (four jumps), 10 ns at every corner; overload_recovery_stretch,
-       1.5 times the same edge after plain underdrive, which misses.
+       cm_jump_recovery (four jumps), 10 ns at every corner. The stretch row
+       overload_recovery_stretch (1.5 times the same edge after plain underdrive) misses.
    * - 20
      - tt and ss_cold, EN high, VDDL up before VDD ramping over 10 us: OUT high for
-       0.50 to 1.64 us; with both supplies together it pulses. The level-down's latch
+       0.50 to 1.64 us, and with both supplies together it pulses. The level-down's latch
        keeps the state it woke in and the NAND on EN passes it.
      - high
-     - hr_valid, a flag in the VDD domain, rises once ncas regulates; hr_outbuf reads it
+     - hr_valid, a flag in the VDD domain, rises once ncas regulates. hr_outbuf reads it
        through an hv inverter that gives low while VDD is absent and ANDs it with EN.
        Each level-up wakes with its output low.
      - powerup bench: three orders, 1 us and 100 us ramps, rows powerup_edges (-20 mV,
@@ -275,12 +275,12 @@ run named here.
        The mismatch record predated the offset source change (delay ratio 1.399 in one
        sample of 40).
      - medium
-     - IBIAS at 8 and 12 uA recorded at every crossing; the misses at 12 uA are listed
+     - IBIAS at 8 and 12 uA recorded at every crossing, and the misses at 12 uA listed
        in pending. The mismatch record rerun at the merged commit.
      - ``bench/crossings.py ibias`` and ``make mismatch``, both in the crossings notes.
    * - 24
      - Drawn core: track order ndp ndm tailn gp gn pdp pdm vdd gave ndp 8.44 fF against
-       ndm 11.61 fF and gn to pdp 4.05 fF against gp to pdm 0.15 fF; a 1 V/ns
+       ndm 11.61 fF and gn to pdp 4.05 fF against gp to pdm 0.15 fF. A 1 V/ns
        common-mode step made -3.31/+1.80 uA of differential current.
      - medium
      - Tracks mirror-symmetric about tailn, the longer drop of each twin matched by
@@ -294,8 +294,8 @@ run named here.
      - medium
      - Every pair that sets In, Ip or the offset drawn from equal fingers about a common
        centre with end dummies, listed in the layout notes.
-     - LVS of hr_gmeq and hr_core (every dummy is in the schematic); gm_spread on the
-       extracted assembly; the mismatch record.
+     - LVS of hr_gmeq and hr_core (every dummy is in the schematic), gm_spread on the
+       extracted assembly and the mismatch record.
    * - 26
      - hr_gmeq was 4,814 um2 with 21 full-width Metal3 tracks, and its loop nodes
        carried 45 to 57 fF.
@@ -303,7 +303,7 @@ run named here.
      - Tracks packed by span, n groups under the p groups they feed, the tail mirror in
        two rows. Loop nodes now 17 to 44 fF, the phase margin above 53 degrees. The
        area, 4,861 um2 with the catches and the kick capacitor, misses 3,000 um2.
-     - rows loop_node_cap and gmeq_area (pending) on hr_gmeq; equalizer_stability.
+     - rows loop_node_cap and gmeq_area (pending) on hr_gmeq, and equalizer_stability.
    * - 27
      - The cells did not fit: tails on different layers and heights, pins on the left
        edge only, supply stubs, NWell at the boundary, the tail wire not drawn.
@@ -311,8 +311,8 @@ run named here.
      - A pin plan for both cells (rails on both edges, tails facing at one height and
        layer, wells 0.9 um inside), the abutted assembly ``layout/hr_core.tcl`` with the
        tail wires, and the kick capacitor drawn.
-     - ``signoff/core.toml`` on the assembly: DRC, LVS, gm_spread and pair_cap_mismatch;
-       every whole-circuit bench simulates the assembly's extraction.
+     - ``signoff/core.toml`` on the assembly (DRC, LVS, gm_spread and pair_cap_mismatch).
+       Every whole-circuit bench simulates the assembly's extraction.
    * - 28
      - Model, 1 mV/ns ramp: from 28 ns to 9.7 us depending on the simulator's step,
        against 6.73 ns on the transistors.
@@ -331,21 +331,21 @@ run named here.
      - Model at the edges of use: OUT followed the inputs with the supplies at 0, X on
        TM was ignored, and only tt parameters existed.
      - medium
-     - OUT low until both supplies are up and the enable time has passed; X from EN,
-       TM, the supplies and the inputs; a parameter set for each corner of the lock.
+     - OUT low until both supplies are up and the enable time has passed. X comes from
+       EN, TM, the supplies and the inputs. A parameter set for each corner of the lock.
      - the model's own tests in ``tests/`` and the cocotb counter bench.
    * - 31
      - Test mode in the model counted 109 against the transistors' 129: the model
        closed its loop at OUT, and the cocotb case compared the model with itself.
      - medium
-     - The model closes the loop at out_hv as hr_tmloop does; the cocotb test_mode case
+     - The model closes the loop at out_hv as hr_tmloop does. The cocotb test_mode case
        compares its COUNT with the transistors' testmode COUNT.
      - cocotb test_mode case in the counter bench row.
    * - 32
-     - Row 9 said that the kit-cell testmode time was in pending; it was not, and
+     - Row 9 said that the kit-cell testmode time was in pending. It was not, and
        ``make testmode-cells`` predated the last change to the counter.
      - low
-     - Row 9 corrected; ``make testmode-cells`` rerun at tt on the merged circuit.
+     - Row 9 corrected, and ``make testmode-cells`` rerun at tt on the merged circuit.
      - ``make testmode-cells`` at commit 3cf43d5, tt: COUNT 129, the same as the
        testmode bench with the counter co-simulated, in 41 minutes beside other runs.
    * - 33
@@ -353,6 +353,6 @@ run named here.
        device instead of its size's reason, and the README repeated the datasheet's
        tables.
      - low
-     - Block files open with the block's job; size comments give the reason; the
+     - Block files open with the block's job, size comments give the reason, and the
        README links the datasheet and the notes.
      - reading of every file in ``spice/`` and of the README.

@@ -9,10 +9,10 @@
 * LOWER-INPUT FOLLOWER
 * m sits one replica VSG above the lower input, more than the pair's own VSG but by less than
 * an n threshold, so xmf conducts only while tailp lags well behind where the pair puts it.
-xmra vss gp m m sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ VSG about 1.4 V at 10 uA, 0.6 V above the pair's; own well like the pair
+xmra vss gp m m sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ VSG about 1.4 V at 10 uA, 0.6 V above the pair's, own well like the pair
 xmrb vss gn m m sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ same as xmra, so gp and gn carry the same load
 xmrs m pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ 10 uA, the pbias unit, lifts m by 1.5 V in about 2 ns
-xmf vdd m tailp vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ several hundred uA once m leads tailp by 1.5 V; about 2 uA at VCM = 0, ff_hot
+xmf vdd m tailp vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ several hundred uA once m leads tailp by 1.5 V, about 2 uA at VCM = 0 at ff_hot
 
 * TWO STACKS
 * Near the top rail m cannot rise above VDD, and the stacks take over: each conducts only with
