@@ -50,6 +50,10 @@ drain in the n pair's layout by LVS, the p-pair replica's well tied to VDD by th
 row (5.78 at ss_hot), a wide n tail diode by the model's delay ratio (1.556 at tt) and a
 counter window one CLK cycle short by the counter bench (12 failed cases).
 
+A later run of `.ci/run` on commit ba0cb1e, which changed only documents, comments and the
+datasheet writer, ended with the same verdicts in 23 minutes 3 seconds and 132.4
+core-minutes.
+
 ## Use
 
 The main job, the delay bench at the typical corner:
