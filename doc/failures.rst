@@ -265,6 +265,24 @@ Monitor and n tail slow after overload and common-mode jumps
    follower passing 1.8 uA at VCM = 0 at ff_hot (0.6 uA at 0.3 V, 3 % of the tail at most),
    48 nA at ss_hot and about 1 nA at tt. The replica source adds 10 uA of supply current.
 
+Offset sigma moved with the device list
+   The CI run of commit e1bc720 read offset sigmas of 3.55, 3.42 and 2.87 mV at tt against
+   3.07, 3.05 and 2.92 mV in that of 5c792b7, with the same fold sinks and pairs. Two scratch
+   runs of the offset bench at tt (40 samples, extracted core) removed one new block each.
+   Without hr_tailslew, which conducts nothing at DC, the sigmas were 3.99, 3.84 and 3.57 mV.
+   Without the INP dummies, whose terminals all sit on INP or a rail, they were 3.16, 3.03
+   and 2.70 mV. Neither block can move the offset, so the change is the fixed-seed draw
+   taking other values once devices are added. Nothing was changed for it. The locked 5 mV
+   rows hold in all three draws, and the 3 mV stretch rows stay in pending.
+
+gm spread past 1.15 off the corners of the lock
+   The crossings at commit 3cf43d5 gave a gm spread of 1.171 at sf_hot, where the record at
+   1060a13, before the catches of the overload recovery, met 1.15 everywhere. With IBIAS at
+   12 uA the spread reached 1.202 at sf_hot and 1.17 at ss_hot, each with its least gm at
+   VCM = 3 V and VDD = 3.0 V. The mirror catch keeps In's floor higher, which raised the
+   spread where it was tried, and is the likely cause. It was not isolated at sf_hot, and
+   no fix was tried. The misses stand in pending, and the datasheet rates IBIAS at 10 uA.
+
 False OUT edges under a fast common-mode ramp
    With +-20 mV held and VCM ramped between 0.1 V and VDD - 0.1 V at 1 V/ns, OUT fell for
    4 ns at the end of the rising ramp with +20 mV and rose for 1.3 to 2.6 ns on the

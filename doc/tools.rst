@@ -63,6 +63,10 @@ signoff
   (``xcomp.xcore.xgmeq_vmon``), and the same line then fails under ``--schematic``.
 - ``signoff sim`` without ``--out`` writes to ``build/signoff/NAME.sim.BENCH`` every time,
   so two runs of one bench at once need their own ``--out``.
+- A bench's time-out counts wall time. With the crossings and the kit-cell testmode run
+  loading the machine beside CI, the testmode bench at ff_cold passed its 8 minutes and the
+  run failed. Run alone, the CI of commit ba0cb1e took 6.5 minutes for that bench, so its
+  margin is small on a slower machine. Run CI alone.
 - A fault whose bench crashes is no catch. The first slip tried for the model, a narrow
   cascode-bias diode in hr_bias, left the n pair with no gain near VDD, so the transistors
   never switched there and the model bench stopped without a figure.

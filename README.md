@@ -35,12 +35,12 @@ It took 20 minutes 2 seconds on 8 cores and 116.3 core-minutes in all (user and 
 time), so about an hour on a 2-core machine; the aim of under 100 core-minutes was not met.
 It ran `signoff run` on every configuration in `signoff/`:
 
-| Configuration | Verdict | Open |
-|---|---|---|
-| `signoff/core.toml` (the abutted core, extracted) | SIGNOFF PASS | |
-| `signoff/hr_inpairs.toml` | SIGNOFF PASS | |
-| `signoff/homrail.toml` (every row of the specification and our own) | SIGNOFF OPEN | cm_slew_edges, 4 to 6 false edges |
-| `signoff/hr_gmeq.toml` | SIGNOFF OPEN | gmeq_area, 4,861 um2 against 3,000 |
+| Configuration | Verdict | Open | View |
+|---|---|---|---|
+| `signoff/core.toml` (the abutted core) | SIGNOFF PASS | | drawn and extracted hr_core, hr_bias and hr_fcgain as schematics |
+| `signoff/hr_inpairs.toml` | SIGNOFF PASS | | drawn and extracted hr_inpairs |
+| `signoff/homrail.toml` (every row of the specification and our own) | SIGNOFF OPEN | cm_slew_edges, 4 to 6 false edges | extracted core with every other block as its schematic; the model rows compare the model with that circuit; the counter rows run the RTL or the routed counter |
+| `signoff/hr_gmeq.toml` | SIGNOFF OPEN | gmeq_area, 4,861 um2 against 3,000 | drawn and extracted hr_gmeq |
 
 Only SIGNOFF PASS is signed off. Every locked row is met at each corner it is judged at, with the core
 simulated from its extracted layout and every other block from its schematic. The open rows
@@ -49,6 +49,21 @@ recorded attempts, and CI prints that list. All four planted faults were caught:
 drain in the n pair's layout by LVS, the p-pair replica's well tied to VDD by the gm spread
 row (5.78 at ss_hot), a wide n tail diode by the model's delay ratio (1.556 at tt) and a
 counter window one CLK cycle short by the counter bench (12 failed cases).
+
+Against the CI run of commit 5c792b7, before this round of fixes, these locked rows moved the
+wrong way and are all still met (worst corner, extracted core with the rest as schematics):
+
+| Row | 5c792b7 | e1bc720 | Cause |
+|---|---|---|---|
+| delay at VCM = VDD - 0.1 V, ss_hot | 6.949 ns | 7.003 ns | more load on the inputs (INP dummies, hr_tailslew's gates) |
+| delay ratio, ff_cold | 1.2106 | 1.213 | not isolated |
+| supply current, tt | 333.6 uA | 348.8 uA | hr_tailslew's 10 uA replica source and hr_valid |
+| enable time, ss_hot | 239.2 ns | 261 ns | OUT now waits for the bias-valid flag |
+| equalizer phase margin, worst | 59.4 deg | 53.2 deg | the redrawn hr_gmeq (see the layout notes) |
+| gm spread, worst | 1.139 | 1.143 | the catches of the overload recovery |
+| test-mode error, ss_cold | -11.4 % | -11.8 % | not isolated |
+| systematic offset, ff_hot | 1.636 mV | 1.693 mV | not isolated |
+| offset sigma at VCM = 0.1 V and VDD/2, tt | 3.07, 3.05 mV | 3.55, 3.42 mV | the fixed-seed draw (see the design failures) |
 
 A later run of `.ci/run` on commit ba0cb1e, which changed only documents, comments and the
 datasheet writer, ended with the same verdicts in 23 minutes 3 seconds and 132.4
