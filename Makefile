@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS = hr_inpairs hr_gmeq
 
-.PHONY: all rtl layout layout-png flow flow-png model characterise plots datasheet test-rtl test-python signoff delay crossings mismatch rules testmode-cells test clean
+.PHONY: all rtl layout layout-png flow flow-png model characterise plots datasheet test-rtl test-python signoff delay crossings mismatch bench-times rules testmode-cells test clean
 
 all: rtl
 
@@ -93,6 +93,12 @@ crossings: rtl layout
 
 mismatch: rtl layout
 	$(PYTHON) bench/crossings.py mismatch --jobs $(JOBS)
+
+# Each bench's wall time at each corner, from the folders of a whole CI run.
+SIGNOFF_RUNS ?= $(CONFIGS:signoff/%.toml=build/signoff/%)
+
+bench-times:
+	$(PYTHON) bench/bench_times.py $(SIGNOFF_RUNS)
 
 # DATASHEET
 # The plots need matplotlib, which CI does not install: point PLOT_PYTHON at a Python that has it.

@@ -6,6 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from sweeps import SLEWS_V_NS, slew_name
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "bench/characterise.toml"
 OUT = ROOT / "build" / "characterise"
@@ -16,6 +18,7 @@ RUNS = [("vcm_sweep", CORNERS, 0),
         ("gm", CORNERS, 0),
         ("overdrive", ["tt", "ss_hot"], 0),
         ("offset", ["tt"], 40)]
+RUNS += [(slew_name(slew), ["tt", "ss_hot"], 0) for slew in SLEWS_V_NS]
 
 
 def commit():

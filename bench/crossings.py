@@ -40,11 +40,17 @@ EXTRA_FIGURES = {
 }
 EXTRA_FIGURES.update({bench: ["gm_min_us", "gm_max_us", "vcm_at_min_v"] for bench in IBIAS_BENCHES})
 
+# bench, corners, figures, samples, and a leading subset summed again on its own
+OFFSETS = ["vos_lo_mv", "vos_mid_mv", "vos_hi_mv"]
 MISMATCH_RUNS = [
-    ("gm", "tt", ["spread", "gm_min_us", "gm_max_us"]),
-    ("delay", "tt", ["tpd_ratio", "tpd_ratio_all", "tpd_max_ns"]),
-    ("offset", "ss_hot,ff_hot", ["vos_lo_mv", "vos_mid_mv", "vos_hi_mv"]),
+    ("gm", "tt", ["spread", "gm_min_us", "gm_max_us"], 40, None),
+    ("delay", "tt", ["tpd_ratio", "tpd_ratio_all", "tpd_max_ns"], 40, None),
+    ("offset", "ss_hot,ff_hot", OFFSETS, 40, None),
+    # The first 40 samples carry the seeds of the locked offset rows, so they repeat the draw
+    # that CI judges, and the 200 show how far that draw lies from the circuit's sigma.
+    ("offset", "tt", OFFSETS, 200, 40),
 ]
+SAMPLE_DIR = re.compile(r"_sample_(\d+)$")
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 SECTION_MARK = ".. section: {}"
@@ -254,35 +260,66 @@ def crossing_rows(config_path, jobs, schematic=False, ibias=False):
     return [line for lines in results for line in lines]
 
 
-def mismatch_rows(config_path, jobs, schematic=False):
+def sample_dirs(bench_dir, corner):
+    """The sample folders of one corner in the order of their numbers."""
+    found = []
+    for path in bench_dir.glob(f"{corner}_sample_*"):
+        match = SAMPLE_DIR.search(path.name)
+        if match is None:
+            raise RecordError(f"{shown(path)}: not a sample folder")
+        found.append((int(match.group(1)), path))
+    return [path for _, path in sorted(found)]
+
+
+def spread_line(corner, bench, name, values, note, failure):
+    try:
+        stats = summary(values)
+    except RecordError as error:
+        return (corner, bench, name, "", "", "", "", f"{failure}: {error}")
+    return (corner, bench, name, str(stats["n"]), f"{stats['mean']:.4g}", f"{stats['sigma']:.3g}",
+            f"{stats['least']:.4g} to {stats['greatest']:.4g}", note)
+
+
+def sample_lines(bench_dir, corner, bench, names, code, first=None):
+    """One line a figure over every sample, and over the first samples again where asked."""
+    samples = sample_dirs(bench_dir, corner)
+    per_name = {name: [] for name in names}
+    failed = 0
+    for sample in samples:
+        try:
+            figures = read_figures(sample / "run.log")
+        except RecordError:
+            failed += 1
+            figures = {}
+        for name in names:
+            per_name[name].append(figures.get(name))
+    note = f"{failed} of {len(samples)} runs failed" if failed else ""
+    failure = f"failed (exit {code})"
     lines = []
-    for bench, corners, names in MISMATCH_RUNS:
-        out = OUT / f"mismatch_{bench}"
-        code, log = run_signoff(config_path, bench, corners, out, 40, jobs, schematic)
-        bench_dir = out / "spec" / bench
+    for name in names:
+        values = [value for value in per_name[name] if value is not None]
+        lines.append(spread_line(corner, bench, name, values, note, failure))
+    if first:
+        if len(samples) < first:
+            return lines + [(corner, bench, "run", "", "", "", "",
+                             f"{failure}: {len(samples)} samples, {first} expected")]
+        for name in names:
+            values = [value for value in per_name[name][:first] if value is not None]
+            lines.append(spread_line(corner, bench, name, values,
+                                     f"samples 1 to {first}, the locked rows' draw", failure))
+    return lines
+
+
+def mismatch_rows(config_path, jobs, schematic=False, scale=1):
+    """scale shrinks every sample count, for a quick check of the record itself."""
+    lines = []
+    for bench, corners, names, samples, first in MISMATCH_RUNS:
+        count = max(2, samples // scale)
+        subset = max(2, first // scale) if first else None
+        out = OUT / f"mismatch_{bench}_{corners.replace(',', '_')}"
+        code, log = run_signoff(config_path, bench, corners, out, count, jobs, schematic)
         for corner in corners.split(","):
-            samples = sorted(bench_dir.glob(f"{corner}_sample_*"))
-            per_name = {name: [] for name in names}
-            failed = 0
-            for sample in samples:
-                try:
-                    figures = read_figures(sample / "run.log")
-                except RecordError:
-                    failed += 1
-                    continue
-                for name in names:
-                    if name in figures:
-                        per_name[name].append(figures[name])
-            for name in names:
-                try:
-                    stats = summary(per_name[name])
-                except RecordError as error:
-                    lines.append((corner, bench, name, "", "", "", "", f"failed (exit {code}): {error}"))
-                    continue
-                note = f"{failed} of {len(samples)} runs failed" if failed else ""
-                lines.append((corner, bench, name, str(stats["n"]), f"{stats['mean']:.4g}",
-                              f"{stats['sigma']:.3g}", f"{stats['least']:.4g} to {stats['greatest']:.4g}",
-                              note))
+            lines += sample_lines(out / "spec" / bench, corner, bench, names, code, subset)
     return lines
 
 
@@ -338,6 +375,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--schematic", action="store_true",
                         help="simulate the drawn cells' schematics instead of their extraction")
+    parser.add_argument("--scale", type=int, default=1,
+                        help="divide every mismatch sample count by this, for a quick check")
     args = parser.parse_args(argv)
 
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
@@ -359,10 +398,11 @@ def main(argv=None):
                 f"{view}. The limit is the gm spread row's 1.15.\n\n"
                 + bench_tables(rows, IBIAS_BENCHES))
     else:
-        rows = mismatch_rows(ROOT / "bench" / "mismatch.toml", args.jobs, args.schematic)
+        rows = mismatch_rows(ROOT / "bench" / "mismatch.toml", args.jobs, args.schematic, args.scale)
         view = netlist_view(OUT)
-        body = (f"`make mismatch` on {stamp}, commit {commit}: 40 fixed-seed mismatch samples a\n"
-                f"corner through ``signoff sim``, on {view}. Sigma is the sample standard\n"
+        scaled = f", every sample count divided by {args.scale}" if args.scale > 1 else ""
+        body = (f"`make mismatch` on {stamp}, commit {commit}{scaled}: fixed-seed mismatch samples\n"
+                f"through ``signoff sim``, on {view}. Sigma is the sample standard\n"
                 f"deviation.\n\n"
                 + rst_table(["Corner", "Bench", "Figure", "Samples", "Mean", "Sigma", "Range", "Note"],
                             [list(row) for row in rows]))

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from crossings import FIGURE_LINE, RecordError, number, read_figures  # noqa: E402
+from sweeps import SLEWS_V_NS, slew_name  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc" / "datasheet.rst"
@@ -240,6 +241,52 @@ def sweep_body(characterise):
     return body + f"\n\n{vcm_table(characterise)}"
 
 
+SLEW_CORNERS = ["tt", "ss_hot"]
+
+
+def slew_edges(characterise):
+    """{slew: {corner: false edges}} from the cmslew sweep of a make characterise run."""
+    edges = {}
+    for slew in SLEWS_V_NS:
+        bench = slew_name(slew)
+        for corner in SLEW_CORNERS:
+            log = characterise / f"{bench}.{corner}" / "spec" / bench / corner / "post.log"
+            figures = read_figures(log)
+            if "cm_slew_edges" not in figures:
+                raise RecordError(f"{bench} at {corner}: cm_slew_edges not printed")
+            edges.setdefault(slew, {})[corner] = figures["cm_slew_edges"]
+    return edges
+
+
+def fastest_clean(edges):
+    """The fastest ramp that, with every slower one, makes no false edge at any corner."""
+    fastest = None
+    for slew in sorted(edges):
+        if any(count != 0 for count in edges[slew].values()):
+            break
+        fastest = slew
+    return fastest
+
+
+def slew_body(characterise):
+    stamp = characterise / "commit"
+    if not stamp.is_file():
+        raise RecordError(f"no {stamp}: run make characterise first")
+    edges = slew_edges(characterise)
+    fastest = fastest_clean(edges)
+    if fastest is None:
+        verdict = f"Even the slowest ramp, {min(edges):g} V/ns, makes false edges."
+    else:
+        verdict = (f"The fastest ramp with no false edge at either corner, and none at any slower "
+                   f"ramp, is {fastest:g} V/ns (bench {slew_name(fastest)}).")
+    rows = [[f"{slew:g}", slew_name(slew)] + [f"{edges[slew][corner]:.0f}" for corner in SLEW_CORNERS]
+            for slew in sorted(edges)]
+    text = textwrap.fill(f"make characterise at commit {stamp.read_text().strip()}, the cmslew bench "
+                         f"with its ramps at each rate, +-20 mV held. {verdict}", 96)
+    return text + "\n\n" + simple_table(["Ramp (V/ns)", "Bench"] + [f"False edges, {corner}"
+                                                                     for corner in SLEW_CORNERS], rows)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="a signoff run folder of signoff/homrail.toml")
@@ -261,6 +308,11 @@ def main():
         text = replace_section(text, body, "testmode")
         if not args.keep_sweeps:
             text = replace_section(text, sweep_body(args.characterise), "vcm")
+            body = slew_body(args.characterise)
+            if MARK.format("cmslew") + "\n" in text:
+                text = replace_section(text, body, "cmslew")
+            else:
+                print(f"datasheet: no cmslew section in {DOC.name}, so the sweep is printed here\n\n{body}")
         body = f"{args.made}, model bench at tt:\n\n{model_table(args.run)}"
         text = replace_section(text, body, "model")
         body = flow_text(args.run, args.flow, args.made)

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -133,3 +134,41 @@ def test_ibias_config_lists_benches_and_rows(tmp_path, monkeypatch):
     assert [spec["figure"] for spec in config["spec"]] == ["gm_ib8.spread", "gm_ib12.spread"]
     assert all(spec["max"] == 1.15 for spec in config["spec"])
     assert "ib vdd ibias 8u" in (tmp_path / "build" / "ibias" / "gm_ib8.spice").read_text()
+
+
+# MISMATCH SAMPLES
+def write_samples(bench_dir, corner, values):
+    for k, value in enumerate(values, start=1):
+        sample = bench_dir / f"{corner}_sample_{k}"
+        sample.mkdir(parents=True)
+        (sample / "run.log").write_text(f"vos_mid_mv = {value}\n" if value is not None else "Error\n")
+
+
+def test_samples_in_numeric_order(tmp_path):
+    write_samples(tmp_path, "tt", [1.0] * 12)
+    names = [path.name for path in crossings.sample_dirs(tmp_path, "tt")]
+    assert names[:3] == ["tt_sample_1", "tt_sample_2", "tt_sample_3"]
+    assert names[-1] == "tt_sample_12"
+
+
+def test_first_samples_summed_again(tmp_path):
+    # samples 1 to 4 spread by 2, the rest far out, so a wrong subset shows in the sigma
+    values = [1.0, 3.0, 1.0, 3.0] + [-40.0, 40.0] * 3 + [0.0, 0.0]
+    write_samples(tmp_path, "tt", values)
+    lines = crossings.sample_lines(tmp_path, "tt", "offset", ["vos_mid_mv"], 0, first=4)
+    every, first = lines
+    assert every[3] == "12"
+    assert first[3] == "4" and first[4] == "2" and first[5] == f"{math.sqrt(4 / 3):.3g}"
+    assert first[6] == "1 to 3"
+
+
+def test_failed_sample_is_counted_and_left_out(tmp_path):
+    write_samples(tmp_path, "tt", [1.0, None, 3.0])
+    (line,) = crossings.sample_lines(tmp_path, "tt", "offset", ["vos_mid_mv"], 0)
+    assert line[3] == "2" and line[7] == "1 of 3 runs failed"
+
+
+def test_too_few_samples_for_the_subset_fails(tmp_path):
+    write_samples(tmp_path, "tt", [1.0, 2.0, 3.0])
+    lines = crossings.sample_lines(tmp_path, "tt", "offset", ["vos_mid_mv"], 0, first=40)
+    assert lines[-1][-1].startswith("failed")

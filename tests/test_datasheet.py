@@ -154,3 +154,37 @@ def test_bench_figures_from_the_post_log(tmp_path):
 def test_sweep_body_without_a_characterise_run_fails(tmp_path):
     with pytest.raises(datasheet.RecordError):
         datasheet.sweep_body(tmp_path / "none")
+
+
+# COMMON-MODE SLEW SWEEP
+def write_slews(folder, counts):
+    """counts: {slew: {corner: false edges}}, each written as its run's post log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "commit").write_text("abc1234\n")
+    for slew, by_corner in counts.items():
+        bench = datasheet.slew_name(slew)
+        for corner, count in by_corner.items():
+            run = folder / f"{bench}.{corner}" / "spec" / bench / corner
+            run.mkdir(parents=True)
+            (run / "post.log").write_text(f"cm_slew_edges = {count}\n")
+
+
+def test_fastest_clean_ramp_known_answer(tmp_path):
+    counts = {0.1: {"tt": 0, "ss_hot": 0}, 0.3: {"tt": 0, "ss_hot": 0},
+              1: {"tt": 0, "ss_hot": 4}, 3: {"tt": 6, "ss_hot": 5}}
+    write_slews(tmp_path, counts)
+    assert datasheet.fastest_clean(datasheet.slew_edges(tmp_path)) == 0.3
+    body = datasheet.slew_body(tmp_path)
+    assert "is 0.3 V/ns (bench cmslew_0p3)" in " ".join(body.split())
+    assert "abc1234" in body
+
+
+def test_a_faster_clean_ramp_above_a_dirty_one_is_not_rated():
+    assert datasheet.fastest_clean({0.1: {"tt": 0}, 0.3: {"tt": 2}, 1: {"tt": 0}}) == 0.1
+    assert datasheet.fastest_clean({0.1: {"tt": 1}, 0.3: {"tt": 0}}) is None
+
+
+def test_missing_slew_run_fails(tmp_path):
+    write_slews(tmp_path, {0.1: {"tt": 0, "ss_hot": 0}})
+    with pytest.raises(datasheet.RecordError):
+        datasheet.slew_edges(tmp_path)
