@@ -40,7 +40,7 @@ PARAMETERS = [
     ("False OUT edges, 1 V/ns common-mode ramps", ("row", "cm_slew_edges"), "", "0", CORE),
     ("Input capacitance, INP", ("log", "cmslew", "cin_inp_ff"), "fF", "", CORE),
     ("Input capacitance, INN", ("log", "cmslew", "cin_inn_ff"), "fF", "", CORE),
-    ("Test-mode COUNT, 40 MHz CLK, VCM = VDD/2", ("log", "testmode", "count"), "", "", CORE),
+    ("Test-mode COUNT, 50 MHz CLK, VCM = VDD/2", ("log", "testmode", "count"), "", "", CORE),
     ("Test-mode delay error", ("row", "testmode_error"), "%", "-20 to 20", CORE),
     ("Summed gm, least over VCM", ("log", "gm", "gm_min_us"), "uS", "", CORE),
     ("Summed gm spread over VCM", ("row", "gm_spread"), "", "1.15 max", CORE),

@@ -4,16 +4,16 @@ homrail testmode: counted loop period against the direct delay for the loop's ow
 
 .options klu
 
-.param tclk=25n
+.param tclk=20n                 $ 50 MHz, the fastest rated CLK, so the window is 640 ns
 .csparam window={32*tclk}
 .param tm_level={vddl} clk_level={vddl}
 .param p_lo=-0.05 p_hi=-0.05 n_lo=0 n_hi=0
 
 * SUPPLIES AND CONTROL
-vvdd vdd 0 pwl(0 0 100n {vdd})
-vvddl vddl 0 pwl(0 0 100n {vddl})
-ven en_s 0 pwl(0 0 110n 0 110.2n {vddl})
-vtm tm_s 0 pwl(0 0 250n 0 250.2n {tm_level})
+vvdd vdd 0 pwl(0 0 20n {vdd})
+vvddl vddl 0 pwl(0 0 20n {vddl})
+ven en_s 0 pwl(0 0 30n 0 30.2n {vddl})
+vtm tm_s 0 pwl(0 0 210n 0 210.2n {tm_level})
 ren en_s en 50
 rtm tm_s tm 50
 
@@ -24,16 +24,17 @@ cib ibias 0 1p
 
 * INPUTS
 * The loop run holds INP 50 mV low until TM opens its TG, so OUT is settled low. The direct
-* run steps INP and INN about VDD/2 by the loop's own taps, up at 400 ns and back at 500 ns.
-vsp inp_s 0 pwl(0 0 100n {vdd/2+p_lo} 400n {vdd/2+p_lo} 400.2n {vdd/2+p_hi} 500n {vdd/2+p_hi} 500.2n {vdd/2+p_lo})
-vsn inn_s 0 pwl(0 0 100n {vdd/2+n_lo} 400n {vdd/2+n_lo} 400.2n {vdd/2+n_hi} 500n {vdd/2+n_hi} 500.2n {vdd/2+n_lo})
+* run steps INP and INN about VDD/2 by the loop's own taps, up at 320 ns and back at 420 ns.
+vsp inp_s 0 pwl(0 0 20n {vdd/2+p_lo} 320n {vdd/2+p_lo} 320.2n {vdd/2+p_hi} 420n {vdd/2+p_hi} 420.2n {vdd/2+p_lo})
+vsn inn_s 0 pwl(0 0 20n {vdd/2+n_lo} 320n {vdd/2+n_lo} 320.2n {vdd/2+n_hi} 420n {vdd/2+n_hi} 420.2n {vdd/2+n_lo})
 rsp inp_s inp 1k
 rsn inn_s inn 1k
 
 * COUNTER INPUTS
+* MEAS rises 190 ns after EN and the window opens about 50 ns later, once the bias has settled.
 vclk clk_s 0 pulse(0 {clk_level} 0 2n 2n {tclk/2-2n} {tclk})
-vrst rst_s 0 pwl(0 0 150n 0 151n {vddl})
-vmeas meas_s 0 pwl(0 0 262.5n 0 263.5n {vddl})
+vrst rst_s 0 pwl(0 0 70n 0 71n {vddl})
+vmeas meas_s 0 pwl(0 0 222.5n 0 223.5n {vddl})
 rclk clk_s clk 50
 rrst rst_s rst_n 50
 rmeas meas_s meas 50
@@ -79,16 +80,17 @@ aout [count0_d count1_d count2_d count3_d count4_d count5_d count6_d count7_d co
 save v(vdd) v(vddl) v(out) v(done) v(ovf) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 save v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 save v(xcomp.gp) v(xcomp.gn) v(xcomp.vo) v(xcomp.out_hv)
-* Steps are held under 50 ps as in the kit-cell bench, which stopped with "timestep too small"
-* on rising CLK edges without the limit. Here it costs about a fifth of the run time.
-tran 1n 1275n 0 50p
-meas tran vddl_set find v(vddl) at=240n
-meas tran vdd_set find v(vdd) at=240n
+* Any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole circuit, which took
+* several times the steps. xtrtol keeps the default that every other bench runs at.
+set xtrtol=7
+tran 1n 1040n
+meas tran vddl_set find v(vddl) at=160n
+meas tran vdd_set find v(vdd) at=160n
 let vhalf = vddl_set / 2
 let vdd_half = vdd_set / 2
 
 * count, read once DONE is high
-meas tran t_done when v(done)=$&vhalf rise=1 td=263n
+meas tran t_done when v(done)=$&vhalf rise=1 td=223n
 let t_read = t_done + 10n
 meas tran c0 find v(count0) at=$&t_read
 meas tran c1 find v(count1) at=$&t_read
@@ -110,15 +112,15 @@ let ovf_bit = ovf_level gt vhalf
 
 * taps, fold swing and level-down inside the window
 let vgate = v(xcomp.gp) - v(xcomp.gn)
-meas tran tap_hi max vgate from=400n to=1100n
-meas tran tap_lo min vgate from=400n to=1100n
-meas tran vo_loop_max max v(xcomp.vo) from=400n to=1100n
-meas tran vo_loop_min min v(xcomp.vo) from=400n to=1100n
-meas tran hv_r when v(xcomp.out_hv)=$&vdd_half rise=1 td=800n
+meas tran tap_hi max vgate from=360n to=900n
+meas tran tap_lo min vgate from=360n to=900n
+meas tran vo_loop_max max v(xcomp.vo) from=360n to=900n
+meas tran vo_loop_min min v(xcomp.vo) from=360n to=900n
+meas tran hv_r when v(xcomp.out_hv)=$&vdd_half rise=1 td=740n
 meas tran lv_r when v(out)=$&vhalf rise=1 td=$&hv_r
-meas tran hv_f when v(xcomp.out_hv)=$&vdd_half fall=1 td=800n
+meas tran hv_f when v(xcomp.out_hv)=$&vdd_half fall=1 td=740n
 meas tran lv_f when v(out)=$&vhalf fall=1 td=$&hv_f
-meas tran period_wave trig v(out) val=$&vhalf rise=1 td=500n targ v(out) val=$&vhalf rise=11 td=500n
+meas tran period_wave trig v(out) val=$&vhalf rise=1 td=460n targ v(out) val=$&vhalf rise=11 td=460n
 
 let t_inferred = window / (2 * count)
 let t_inferred_ns = t_inferred * 1e9
@@ -164,14 +166,14 @@ alterparam n_lo = $n_lo_set
 alterparam n_hi = $n_hi_set
 reset
 save v(inp) v(inn) v(out) v(xcomp.vo)
-tran 0.5n 560n
+tran 0.5n 480n
 let vin = v(inp) - v(inn)
-meas tran in_r when vin=0 rise=1 td=399n
+meas tran in_r when vin=0 rise=1 td=319n
 meas tran out_r when v(out)=$vhalf_set rise=1 td=$&in_r
-meas tran in_f when vin=0 fall=1 td=499n
+meas tran in_f when vin=0 fall=1 td=419n
 meas tran out_f when v(out)=$vhalf_set fall=1 td=$&in_f
-meas tran vo_clamp_lo find v(xcomp.vo) at=399n
-meas tran vo_clamp_hi find v(xcomp.vo) at=499n
+meas tran vo_clamp_lo find v(xcomp.vo) at=319n
+meas tran vo_clamp_hi find v(xcomp.vo) at=419n
 
 * FIGURES
 let tpd_r_ns = (out_r - in_r) * 1e9

@@ -304,10 +304,8 @@ miss, besides the stretch rows:
 
 - gm_spread at sf_hot, 1.171 against 1.15. Before the catches of the monitor and of the tail
   mirror were added for the overload recovery, it met 1.15 at every crossing (1.146 at
-  fs_cold the closest, ``make crossings`` at commit 1060a13). The mirror catch raised the
-  spread at the corners where it was tried (see "Monitor and n tail slow after overload and
-  common-mode jumps" in the design failures), which makes it the likely cause here; it was
-  not isolated at sf_hot.
+  fs_cold the closest, ``make crossings`` at commit 1060a13). The mirror catch is the cause,
+  as the section on the bias current below shows.
 - overload_recovery at ss_hot_bcs, 10.29 ns against 10 (9.92 ns at ss_hot, whose passives
   are wcs).
 
@@ -509,11 +507,59 @@ at sf_hot (1.202), ss_hot and ss_hot_bcs (1.17) and ff_hot_lowv (1.168), all hot
 3.0 V, each with its least gm at VCM = 3 V, the top of the range.
 The misses are listed in ``signoff/pending``, and the datasheet rates IBIAS at 10 uA only.
 
+To find the cause we ran the gm bench with and without the mirror catch of hr_gmeq (xmq1,
+xmq2, xmqs and xmqc removed in a scratch copy of commit 231e6ae), both on the schematic. The
+gm bench is a DC sweep, so the extraction's capacitors cannot move it, and the run with the
+catch on the extracted core gave the same figures to four digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Spread with the catch
+     - Spread without
+     - Least gm (uS), both
+     - Greatest gm (uS), with and without
+   * - sf_hot, 10 uA
+     - 1.171
+     - 1.123
+     - 258.4
+     - 302.6 and 290.2
+   * - sf_hot, 12 uA
+     - 1.202
+     - 1.160
+     - 282.6
+     - 339.7 and 327.8
+   * - ss_hot, 12 uA
+     - 1.170
+     - 1.135
+     - 279.7
+     - 327.1 and 317.4
+   * - ff_hot_lowv, 12 uA
+     - 1.168
+     - 1.146
+     - 293.7
+     - 342.9 and 336.4
+
+The catch leaves the least gm untouched, since at VCM = 3 V the n pair runs at its clamp. It
+adds 10 to 12 uS (about 4 %) between VCM = 0.5 and 1.5 V, where the p pair works alone and In
+should sit at its floor. xmqc draws its current from dn, part of it through xmpd, and the n
+tail mirrors that part, so In's floor and the n pair's share of the gm rise. Without the catch, sf_hot
+at 10 uA meets 1.15, and with IBIAS at 12 uA sf_hot still misses (1.160), so the catch
+explains most but not all of that miss. Every part of the catch is drawn in hr_gmeq, and we
+found no mend outside it.
+
 Mismatch
 --------
 
 gm spread and delay ratio at tt, and the offset at ss_hot and ff_hot, each over 40 samples.
 The locked offset rows stay at tt, 40 samples, in CI.
+
+A sigma taken from 40 samples is itself uncertain by about 11% (one standard error), and the
+offset bench at tt has read between 2.6 and 4.1 mV on different draws and commits. The record
+therefore also runs the offset at tt over 200 samples. signoff gives each sample its seed by its
+number, so samples 1 to 40 of that run are the draw that the locked rows judge in CI, and the
+table shows them again beside the whole 200. At ``--jobs 3`` the 200 samples take about an hour.
 
 .. section: mismatch
 

@@ -497,3 +497,26 @@ Crossings record without the enable figures
    The first ``make crossings`` marked every enable run as failed, because the record read
    figures only from the deck's log and the enable bench prints its figure from its post
    script. The record now reads the post script's log too, with a test for each case.
+
+Run time and records
+--------------------
+
+Testmode bench past its time-out in CI
+   A clean-clone CI run of commit 231e6ae on eight cores ended SIGNOFF FAIL, because the
+   testmode bench did not finish within its 8 minutes at any corner while eight benches ran
+   at once. Beside one other run it took 5.1 minutes at tt and 8.0 at ff_cold. Its loop
+   run was 1.275 us long with steps held under 50 ps, a limit carried over from the
+   kit-cell bench, and the co-simulated counter made ngspice drop trtol from 7 to 1. The
+   bench now sets ``xtrtol=7``, drops the step limit, runs CLK at 50 MHz (a 640 ns window)
+   and ramps the supplies in 20 ns, which brings the loop run to 1.04 us. A first cut with
+   MEAS 150 ns after EN read two counts low at ss_hot, because the loop had not settled when
+   the window opened, so MEAS now rises 190 ns after EN. See the tool notes for the time
+   table.
+
+gm spread off the lock's corners traced to the mirror catch
+   Removing the mirror catch from hr_gmeq in a scratch copy brought the gm spread at sf_hot
+   from 1.171 to 1.123, and with IBIAS at 12 uA from 1.202 to 1.160 at sf_hot, 1.170 to 1.135
+   at ss_hot and 1.168 to 1.146 at ff_hot_lowv (gm bench, schematic, commit 231e6ae). The
+   least gm did not move. The catch raises the greatest gm, between VCM = 0.5 and 1.5 V,
+   by lifting In's floor. No fix was tried, because the catch serves the common-mode jump
+   recovery and lies wholly inside the drawn hr_gmeq. The crossings notes give the figures.

@@ -44,6 +44,16 @@ The testmode bench runs the counter's RTL in Icarus through the XSPICE model d_c
   out with ``.if`` on a parameter, which ``reset`` evaluates again.
 - With any XSPICE device in the circuit, ngspice sets ``trtol`` to 1 ("Reducing trtol to
   1 for xspice 'A' devices"), so the analog part takes more steps than it would alone.
+  ``set xtrtol=7`` in the control block before the ``tran`` keeps the default, and ngspice
+  then prints "Override trtol to 7 for xspice 'A' devices". The testmode bench does so.
+- With that, CLK at 50 MHz and no cap on the step, the testmode bench's loop run at tt took
+  16,801 accepted and 7,508 rejected time points, 138 s of analysis, of which 118 s went to
+  loading the matrix (the PSP devices). The oscillation inside the counter's window sets
+  that floor, about 60 time points a half-period.
+- Two tries saved no more. Holding the counter's outputs at zero until DONE, to spare the
+  analog side the bridge events of each count, gave 16,493 accepted points against 16,801.
+  ``option reltol=1e-3`` for the loop run alone cut the accepted points to 6,837 but stopped
+  with "timestep too small" at 989 ns at tt.
 - With the object missing, ngspice hung in the transient in three of six runs and ended
   with failed measures in the others. Under signoff either way is a failed run, the first
   after the bench's time-out.
@@ -63,10 +73,14 @@ signoff
   (``xcomp.xcore.xgmeq_vmon``), and the same line then fails under ``--schematic``.
 - ``signoff sim`` without ``--out`` writes to ``build/signoff/NAME.sim.BENCH`` every time,
   so two runs of one bench at once need their own ``--out``.
-- A bench's time-out counts wall time. With the crossings and the kit-cell testmode run
-  loading the machine beside CI, the testmode bench at ff_cold passed its 8 minutes and the
-  run failed. Run alone, the CI of commit ba0cb1e took 6.5 minutes for that bench, so its
-  margin is small on a slower machine. Run CI alone.
+- A bench's time-out (``minutes``) counts wall time, and a whole run starts eight benches at
+  once, so a bench takes longer there than alone. Every bench sets its own ``minutes`` at
+  about five times its time measured beside other runs (see Bench times below).
+- signoff records no run time. Each step writes its command line to ``NAME.log.cmd`` as it
+  starts, and ``NAME.log`` is last written as it ends. ``bench/bench_times.py`` takes each
+  run's time from those two timestamps.
+- signoff resolves a deck's ``.include`` from the deck's own folder, so a copy of a deck
+  under ``build/`` needs its include path changed.
 - A fault whose bench crashes is no catch. The first slip tried for the model, a narrow
   cascode-bias diode in hr_bias, left the n pair with no gain near VDD, so the transistors
   never switched there and the model bench stopped without a figure.
