@@ -43,14 +43,15 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--only", help="one bench of the list")
+    parser.add_argument("--corner", help="one corner of the list, for a quick check")
     args = parser.parse_args()
 
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "commit").write_text(commit() + "\n")
     jobs = [(bench, corner, samples) for bench, corners, samples in RUNS
-            if args.only in (None, bench) for corner in corners]
+            if args.only in (None, bench) for corner in corners if args.corner in (None, corner)]
     if not jobs:
-        print(f"characterise: no bench {args.only}", file=sys.stderr)
+        print(f"characterise: no run of bench {args.only} at corner {args.corner}", file=sys.stderr)
         return 2
 
     failed = 0

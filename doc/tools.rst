@@ -85,6 +85,61 @@ signoff
   cascode-bias diode in hr_bias, left the n pair with no gain near VDD, so the transistors
   never switched there and the model bench stopped without a figure.
 
+Bench times
+-----------
+
+Each bench was timed at one corner with ``signoff sim`` at commit 3719f20 (the circuit of
+231e6ae, extracted core and every other block as its schematic), beside up to five other
+simulations on the eight cores. The time is that of the bench's own steps, as
+``bench/bench_times.py`` reads it from the run folder. Each time-out is about five times that
+figure and never under 5 minutes. After a whole CI run, ``make bench-times`` prints the same
+table at every corner from ``build/signoff/``, with each time-out over the slowest corner, and
+that table replaces this one.
+
+=============  =======  ========  ==============
+Bench          Corner   Time (s)  Time-out (min)
+=============  =======  ========  ==============
+delay          ff_cold  157       13
+offset         ff_cold  15        5
+supply         ff_cold  22        5
+enable         ff_cold  51        5
+testmode       ff_cold  189       16
+function       ff_cold  47        5
+loop           ff_cold  4         5
+gm             ff_cold  2         5
+model          ss_hot   255       22
+reset                   under 1   5
+flow                    82        8
+counter                 185       16
+rules                   1         5
+recovery       ff_cold  132       11
+powerup        ff_cold  235       20
+cmslew         ff_cold  71        6
+caps (three)            under 1   5
+=============  =======  ========  ==============
+
+The offset time is one nominal run. Each of its 40 samples at tt is a run of its own with
+the same time-out. The flow uses two cores (121 s of processor time in 82 s), and the other
+benches one each. The gm bench of the core's configuration runs the same deck as the gm
+bench above.
+
+The testmode bench before and after the change, each corner beside one other run of ours:
+
+=======  ============  ===========  ============  ===========
+Corner   Before COUNT  Before err   After COUNT   After err
+=======  ============  ===========  ============  ===========
+tt       129 (304 s)   -8.59 %      103 (140 s)   -8.39 %
+ss_hot   97 (247 s)    -10.90 %     78 (117 s)    -11.34 %
+ss_cold  130 (314 s)   -11.82 %     105 (158 s)   -12.64 %
+ff_cold  160 (479 s)   -7.35 %      127 (189 s)   -6.60 %
+ff_hot   116 (281 s)   -6.32 %      93 (137 s)    -6.49 %
+=======  ============  ===========  ============  ===========
+
+Before is commit 231e6ae (40 MHz CLK, 800 ns window), after is 3719f20 (50 MHz, 640 ns).
+Every error moved by less than one count (0.8 to 1.3 % of the delay after the change), and
+the five corners together take 741 s against 1,625 s. The counted half-period agrees with
+the one measured on OUT over ten periods to within 0.7 % at every corner.
+
 KLayout
 -------
 
