@@ -559,7 +559,8 @@ A sigma taken from 40 samples is itself uncertain by about 11% (one standard err
 offset bench at tt has read between 2.6 and 4.1 mV on different draws and commits. The record
 therefore also runs the offset at tt over 200 samples. signoff gives each sample its seed by its
 number, so samples 1 to 40 of that run are the draw that the locked rows judge in CI, and the
-table shows them again beside the whole 200. At ``--jobs 3`` the 200 samples take about an hour.
+table shows them again beside the whole 200. A sample takes about 26 s at tt, so the 200
+add about half an hour to ``make mismatch`` at ``--jobs 3``.
 
 .. section: mismatch
 
