@@ -27,7 +27,7 @@ def counter_object(tmp_path_factory):
     return path
 
 
-def count_edges(tmp_path, object_path, out_period_ns, timeout=300):
+def count_edges(tmp_path, object_path, out_period_ns, timeout=300, clk_ns=25):
     if out_period_ns:
         half = out_period_ns / 2 - 0.2
         out_source = f"vout out 0 pulse(0 {VDDL} 0 0.2n 0.2n {half}n {out_period_ns}n)"
@@ -38,7 +38,7 @@ def count_edges(tmp_path, object_path, out_period_ns, timeout=300):
     weights = " + ".join(f"{2 ** i}*(c{i} gt {THRESHOLD})" for i in range(12))
     deck = f"""cosim counter known answer
 .param vddl={VDDL}
-vclk clk 0 pulse(0 {VDDL} 0 2n 2n 10.5n 25n)
+vclk clk 0 pulse(0 {VDDL} 0 2n 2n {clk_ns / 2 - 2}n {clk_ns}n)
 {out_source}
 vrst rst_n 0 pwl(0 0 150n 0 151n {VDDL})
 vmeas meas 0 pwl(0 0 262.5n 0 263.5n {VDDL})
@@ -71,6 +71,13 @@ def test_counts_out_edges(tmp_path, counter_object, period_ns, expected):
     count, log = count_edges(tmp_path, counter_object, period_ns)
     assert count is not None, log
     assert abs(count - expected) <= 1
+
+
+# The testmode bench runs CLK at 50 MHz, so its window lasts 640 ns.
+def test_counts_at_the_benchs_clock(tmp_path, counter_object):
+    count, log = count_edges(tmp_path, counter_object, 6.25, clk_ns=20)
+    assert count is not None, log
+    assert abs(count - 102) <= 1
 
 
 def test_dead_loop_counts_zero_and_finishes(tmp_path, counter_object):
