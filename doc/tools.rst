@@ -245,5 +245,10 @@ make and the records
 - A ``meas`` result printed by ngspice itself (``vcm_at0  =  1e-01``) has more than one space
   around the equals sign, so the record scripts' figure pattern skips it. The sweep decks
   print the figures they need with ``echo``.
+- ``python3 bench/crossings.py mismatch --scale 20`` divides every sample count by 20, which
+  checks the record in about ten minutes. It still rewrites the mismatch section of the
+  crossings notes, so take that section back from git after the check.
+- ``python3 bench/characterise.py --only BENCH --corner CORNER`` runs one sweep at one corner
+  into ``build/characterise/``, the same folder that the whole run fills.
 - matplotlib is not on the machine and CI does not install it. ``make plots`` takes
   ``PLOT_PYTHON``, a Python that has it (a venv with ``pip install matplotlib``).
