@@ -88,9 +88,9 @@ signoff
 Bench times
 -----------
 
-Each bench was timed at one corner with ``signoff sim`` at commit 3719f20 (the circuit of
-231e6ae, extracted core and every other block as its schematic), beside up to five other
-simulations on the eight cores. The time is that of the bench's own steps, as
+Each bench was timed at one corner with ``signoff sim`` on the circuit of commit 231e6ae
+(extracted core and every other block as its schematic), beside up to five other simulations
+on the eight cores. The time is that of the bench's own steps, as
 ``bench/bench_times.py`` reads it from the run folder. Each time-out is about five times that
 figure and never under 5 minutes. After a whole CI run, ``make bench-times`` prints the same
 table at every corner from ``build/signoff/``, with each time-out over the slowest corner, and
@@ -118,8 +118,8 @@ cmslew         ff_cold  71        6
 caps (three)            under 1   5
 =============  =======  ========  ==============
 
-The offset time is one nominal run. Each of its 40 samples at tt is a run of its own with
-the same time-out. The flow uses two cores (121 s of processor time in 82 s), and the other
+The offset time is one nominal run. Each of its 40 samples at tt is a run of its own, of
+about 26 s beside other runs. The flow uses two cores (121 s of processor time in 82 s), and the other
 benches one each. The gm bench of the core's configuration runs the same deck as the gm
 bench above.
 
@@ -135,7 +135,8 @@ ff_cold  160 (479 s)   -7.35 %      127 (189 s)   -6.60 %
 ff_hot   116 (281 s)   -6.32 %      93 (137 s)    -6.49 %
 =======  ============  ===========  ============  ===========
 
-Before is commit 231e6ae (40 MHz CLK, 800 ns window), after is 3719f20 (50 MHz, 640 ns).
+Before is the bench of commit 231e6ae (40 MHz CLK, 800 ns window), after is that of 3719f20
+(50 MHz, 640 ns), both on the circuit of 231e6ae.
 Every error moved by less than one count (0.8 to 1.3 % of the delay after the change), and
 the five corners together take 741 s against 1,625 s. The counted half-period agrees with
 the one measured on OUT over ten periods to within 0.7 % at every corner.
