@@ -99,7 +99,7 @@ that table replaces this one.
 =============  =======  ========  ==============
 Bench          Corner   Time (s)  Time-out (min)
 =============  =======  ========  ==============
-delay          ff_cold  157       13
+delay          ss_cold  168       14
 offset         ff_cold  15        5
 supply         ff_cold  22        5
 enable         ff_cold  51        5
@@ -107,21 +107,23 @@ testmode       ff_cold  189       16
 function       ff_cold  47        5
 loop           ff_cold  4         5
 gm             ff_cold  2         5
-model          ss_hot   255       22
+model          tt       278       24
 reset                   under 1   5
 flow                    82        8
 counter                 185       16
 rules                   1         5
-recovery       ff_cold  132       11
-powerup        ff_cold  235       20
+recovery       ss_cold  150       13
+powerup        ss_cold  279       24
 cmslew         ff_cold  71        6
 caps (three)            under 1   5
 =============  =======  ========  ==============
 
-The offset time is one nominal run. Each of its 40 samples at tt is a run of its own, of
-about 26 s beside other runs. The flow uses two cores (121 s of processor time in 82 s), and the other
-benches one each. The gm bench of the core's configuration runs the same deck as the gm
-bench above.
+The delay, model, recovery and powerup benches were timed at two corners, and the table
+gives the slower. At the other corner they took 157, 255, 132 and 235 s (ff_cold, ss_hot,
+ff_cold and ff_cold). The offset time is one nominal run. Each of its 40 samples at tt is a
+run of its own, of about 26 s beside other runs. The flow uses two cores (121 s of processor
+time in 82 s), and the other benches one each. The gm bench of the core's configuration runs
+the same deck as the gm bench above.
 
 The testmode bench before and after the change, each corner beside one other run of ours:
 
