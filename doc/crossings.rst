@@ -559,8 +559,13 @@ A sigma taken from 40 samples is itself uncertain by about 11% (one standard err
 offset bench at tt has read between 2.6 and 4.1 mV on different draws and commits. The record
 therefore also runs the offset at tt over 200 samples. signoff gives each sample its seed by its
 number, so samples 1 to 40 of that run are the draw that the locked rows judge in CI, and the
-table shows them again beside the whole 200. A sample takes about 26 s at tt, so the 200
-add about half an hour to ``make mismatch`` at ``--jobs 3``.
+table shows them again beside the whole 200. A sample takes about 16 s at tt, so the 200
+add about 20 minutes to ``make mismatch`` at ``--jobs 3``.
+
+Before the record itself, the 200 samples were run once with ``signoff sim`` on the circuit
+of commit 231e6ae (extracted core). They gave sigmas of 3.13, 3.02 and 2.85 mV at VCM =
+0.1 V, VDD/2 and VDD - 0.1 V, and their first 40 gave 3.55, 3.42 and 2.87 mV, the figures
+of the locked rows in CI.
 
 .. section: mismatch
 

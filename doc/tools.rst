@@ -121,7 +121,7 @@ caps (three)            under 1   5
 The delay, model, recovery and powerup benches were timed at two corners, and the table
 gives the slower. At the other corner they took 157, 255, 132 and 235 s (ff_cold, ss_hot,
 ff_cold and ff_cold). The offset time is one nominal run. Each of its 40 samples at tt is a
-run of its own, of about 26 s beside other runs. The flow uses two cores (121 s of processor
+run of its own, of 16 s on average and at most 28 s beside other runs. The flow uses two cores (121 s of processor
 time in 82 s), and the other benches one each. The gm bench of the core's configuration runs
 the same deck as the gm bench above.
 
