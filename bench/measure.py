@@ -175,6 +175,73 @@ def powerup_case(path, vdd_final, vddl_final, expect_high):
     return edges - 1, valid_time(times, out, t_up, 0.9 * vddl_final, 1.1 * vddl_final)
 
 
+# RECOVERY
+RECOVERY_STEP_S = 2e-9       # every recovery case moves its input at 2 ns
+
+# The cases of each recovery deck: name, rising decision, and the plain step of the same edge.
+RECOVERY_CASES = {
+    "low": [("lo_rise", True, "pl_rise"), ("lo_fall", False, "pl_fall")],
+    "top": [("hi_fall", False, "pl_fall"), ("hi_rise", True, "pl_rise")],
+}
+
+
+def recovery_vcms(vdd):
+    """VCM from 0.1 V in 0.2 V steps, the last one at VDD - 0.1 V."""
+    top = vdd - 0.1
+    if top < 0.1:
+        raise MeasureError(f"no common mode fits VDD = {vdd}")
+    levels = []
+    k = 0
+    while 0.1 + 0.2 * k <= top - 0.01:
+        levels.append(0.1 + 0.2 * k)
+        k += 1
+    levels.append(top)
+    return levels
+
+
+def decision_delay(times, vid, out, vddl, t_step, rising):
+    """From vid crossing zero after t_step to OUT last crossing VDDL/2 the same way."""
+    half = vddl / 2
+    if t_step <= times[0] or t_step >= times[-1]:
+        raise MeasureError("step outside the waveform")
+    if (value_at(times, out, t_step) > half) == rising:
+        raise MeasureError("OUT already on the decided side before the step")
+    sense = 1 if rising else -1
+    inputs = [t for t, s in crossings(times, vid, 0.0) if t > t_step and s == sense]
+    if not inputs:
+        raise MeasureError("the input never crosses")
+    edges = [(t, s) for t, s in crossings(times, out, half) if t > t_step]
+    if not edges or edges[-1][1] != sense:
+        raise MeasureError("OUT does not end on the decided side")
+    if edges[-1][0] <= inputs[0]:
+        raise MeasureError("OUT switches before the input crosses")
+    return edges[-1][0] - inputs[0]
+
+
+def recovery_case(path, vddl, rising):
+    data = read_wrdata(path, ["time", "v(inp)", "v(inn)", "v(out)"])
+    vid = [p - n for p, n in zip(data["v(inp)"], data["v(inn)"])]
+    return decision_delay(data["time"], vid, data["v(out)"], vddl, RECOVERY_STEP_S, rising)
+
+
+def recovery_figures(folder, vdd, vddl, deck):
+    worst = ratio = 0.0
+    for k, vcm in enumerate(recovery_vcms(vdd)):
+        label = f"{vcm:.1f}".replace(".", "p")
+        plain = {}
+        for name, rising in (("pl_rise", True), ("pl_fall", False)):
+            delay = recovery_case(os.path.join(folder, f"recovery_{name}_{k}.dat"), vddl, rising) * 1e9
+            print(f"{name}_{label}_ns = {delay:.4g}")
+            plain[name] = delay
+        for name, rising, reference in RECOVERY_CASES[deck]:
+            delay = recovery_case(os.path.join(folder, f"recovery_{name}_{k}.dat"), vddl, rising) * 1e9
+            print(f"{name}_{label}_ns = {delay:.4g}")
+            worst = max(worst, delay)
+            ratio = max(ratio, delay / plain[reference])
+    print(f"overload_max_ns = {worst:.4g}")
+    print(f"overload_ratio = {ratio:.4g}")
+
+
 # FUNCTION
 def decision_errors(times, vid, out, en, vddl):
     """Count wrong, missing and extra OUT decisions against the differential input."""
@@ -286,6 +353,26 @@ def enable_figures(folder, vddl):
     print(f"out_extra_edges = {edges}")  # the datasheet's name for the same count
 
 
+def slow_ramp_edges(path, vdd_final, vddl_final, falling, bottom=1.6, t_fall=3e-6):
+    """OUT edges in a slow-ramp case, and how far they are from the one edge each ramp must give.
+
+    A rising ramp must give one rising edge. A falling ramp must give the edge of the power-up
+    and one falling edge, with OUT high when VDD starts to fall.
+    """
+    data = read_wrdata(path, ["time", "v(vdd)", "v(vddl)", "v(out)"])
+    times, vdd, vddl, out = data["time"], data["v(vdd)"], data["v(vddl)"], data["v(out)"]
+    edges = powerup_edges(times, vddl, out, vddl_final)
+    if falling:
+        if vdd[-1] > bottom + 0.01:
+            raise MeasureError(f"{path}: VDD ends at {vdd[-1]:.3g} V, above {bottom} V")
+        wrong_start = value_at(times, out, t_fall) < vddl_final / 2
+        return edges, abs(edges - 2) + int(wrong_start)
+    t_up = supply_up_time(times, vdd, vdd_final)
+    if times[-1] < t_up + ENABLE_LIMIT_S:
+        raise MeasureError(f"{path}: waveform ends {times[-1] - t_up:.3g} s after VDD is up")
+    return edges, abs(edges - 1)
+
+
 def powerup_figures(folder, vdd, vddl):
     edges_low = edges_high = 0
     worst = 0.0
@@ -302,19 +389,31 @@ def powerup_figures(folder, vdd, vddl):
                 else:
                     print(f"edges_{label} = {edges}")
                     edges_low += edges
+    deviation = 0
+    for ramp, label in (("2e-5", "20us"), ("4e-5", "40us")):
+        for slow, name in (("1", "rise"), ("-1", "fall")):
+            path = os.path.join(folder, f"powerup_slow_{slow}_{ramp}.dat")
+            edges, off = slow_ramp_edges(path, vdd, vddl, slow == "-1")
+            print(f"slow_{name}_{label}_edges = {edges}")
+            deviation += off
+    print(f"powerup_slow_edges = {deviation}")
     print(f"powerup_edges = {edges_low}")
     print(f"powerup_extra_edges_high = {edges_high}")
     print(f"powerup_t_high_ns = {worst:.4g}")
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("function", "enable", "powerup", "cmslew"):
-        print("usage: measure.py function|enable|powerup|cmslew", file=sys.stderr)
+    benches = ("function", "enable", "powerup", "cmslew")
+    recovery = len(argv) == 3 and argv[1] == "recovery" and argv[2] in RECOVERY_CASES
+    if not recovery and (len(argv) != 2 or argv[1] not in benches):
+        print("usage: measure.py function|enable|powerup|cmslew|recovery low|recovery top", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vddl = float(os.environ["SIGNOFF_VDDL"])
-        if argv[1] == "function":
+        if recovery:
+            recovery_figures(folder, float(os.environ["SIGNOFF_VDD"]), vddl, argv[2])
+        elif argv[1] == "function":
             for name, value in function_run(os.path.join(folder, "function.dat"), vddl).items():
                 print(f"{name} = {value}")
         elif argv[1] == "enable":

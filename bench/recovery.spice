@@ -1,13 +1,19 @@
-homrail recovery: overload and common-mode jumps followed by a 20 mV decision
+homrail recovery: 20 mV decisions after an overload at every common mode, and after common-mode jumps
 
 .include ../spice/homrail.spice
 
-.param vl=0.1 vm={vdd/2} vh={vdd-0.1}
+.param vl=0.1 vh={vdd-0.1}
+.csparam vddc={vdd}
+
+* CASE
+* jump = 1 runs the common-mode jumps from a supply ramp. jump = 0 runs one overload case from its
+* operating point, which is the state after an infinitely long hold, and moves one input at 2 ns.
+.param jump=1 p0=0 p1=0 n0=0 n1=0
 
 * SUPPLIES AND CONTROL
-vvdd vdd 0 pwl(0 0 100n {vdd})
-vvddl vddl 0 pwl(0 0 100n {vddl})
-ven en_s 0 pwl(0 0 100n 0 100.2n {vddl})
+vvdd vdd 0 pwl(0 {jump > 0.5 ? 0 : vdd} 100n {vdd})
+vvddl vddl 0 pwl(0 {jump > 0.5 ? 0 : vddl} 100n {vddl})
+ven en_s 0 pwl(0 {jump > 0.5 ? 0 : vddl} 100n {jump > 0.5 ? 0 : vddl} 100.2n {vddl})
 ren en_s en 50
 vtm tm_s 0 0
 rtm tm_s tm 50
@@ -17,37 +23,26 @@ ib vdd ibias 10u
 rib ibias 0 10meg
 cib ibias 0 1p
 
+* COMMON-MODE JUMPS
+* 100 mV held at 0.1 V until 600 ns, then jumps between 0.1 V and VDD - 0.1 V with 100 mV held,
+* and 20 mV the other way 30 ns after each jump.
+vjp jp 0 pwl(0n {vl-0.05} 600n {vl-0.05} 600.2n {vh-0.05} 630n {vh-0.05} 630.2n {vh+0.01}
++ 670n {vh+0.01} 670.2n {vl+0.05} 820n {vl+0.05} 820.2n {vh+0.05} 850n {vh+0.05} 850.2n {vh-0.01}
++ 890n {vh-0.01} 890.2n {vh-0.05} 1040n {vh-0.05} 1040.2n {vl-0.05} 1070n {vl-0.05}
++ 1070.2n {vl+0.01} 1110n {vl+0.01} 1110.2n {vh+0.05} 1260n {vh+0.05} 1260.2n {vl+0.05}
++ 1290n {vl+0.05} 1290.2n {vl-0.01} 1330n {vl-0.01})
+vjn jn 0 pwl(0n {vl+0.05} 600n {vl+0.05} 600.2n {vh+0.05} 630n {vh+0.05} 630.2n {vh-0.01}
++ 670n {vh-0.01} 670.2n {vl-0.05} 820n {vl-0.05} 820.2n {vh-0.05} 850n {vh-0.05} 850.2n {vh+0.01}
++ 890n {vh+0.01} 890.2n {vh+0.05} 1040n {vh+0.05} 1040.2n {vl+0.05} 1070n {vl+0.05}
++ 1070.2n {vl-0.01} 1110n {vl-0.01} 1110.2n {vh-0.05} 1260n {vh-0.05} 1260.2n {vl-0.05}
++ 1290n {vl-0.05} 1290.2n {vl+0.01} 1330n {vl+0.01})
+
 * INPUTS
-* Eight overloads with one input at a rail, each followed by 20 mV the other way, then 100 mV of
-* underdrive for 60 ns and the same 20 mV step again as the plain reference. The first overload
-* lasts 500 ns so that the enable has settled, the others 200 ns. Then four common-mode jumps
-* between 0.1 V and VDD - 0.1 V with 100 mV held, and 20 mV the other way 30 ns after the jump.
-vsp inp_s 0 pwl(0n 0 600n 0 600.2n {vh+0.02} 640n {vh+0.02} 640.2n {vh-0.1} 700n {vh-0.1} 700.2n {vh+0.02}
-+ 740n {vh+0.02} 740.2n {vh} 940n {vh} 940.2n {vh} 1080n {vh} 1080.2n {vdd} 1280n {vdd}
-+ 1280.2n {vl-0.02} 1320n {vl-0.02} 1320.2n {vl+0.1} 1380n {vl+0.1} 1380.2n {vl-0.02}
-+ 1420n {vl-0.02} 1420.2n {vl} 1620n {vl} 1620.2n {vl} 1760n {vl} 1760.2n 0 1960n 0
-+ 1960.2n {vm+0.02} 2000n {vm+0.02} 2000.2n {vm-0.1} 2060n {vm-0.1} 2060.2n {vm+0.02}
-+ 2100n {vm+0.02} 2100.2n {vm} 2300n {vm} 2300.2n {vm} 2440n {vm} 2440.2n {vdd} 2640n {vdd}
-+ 2640.2n {vm-0.02} 2680n {vm-0.02} 2680.2n {vm+0.1} 2740n {vm+0.1} 2740.2n {vm-0.02}
-+ 2780n {vm-0.02} 2780.2n {vm} 2980n {vm} 2980.2n {vm} 3120n {vm} 3120.2n {vl-0.05}
-+ 3270n {vl-0.05} 3270.2n {vh-0.05} 3300n {vh-0.05} 3300.2n {vh+0.01} 3340n {vh+0.01}
-+ 3340.2n {vl+0.05} 3490n {vl+0.05} 3490.2n {vh+0.05} 3520n {vh+0.05} 3520.2n {vh-0.01}
-+ 3560n {vh-0.01} 3560.2n {vh-0.05} 3710n {vh-0.05} 3710.2n {vl-0.05} 3740n {vl-0.05}
-+ 3740.2n {vl+0.01} 3780n {vl+0.01} 3780.2n {vh+0.05} 3930n {vh+0.05} 3930.2n {vl+0.05}
-+ 3960n {vl+0.05} 3960.2n {vl-0.01} 4000n {vl-0.01})
-vsn inn_s 0 pwl(0n {vh} 600n {vh} 600.2n {vh} 740n {vh} 740.2n 0 940n 0 940.2n {vh+0.02} 980n {vh+0.02}
-+ 980.2n {vh-0.1} 1040n {vh-0.1} 1040.2n {vh+0.02} 1080n {vh+0.02} 1080.2n {vl} 1280n {vl}
-+ 1280.2n {vl} 1420n {vl} 1420.2n {vdd} 1620n {vdd} 1620.2n {vl-0.02} 1660n {vl-0.02}
-+ 1660.2n {vl+0.1} 1720n {vl+0.1} 1720.2n {vl-0.02} 1760n {vl-0.02} 1760.2n {vm} 1960n {vm}
-+ 1960.2n {vm} 2100n {vm} 2100.2n 0 2300n 0 2300.2n {vm+0.02} 2340n {vm+0.02} 2340.2n {vm-0.1}
-+ 2400n {vm-0.1} 2400.2n {vm+0.02} 2440n {vm+0.02} 2440.2n {vm} 2640n {vm} 2640.2n {vm} 2780n {vm}
-+ 2780.2n {vdd} 2980n {vdd} 2980.2n {vm-0.02} 3020n {vm-0.02} 3020.2n {vm+0.1} 3080n {vm+0.1}
-+ 3080.2n {vm-0.02} 3120n {vm-0.02} 3120.2n {vl+0.05} 3270n {vl+0.05} 3270.2n {vh+0.05}
-+ 3300n {vh+0.05} 3300.2n {vh-0.01} 3340n {vh-0.01} 3340.2n {vl-0.05} 3490n {vl-0.05}
-+ 3490.2n {vh-0.05} 3520n {vh-0.05} 3520.2n {vh+0.01} 3560n {vh+0.01} 3560.2n {vh+0.05}
-+ 3710n {vh+0.05} 3710.2n {vl+0.05} 3740n {vl+0.05} 3740.2n {vl-0.01} 3780n {vl-0.01}
-+ 3780.2n {vh-0.05} 3930n {vh-0.05} 3930.2n {vl-0.05} 3960n {vl-0.05} 3960.2n {vl+0.01}
-+ 4000n {vl+0.01})
+* Each pin source is the jump waveform, scaled by jump, in series with the overload case.
+ejp jpx 0 jp 0 {jump}
+ejn jnx 0 jn 0 {jump}
+vcp inp_s jpx pwl(0 {p0} 2n {p0} 2.2n {p1})
+vcn inn_s jnx pwl(0 {n0} 2n {n0} 2.2n {n1})
 rsp inp_s inp 1k
 rsn inn_s inn 1k
 
@@ -55,120 +50,96 @@ rsn inn_s inn 1k
 xcomp vdd vddl 0 inp inn ibias en tm out hr_comparator
 cout out 0 100f
 
+* The level-ups and the bias-valid flag are bistable, so the operating point is steered to EN high.
+.nodeset v(xcomp.en_hv)={vdd}
+.nodeset v(xcomp.ok_hv)={vdd}
+
 .control
+set wr_singlescale
+set wr_vecnames
 save v(inp) v(inn) v(out) v(vddl)
-tran 0.1n 4000n
+
+* COMMON-MODE JUMPS
+tran 0.1n 1330n
 let vin = v(inp) - v(inn)
 meas tran vddl_set find v(vddl) at=300n
 let vhalf = vddl_set / 2
-
-* OVERLOADS AND PLAIN STEPS
-meas tran in_ov_hi_rise when vin=0 rise=1 td=599n
-meas tran out_ov_hi_rise when v(out)=$&vhalf rise=1 td=599n
-meas tran in_pl_hi_rise when vin=0 rise=1 td=699n
-meas tran out_pl_hi_rise when v(out)=$&vhalf rise=1 td=699n
-meas tran in_ov_hi_fall when vin=0 fall=1 td=939n
-meas tran out_ov_hi_fall when v(out)=$&vhalf fall=1 td=939n
-meas tran in_pl_hi_fall when vin=0 fall=1 td=1039n
-meas tran out_pl_hi_fall when v(out)=$&vhalf fall=1 td=1039n
-meas tran in_ov_lo_fall when vin=0 fall=1 td=1279n
-meas tran out_ov_lo_fall when v(out)=$&vhalf fall=1 td=1279n
-meas tran in_pl_lo_fall when vin=0 fall=1 td=1379n
-meas tran out_pl_lo_fall when v(out)=$&vhalf fall=1 td=1379n
-meas tran in_ov_lo_rise when vin=0 rise=1 td=1619n
-meas tran out_ov_lo_rise when v(out)=$&vhalf rise=1 td=1619n
-meas tran in_pl_lo_rise when vin=0 rise=1 td=1719n
-meas tran out_pl_lo_rise when v(out)=$&vhalf rise=1 td=1719n
-meas tran in_ov_mid_rise when vin=0 rise=1 td=1959n
-meas tran out_ov_mid_rise when v(out)=$&vhalf rise=1 td=1959n
-meas tran in_pl_mid_rise when vin=0 rise=1 td=2059n
-meas tran out_pl_mid_rise when v(out)=$&vhalf rise=1 td=2059n
-meas tran in_ov_mid_fall when vin=0 fall=1 td=2299n
-meas tran out_ov_mid_fall when v(out)=$&vhalf fall=1 td=2299n
-meas tran in_pl_mid_fall when vin=0 fall=1 td=2399n
-meas tran out_pl_mid_fall when v(out)=$&vhalf fall=1 td=2399n
-meas tran in_ov_midv_fall when vin=0 fall=1 td=2639n
-meas tran out_ov_midv_fall when v(out)=$&vhalf fall=1 td=2639n
-meas tran in_pl_midv_fall when vin=0 fall=1 td=2739n
-meas tran out_pl_midv_fall when v(out)=$&vhalf fall=1 td=2739n
-meas tran in_ov_midv_rise when vin=0 rise=1 td=2979n
-meas tran out_ov_midv_rise when v(out)=$&vhalf rise=1 td=2979n
-meas tran in_pl_midv_rise when vin=0 rise=1 td=3079n
-meas tran out_pl_midv_rise when v(out)=$&vhalf rise=1 td=3079n
-
-* COMMON-MODE JUMPS
-meas tran in_cm_up_rise when vin=0 rise=1 td=3299n
-meas tran out_cm_up_rise when v(out)=$&vhalf rise=1 td=3299n
-meas tran in_cm_up_fall when vin=0 fall=1 td=3519n
-meas tran out_cm_up_fall when v(out)=$&vhalf fall=1 td=3519n
-meas tran in_cm_down_rise when vin=0 rise=1 td=3739n
-meas tran out_cm_down_rise when v(out)=$&vhalf rise=1 td=3739n
-meas tran in_cm_down_fall when vin=0 fall=1 td=3959n
-meas tran out_cm_down_fall when v(out)=$&vhalf fall=1 td=3959n
-
-* DELAYS
-let ov_hi_rise = (out_ov_hi_rise - in_ov_hi_rise) * 1e9
-let pl_hi_rise = (out_pl_hi_rise - in_pl_hi_rise) * 1e9
-let ov_hi_fall = (out_ov_hi_fall - in_ov_hi_fall) * 1e9
-let pl_hi_fall = (out_pl_hi_fall - in_pl_hi_fall) * 1e9
-let ov_lo_fall = (out_ov_lo_fall - in_ov_lo_fall) * 1e9
-let pl_lo_fall = (out_pl_lo_fall - in_pl_lo_fall) * 1e9
-let ov_lo_rise = (out_ov_lo_rise - in_ov_lo_rise) * 1e9
-let pl_lo_rise = (out_pl_lo_rise - in_pl_lo_rise) * 1e9
-let ov_mid_rise = (out_ov_mid_rise - in_ov_mid_rise) * 1e9
-let pl_mid_rise = (out_pl_mid_rise - in_pl_mid_rise) * 1e9
-let ov_mid_fall = (out_ov_mid_fall - in_ov_mid_fall) * 1e9
-let pl_mid_fall = (out_pl_mid_fall - in_pl_mid_fall) * 1e9
-let ov_midv_fall = (out_ov_midv_fall - in_ov_midv_fall) * 1e9
-let pl_midv_fall = (out_pl_midv_fall - in_pl_midv_fall) * 1e9
-let ov_midv_rise = (out_ov_midv_rise - in_ov_midv_rise) * 1e9
-let pl_midv_rise = (out_pl_midv_rise - in_pl_midv_rise) * 1e9
+meas tran in_cm_up_rise when vin=0 rise=1 td=629n
+meas tran out_cm_up_rise when v(out)=$&vhalf rise=1 td=629n
+meas tran in_cm_up_fall when vin=0 fall=1 td=849n
+meas tran out_cm_up_fall when v(out)=$&vhalf fall=1 td=849n
+meas tran in_cm_down_rise when vin=0 rise=1 td=1069n
+meas tran out_cm_down_rise when v(out)=$&vhalf rise=1 td=1069n
+meas tran in_cm_down_fall when vin=0 fall=1 td=1289n
+meas tran out_cm_down_fall when v(out)=$&vhalf fall=1 td=1289n
 let cm_up_rise = (out_cm_up_rise - in_cm_up_rise) * 1e9
 let cm_up_fall = (out_cm_up_fall - in_cm_up_fall) * 1e9
 let cm_down_rise = (out_cm_down_rise - in_cm_down_rise) * 1e9
 let cm_down_fall = (out_cm_down_fall - in_cm_down_fall) * 1e9
-compose ov values $&ov_hi_rise $&ov_hi_fall $&ov_lo_fall $&ov_lo_rise $&ov_mid_rise $&ov_mid_fall $&ov_midv_fall $&ov_midv_rise
 compose cm values $&cm_up_rise $&cm_up_fall $&cm_down_rise $&cm_down_fall
-let overload_max = vecmax(ov)
 let cm_jump_max = vecmax(cm)
-
-* AGAINST THE PLAIN STEP
-let r_hi_rise = ov_hi_rise / pl_hi_rise
-let r_hi_fall = ov_hi_fall / pl_hi_fall
-let r_lo_fall = ov_lo_fall / pl_lo_fall
-let r_lo_rise = ov_lo_rise / pl_lo_rise
-let r_mid_rise = ov_mid_rise / pl_mid_rise
-let r_mid_fall = ov_mid_fall / pl_mid_fall
-let r_midv_fall = ov_midv_fall / pl_midv_fall
-let r_midv_rise = ov_midv_rise / pl_midv_rise
-compose ratios values $&r_hi_rise $&r_hi_fall $&r_lo_fall $&r_lo_rise $&r_mid_rise $&r_mid_fall $&r_midv_fall $&r_midv_rise
-let overload_ratio = vecmax(ratios)
-
-* FIGURES
-echo "ov_hi_rise_ns = $&ov_hi_rise"
-echo "pl_hi_rise_ns = $&pl_hi_rise"
-echo "ov_hi_fall_ns = $&ov_hi_fall"
-echo "pl_hi_fall_ns = $&pl_hi_fall"
-echo "ov_lo_fall_ns = $&ov_lo_fall"
-echo "pl_lo_fall_ns = $&pl_lo_fall"
-echo "ov_lo_rise_ns = $&ov_lo_rise"
-echo "pl_lo_rise_ns = $&pl_lo_rise"
-echo "ov_mid_rise_ns = $&ov_mid_rise"
-echo "pl_mid_rise_ns = $&pl_mid_rise"
-echo "ov_mid_fall_ns = $&ov_mid_fall"
-echo "pl_mid_fall_ns = $&pl_mid_fall"
-echo "ov_midv_fall_ns = $&ov_midv_fall"
-echo "pl_midv_fall_ns = $&pl_midv_fall"
-echo "ov_midv_rise_ns = $&ov_midv_rise"
-echo "pl_midv_rise_ns = $&pl_midv_rise"
 echo "cm_up_rise_ns = $&cm_up_rise"
 echo "cm_up_fall_ns = $&cm_up_fall"
 echo "cm_down_rise_ns = $&cm_down_rise"
 echo "cm_down_fall_ns = $&cm_down_fall"
-echo "overload_max_ns = $&overload_max"
-echo "overload_ratio = $&overload_ratio"
 echo "cm_jump_max_ns = $&cm_jump_max"
+destroy all
 
+* OVERLOADS AT THE LOW RAIL
+* At each VCM: INP held at 0 V then to VCM + 20 mV, INN held at 0 V then to VCM + 20 mV, and the
+* plain steps of both edges from 100 mV the other way. bench/measure.py reads the files.
+alterparam jump = 0
+let top = vddc - 0.1
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  let vcm = 0.1 + 0.2 * $k
+  let last = 0
+  if vcm > top - 0.01
+    let vcm = top
+    let last = 1
+  end
+  let up = vcm + 0.02
+  let down = vcm - 0.02
+  let under = vcm - 0.1
+  let over = vcm + 0.1
+
+  alterparam p0 = 0
+  alterparam p1 = $&up
+  alterparam n0 = $&vcm
+  alterparam n1 = $&vcm
+  reset
+  tran 20p 25n 0 50p
+  wrdata recovery_lo_rise_{$k}.dat v(inp) v(inn) v(out)
+  destroy all
+
+  alterparam p0 = $&vcm
+  alterparam p1 = $&vcm
+  alterparam n0 = 0
+  alterparam n1 = $&up
+  reset
+  tran 20p 25n 0 50p
+  wrdata recovery_lo_fall_{$k}.dat v(inp) v(inn) v(out)
+  destroy all
+
+  alterparam p0 = $&under
+  alterparam p1 = $&up
+  alterparam n0 = $&vcm
+  alterparam n1 = $&vcm
+  reset
+  tran 20p 25n 0 50p
+  wrdata recovery_pl_rise_{$k}.dat v(inp) v(inn) v(out)
+  destroy all
+
+  alterparam p0 = $&over
+  alterparam p1 = $&down
+  reset
+  tran 20p 25n 0 50p
+  wrdata recovery_pl_fall_{$k}.dat v(inp) v(inn) v(out)
+  destroy all
+
+  if last > 0.5
+    break
+  end
+end
 .endc
 
 .end

@@ -34,7 +34,7 @@ set size(dnt)  {nmos  1      2     1   4}
 set size(dpd)  {pmos  3.5    1     1   2}
 set size(rr)   {pmos  2      2     1   1}
 set size(cr)   {pmos  4      0.5   4   1}
-set size(cat)  {pmos  4      0.5   1   1}
+set size(cat)  {pmos  4      0.5   3   1}
 set size(q1)   {pmos  3.5    1     2   1}
 set size(q2)   {pmos  4      0.5   2   1}
 set size(qc)   {pmos  1      3     1   1}
@@ -262,7 +262,7 @@ foreach pairs $pplanned {
         }
     }
 }
-set kickside 5.0   ;# xckick, w and l
+set kickside 7.0   ;# xckick, w and l
 set plate [expr {$kickside / 2.0 + 0.6}]
 proc clear_of {x drops} {
     foreach px $drops {if {abs($px - $x) < 0.6} {return 0}}

@@ -12,7 +12,7 @@
 xmra vss gp m m sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ VSG about 1.4 V at 10 uA, 0.6 V above the pair's, own well like the pair
 xmrb vss gn m m sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ same as xmra, so gp and gn carry the same load
 xmrs m pbias vdd vdd sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ 10 uA, the pbias unit, lifts m by 1.5 V in about 2 ns
-xmf vdd m tailp vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ several hundred uA once m leads tailp by 1.5 V, about 2 uA at VCM = 0 at ff_hot
+xmf vdd m tailp vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u    $ several hundred uA once m leads tailp by 1.5 V, 8 um for the overloads near 2.3 V at ss_hot
 
 * TWO STACKS
 * Near the top rail m cannot rise above VDD, and the stacks take over: each conducts only with

@@ -226,6 +226,58 @@ def test_powerup_supply_short_fails():
         measure.supply_up_time(times, [0.5 * VDD] * len(times), VDD)
 
 
+def slow_wave(falling, out_at, stop=20e-6):
+    """VDDL up at 1 us; VDD to 1.6 V and slowly up, or up and slowly down to 1.6 V from 3 us."""
+    times = grid(stop, 10e-9)
+    vddl = [VDDL * min(1.0, t / 1e-6) for t in times]
+    if falling:
+        vdd = [VDD * min(1.0, t / 1e-6) if t < 3e-6 else max(1.6, VDD - (t - 3e-6) * 0.1e6)
+               for t in times]
+    else:
+        vdd = [1.6 * min(1.0, t / 1e-6) if t < 1e-6 else min(VDD, 1.6 + (t - 1e-6) * 0.2e6)
+               for t in times]
+    out = [v if out_at(t) else 0.0 for t, v in zip(times, vddl)]
+    return times, vdd, vddl, out
+
+
+def write_slow(path, falling, out_at):
+    times, vdd, vddl, out = slow_wave(falling, out_at)
+    write(path, ["time", "v(vdd)", "v(vddl)", "v(out)"], zip(times, vdd, vddl, out))
+
+
+def test_slow_ramp_one_edge_each_way(tmp_path):
+    write_slow(tmp_path / "r.dat", False, lambda t: t > 6e-6)
+    assert measure.slow_ramp_edges(str(tmp_path / "r.dat"), VDD, VDDL, False) == (1, 0)
+    write_slow(tmp_path / "f.dat", True, lambda t: 1.5e-6 < t < 12e-6)
+    assert measure.slow_ramp_edges(str(tmp_path / "f.dat"), VDD, VDDL, True) == (2, 0)
+
+
+def test_slow_ramp_chatter_counts(tmp_path):
+    # three extra edges on the fall: OUT drops at 12 us, returns for 100 ns at 12.3 us and 12.6 us
+    write_slow(tmp_path / "f.dat", True,
+               lambda t: 1.5e-6 < t < 12e-6 or 12.3e-6 < t < 12.4e-6 or 12.6e-6 < t < 12.7e-6)
+    assert measure.slow_ramp_edges(str(tmp_path / "f.dat"), VDD, VDDL, True) == (6, 4)
+
+
+def test_slow_ramp_flag_never_clears(tmp_path):
+    write_slow(tmp_path / "f.dat", True, lambda t: t > 1.5e-6)
+    assert measure.slow_ramp_edges(str(tmp_path / "f.dat"), VDD, VDDL, True) == (1, 1)
+
+
+def test_slow_ramp_out_low_before_the_fall(tmp_path):
+    # OUT rises only after VDD starts to fall and then drops: two edges, but the start is wrong
+    write_slow(tmp_path / "f.dat", True, lambda t: 4e-6 < t < 12e-6)
+    assert measure.slow_ramp_edges(str(tmp_path / "f.dat"), VDD, VDDL, True) == (2, 1)
+
+
+def test_slow_ramp_cut_short_fails(tmp_path):
+    times, vdd, vddl, out = slow_wave(True, lambda t: False)
+    rows = [row for row in zip(times, vdd, vddl, out) if row[0] <= 8e-6]
+    write(tmp_path / "f.dat", ["time", "v(vdd)", "v(vddl)", "v(out)"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.slow_ramp_edges(str(tmp_path / "f.dat"), VDD, VDDL, True)
+
+
 def test_powerup_main_sums_orders(tmp_path, monkeypatch, capsys):
     for ramp in ("1e-6", "1e-4"):
         for order in ("0", "1", "2"):
@@ -242,12 +294,18 @@ def test_powerup_main_sums_orders(tmp_path, monkeypatch, capsys):
                 times, vdd, vddl, out = powerup_wave(int(order), at, float(ramp))
                 write(tmp_path / f"powerup_{order}_{ramp}_{mv}.dat", ["time", "v(vdd)", "v(vddl)", "v(out)"],
                       zip(times, vdd, vddl, out))
+    write_slow(tmp_path / "powerup_slow_1_2e-5.dat", False, lambda t: t > 6e-6)
+    write_slow(tmp_path / "powerup_slow_1_4e-5.dat", False, lambda t: t > 6e-6 and not 7e-6 < t < 7.1e-6)
+    write_slow(tmp_path / "powerup_slow_-1_2e-5.dat", True, lambda t: 1.5e-6 < t < 12e-6)
+    write_slow(tmp_path / "powerup_slow_-1_4e-5.dat", True, lambda t: 1.5e-6 < t < 12e-6)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_VDDL", str(VDDL))
     assert measure.main(["measure.py", "powerup"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert printed["powerup_edges"] == "2"
+    assert printed["slow_rise_40us_edges"] == "3"
+    assert printed["powerup_slow_edges"] == "2"
     assert printed["edges_vdd_first_100us"] == "2"
     assert float(printed["powerup_t_high_ns"]) == pytest.approx(700, abs=5)
     assert float(printed["t_high_vddl_first_1us_ns"]) == pytest.approx(700, abs=5)
@@ -394,3 +452,98 @@ def test_function_missing_column(tmp_path):
 def test_function_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.function_run(str(tmp_path / "none.dat"), VDDL)
+
+
+# RECOVERY
+def step_wave(t_in, t_out, rising, extra=None):
+    """vid from -100 mV to +20 mV (or the reverse) crossing at t_in; OUT switching at t_out."""
+    times = grid(25e-9, 20e-12)
+    sign = 1 if rising else -1
+    vid = [sign * (0.02 if t >= t_in else -0.1) for t in times]
+    out = []
+    for t in times:
+        high = (t >= t_out) == rising
+        if extra and extra[0] <= t < extra[1]:
+            high = not high
+        out.append(VDDL if high else 0.0)
+    return times, vid, out
+
+
+def test_recovery_vcms():
+    assert measure.recovery_vcms(3.0) == pytest.approx([0.1 + 0.2 * k for k in range(15)])
+    levels = measure.recovery_vcms(3.3)
+    assert len(levels) == 17
+    assert levels[-2:] == pytest.approx([3.1, 3.2])
+    assert measure.recovery_vcms(3.6)[-1] == pytest.approx(3.5)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_vcms(0.1)
+
+
+def test_decision_delay_both_edges():
+    times, vid, out = step_wave(3e-9, 9.5e-9, True)
+    assert measure.decision_delay(times, vid, out, VDDL, 2e-9, True) == pytest.approx(6.5e-9, abs=0.05e-9)
+    times, vid, out = step_wave(3e-9, 6e-9, False)
+    assert measure.decision_delay(times, vid, out, VDDL, 2e-9, False) == pytest.approx(3e-9, abs=0.05e-9)
+
+
+def test_decision_delay_swapped_edge_fails():
+    times, vid, out = step_wave(3e-9, 9.5e-9, True)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_delay(times, vid, out, VDDL, 2e-9, False)
+
+
+def test_decision_delay_counts_to_last_edge():
+    # OUT rises at 7 ns, drops back between 8 and 11 ns, so it settles at 11 ns
+    times, vid, out = step_wave(3e-9, 7e-9, True, extra=(8e-9, 11e-9))
+    assert measure.decision_delay(times, vid, out, VDDL, 2e-9, True) == pytest.approx(8e-9, abs=0.05e-9)
+
+
+def test_decision_delay_never_switches():
+    times, vid, out = step_wave(3e-9, 30e-9, True)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_delay(times, vid, out, VDDL, 2e-9, True)
+
+
+def write_recovery(folder, deck, vdd, delays):
+    """One file a case; delays maps (name, k) to the delay, 5 ns where not given."""
+    names = ["pl_rise", "pl_fall"] + [name for name, _, _ in measure.RECOVERY_CASES[deck]]
+    for k, vcm in enumerate(measure.recovery_vcms(vdd)):
+        for name in names:
+            rising = name.endswith("rise")
+            times, vid, out = step_wave(3e-9, 3e-9 + delays.get((name, k), 5e-9), rising)
+            inp = [vcm + v / 2 for v in vid]
+            inn = [vcm - v / 2 for v in vid]
+            write(folder / f"recovery_{name}_{k}.dat", ["time", "v(inp)", "v(inn)", "v(out)"],
+                  zip(times, inp, inn, out))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_recovery_main_worst_and_ratio(tmp_path, monkeypatch, capsys, order):
+    cases = [(("lo_rise", 14), 9e-9), (("lo_fall", 3), 12e-9)]
+    if order:
+        cases = [(("lo_rise", 14), 12e-9), (("lo_fall", 3), 9e-9)]
+    delays = dict(cases)
+    delays[("pl_fall", 3)] = 6e-9
+    write_recovery(tmp_path, "low", 3.0, delays)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
+    monkeypatch.setenv("SIGNOFF_VDDL", str(VDDL))
+    assert measure.main(["measure.py", "recovery", "low"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["overload_max_ns"]) == pytest.approx(12, abs=0.05)
+    assert float(printed["lo_rise_2p9_ns"]) == pytest.approx(12 if order else 9, abs=0.05)
+    # 12 ns against 5 ns at 2.9 V, or 12 ns against the 6 ns plain fall at 0.7 V
+    assert float(printed["overload_ratio"]) == pytest.approx(2.4 if order else 2.0, abs=0.01)
+
+
+def test_recovery_main_missing_case_fails(tmp_path, monkeypatch):
+    write_recovery(tmp_path, "top", 3.0, {})
+    os.remove(tmp_path / "recovery_hi_rise_14.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
+    monkeypatch.setenv("SIGNOFF_VDDL", str(VDDL))
+    assert measure.main(["measure.py", "recovery", "top"]) == 1
+
+
+def test_recovery_main_unknown_deck():
+    assert measure.main(["measure.py", "recovery", "middle"]) == 2
