@@ -497,3 +497,98 @@ Crossings record without the enable figures
    The first ``make crossings`` marked every enable run as failed, because the record read
    figures only from the deck's log and the enable bench prints its figure from its post
    script. The record now reads the post script's log too, with a test for each case.
+
+Overload, bias-valid flag and supply in every input state
+---------------------------------------------------------
+
+Recovery bench that started from a state that had not settled
+   The recovery bench held each overload for 200 ns. With INP at 0 V and INN at 2.3 V, rn (the
+   n tail mirror gate) kept falling for microseconds on leakage, 0.521 V after 200 ns and
+   0.495 V after 2 us at ss_hot, so the figure depended on the hold. Both recovery benches now
+   start every case from its operating point, which is the state after an infinitely long hold,
+   and sweep VCM from 0.1 V to VDD - 0.1 V in 0.2 V steps. The operating point matched a 2 us
+   hold: rn at 0.4948 V against 0.495 V, and 10.67 ns against 10.69 ns at ss_hot with
+   INN = 2.3 V (scratch runs, extracted core). The level-ups and the flag are bistable, so the
+   deck steers the operating point with ``.nodeset`` to EN high, and the measure fails a case
+   whose OUT is already on the decided side before the step.
+
+   The same sweep on the circuit before this change read 10.67 ns at ss_hot with INP held at
+   0 V and VCM = 2.3 V, and 10.47 to 10.67 ns from 2.1 to 2.7 V. Held at VDD, and with INN held
+   at 0 V, no case passed 7.5 ns. At tt the worst was 8.38 ns (VCM = 2.7 V) and at ss_cold
+   8.62 ns (VCM = 2.1 V). A separate deck with other source impedances had read 10.06 ns at tt
+   with VCM = 3.2 V and 10.52 ns at ss_cold with VCM = 2.3 V; with the benches' 1 kOhm drive
+   the same cases read 7.66 and 8.58 ns, so those two were not chased.
+
+Slow restart of the n tail after an overload near 2.3 V (ss_hot)
+   Probing the worst case showed three delays in a row. tailp needs about 3.3 ns to reach
+   2.0 V on the follower and stacks of hr_tailslew and 2.7 ns more to climb to 2.5 V on the
+   60 uA tail, since an nMOS follower cannot lift it past VDD less a threshold. The monitor
+   conducts only from there, because tailp's climb has lifted vmon from 1.67 to 1.93 V
+   through the monitor's gates. rn, kicked from 0.54 to 0.81 V, sags back before the loop
+   answers at about 10 ns. The tries, each the sweep of the overload with INP at 0 V at
+   ss_hot on the extracted core (scratch runs, VCM = 2.3 V unless noted):
+
+   ===  ============================================================  ===================
+   Try  Change                                                        Worst overload
+   ===  ============================================================  ===================
+   1    a constant current into rn from pbias so In has a floor, as   9.88 ns (0.2 uA),
+        an ideal 40, 80 and 150 nA and drawn at 0.5/14 and 0.5/7 um   9.99 ns (0.1 uA);
+                                                                      gm spread 1.17 to
+                                                                      1.21 at every corner
+   2    kick capacitor 74 fF instead of 37 fF, no floor               10.20 ns
+   3    kick 110 and 147 fF with an 80 nA floor                       10.19 and 10.90 ns,
+                                                                      against 9.92 ns at
+                                                                      74 fF
+   4    try 2 with the follower xmf 8 um instead of 4 um              10.14 ns
+   5    vmon held by an ideal 20 pF, to size the monitor catch        0.25 ns less
+   6    try 4 with the monitor catch xmcat in three 4 um fingers      9.89 ns, 9.91 ns at
+        instead of one                                                VCM = 2.1 V
+   7    the tail lift's replica at 2.5 uA (0.5/2 um replicas) and     10.74 and 10.30 ns
+        5 uA (0.5/1 um replicas) instead of 10 uA, with the floor
+   ===  ============================================================  ===================
+
+   Try 1 is what rn needed, but any current that holds rn near conduction also runs the n
+   pair in the range where the p pair works alone, and the gm spread rose past 1.15 even at
+   25 nA (1.152 at ss_hot, gm bench, extracted core). A catch that acts only below
+   conduction would have the same cost wherever it helps. The design is try 6: the 74 fF
+   kick, an 8 um follower and a three-finger monitor catch, with the gm spread unchanged
+   (1.142 at ss_hot). rn still restarts from wherever leakage has left it, and the margin is
+   about 0.1 ns. The replica stays at 10 uA (try 7).
+
+Bias-valid flag that chattered on slow supply ramps (ss_cold)
+   With EN high and +20 mV held, VDD falling through 2.70 V over 40 us gave 31 OUT edges, and
+   slow rises gave 3. When the flag fell, xmvoff pulled vo low, the edge coupled through the
+   bottom cascodes into ncas, ncas dipped from 1.60 to 1.44 V and the flag set again. The
+   flag now reads its own copy of the ncas generator at a quarter of its size, which no
+   cascode loads, and a second path latches it once set. That path has its own headroom
+   sense, whose pMOS has 32 times the W/L at half the current, so the flag clears only some
+   0.4 V of VDD below where it set, or with EN low. The tries (powerup bench cases at
+   ss_cold, scratch runs unless noted):
+
+   ===  =============================================================  ====================
+   Try  Flag                                                           Result
+   ===  =============================================================  ====================
+   1    copy of ncas, second sink on the headroom sense switched off   the copy was not
+        once the flag set                                              cleared with EN low
+                                                                       and set the flag
+                                                                       before ncas rose
+                                                                       (recovery bench,
+                                                                       ss_hot); the two
+                                                                       sinks differ by
+                                                                       only about 25 mV,
+                                                                       since the sense runs
+                                                                       near weak inversion
+   2    copy cleared with EN low, a sink at half its source, latch     slow rise: set at
+                                                                       VDD = 1.7 V and
+                                                                       cleared again, 3
+                                                                       edges; slow fall: 1
+                                                                       edge, but only at
+                                                                       VDD = 1.6 V
+   3    copy without that sink, latch with its own headroom sense      one edge each way,
+                                                                       set at 2.80 V and
+                                                                       cleared at 2.37 V
+   ===  =============================================================  ====================
+
+   The sink of try 2 kept the copy low while VDD was still low, so the headroom sense passed
+   before the copy had come up, and once the copy rose the headroom was gone. Try 3 is the
+   design.

@@ -121,6 +121,15 @@ ngspice control language
   values before its transient.
 - ``save`` limits the vectors of operating points too: ``v(vdd)`` after ``op`` is not
   there unless saved.
+- In a file name, ``recovery_lo_rise_$k.dat`` is read as the variable ``k.dat``, so every case
+  of a loop wrote the one file ``recovery_lo_rise_``. Braces end the name
+  (``recovery_lo_rise_{$k}.dat``).
+- A B source ``v = {jump} * v(jp) + {1 - jump} * v(cp)`` with jump = 1 gave v(jp) plus
+  1 V. The cause was not found. The recovery bench scales its jump waveform with an E source
+  whose gain is the parameter and puts the case's source in series.
+- An operating point of the whole macro with EN high may find either state of the level-ups
+  and of the bias-valid flag. The recovery benches set ``.nodeset`` on ``xcomp.en_hv`` and
+  ``xcomp.ok_hv``, and the measure fails a case whose OUT is already on the decided side.
 
 OpenROAD flow
 -------------

@@ -20,7 +20,7 @@ xmrs2 vr nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * The monitor gates couple tailp's jump of up to 2.5 V into vmon, which its diode cannot pull back,
 * so xmcat sinks from vmon once it rises past a copy of its own level.
 xmrr vrep vrep vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ copy of xmrd, sees no monitor gate
-xmcr vcl vcl vrep vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=2.72p ad=2.72p ps=13.64u pd=13.64u  $ level shift, xmcat idles at a quarter of its density, four 4 um fingers like xmcat
+xmcr vcl vcl vrep vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=2.72p ad=2.72p ps=13.64u pd=13.64u  $ level shift, xmcat idles at a quarter of its density, in 4 um fingers like xmcat
 xmcrs1 vcl nbias vcr vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ two unit sinks in series, 5 uA
 xmcrs2 vcr nbias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ second of the two series units that give 5 uA
 xmcat vss vcl vmon vdd sg13_hv_pmos w=12u l=0.5u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ three 4 um fingers, 9.9 ns after the worst overload at ss_hot against 10.1 ns with one
