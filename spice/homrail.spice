@@ -19,7 +19,7 @@ xcore gp gn ndp ndm pdp pdm tailn tailp loop loop nbias pbias en_hv enb_hv vdd v
 xslew gp gn tailp pbias vdd vss hr_tailslew
 
 * BIAS VALID
-xvalid nbias pbias en_hv enb_hv ok_hv okb_hv vdd vss hr_valid
+xvalid ncas nbias pbias en_hv enb_hv ok_hv okb_hv vdd vss hr_valid
 
 * GAIN AND OUTPUT
 * The fold's output and the output path wait for the bias-valid flag rather than EN.
