@@ -558,18 +558,18 @@ Slow restart of the n tail after an overload near 2.3 V (ss_hot)
 Bias-valid flag that chattered on slow supply ramps (ss_cold)
    With EN high and +20 mV held, VDD falling through 2.70 V over 40 us gave 31 OUT edges, and
    slow rises gave 3. When the flag fell, xmvoff pulled vo low, the edge coupled through the
-   bottom cascodes into ncas, ncas dipped from 1.60 to 1.44 V and the flag set again. The
-   flag now reads its own copy of the ncas generator at a quarter of its size, which no
-   cascode loads, and a second path latches it once set. That path has its own headroom
-   sense, whose pMOS has 32 times the W/L at half the current, so the flag clears only some
-   0.4 V of VDD below where it set, or with EN low. The tries (powerup bench cases at
-   ss_cold, scratch runs unless noted):
+   bottom cascodes into ncas, ncas dipped from 1.60 to 1.44 V and the flag set again. The flag
+   now reads a copy of the ncas generator at a quarter of its size, which no cascode loads, for
+   both its headroom senses, and ncas itself only for its level. Once set it holds itself
+   through a second path whose headroom sense m2 has 32 times the W/L at half the current, so
+   the flag clears 0.5 V of VDD or more below where it set, or with EN low. The tries
+   (powerup bench cases, scratch runs unless noted):
 
    ===  =============================================================  ====================
    Try  Flag                                                           Result
    ===  =============================================================  ====================
-   1    copy of ncas, second sink on the headroom sense switched off   the copy was not
-        once the flag set                                              cleared with EN low
+   1    set and held on the copy, a second sink on the headroom        the copy was not
+        sense switched off once the flag set                           cleared with EN low
                                                                        and set the flag
                                                                        before ncas rose
                                                                        (recovery bench,
@@ -578,17 +578,43 @@ Bias-valid flag that chattered on slow supply ramps (ss_cold)
                                                                        only about 25 mV,
                                                                        since the sense runs
                                                                        near weak inversion
-   2    copy cleared with EN low, a sink at half its source, latch     slow rise: set at
-                                                                       VDD = 1.7 V and
-                                                                       cleared again, 3
-                                                                       edges; slow fall: 1
-                                                                       edge, but only at
-                                                                       VDD = 1.6 V
-   3    copy without that sink, latch with its own headroom sense      one edge each way,
-                                                                       set at 2.80 V and
-                                                                       cleared at 2.37 V
+   2    copy cleared with EN low and given a sink at half its source,  ss_cold, slow rise:
+        latch on the copy                                              set at VDD = 1.7 V
+                                                                       and cleared again, 3
+                                                                       edges
+   3    copy without that sink, latch with its own headroom sense      ss_cold: one edge
+                                                                       each way, set at
+                                                                       2.80 V and cleared
+                                                                       at 2.37 V; tt and
+                                                                       ss_hot (powerup
+                                                                       bench): 2 and 6
+                                                                       edges with -20 mV
+                                                                       in 1 us ramps, 4 and
+                                                                       12 on slow ramps
+   4    set on ncas as before, held on the copy                        tt: 1 us ramps
+                                                                       clean, slow fall one
+                                                                       edge at 1.97 V, slow
+                                                                       rise a 36 ns pulse
+                                                                       at VDD = 1.65 V
+   5    try 4 with m2 in both paths                                    tt: every case one
+                                                                       edge or none;
+                                                                       ss_hot (powerup
+                                                                       bench): a 150 ns
+                                                                       pulse at 1.65 V on
+                                                                       each slow rise
+   6    try 5 with the set path's headroom sense on the copy too       tt and ss_hot: one
+                                                                       edge each way, set
+                                                                       at 2.49 and 2.44 V,
+                                                                       cleared at 1.97 and
+                                                                       1.82 V
    ===  =============================================================  ====================
 
    The sink of try 2 kept the copy low while VDD was still low, so the headroom sense passed
-   before the copy had come up, and once the copy rose the headroom was gone. Try 3 is the
-   design.
+   before the copy had come up. Why try 3 pulsed in fast ramps was not probed, and setting on
+   ncas as before cured it. Try 4 showed the old flag's own
+   pulse on a slow rise, where ncas passes half of its value while its 5 uA sink still starves
+   it. At ss_hot ncas stayed low until nbias came up, so the headroom sense on ncas passed at
+   1.65 V, and m2 on the copy passed there too. Try 6 is the design: the flag sets when ncas is
+   above half and VDD clears the copy by a pMOS threshold, and holds while VDD clears the copy
+   by the smaller margin of m2. It draws 3.1 uA against 1.25 uA before (the copy, the sinks of
+   both senses).
