@@ -130,6 +130,9 @@ ngspice control language
 - An operating point of the whole macro with EN high may find either state of the level-ups
   and of the bias-valid flag. The recovery benches set ``.nodeset`` on ``xcomp.en_hv`` and
   ``xcomp.ok_hv``, and the measure fails a case whose OUT is already on the decided side.
+  At ff_cold two of those operating points failed gmin stepping, source stepping and the
+  transient fallback, and more gmin and source steps only moved the failure to another case.
+  ``.options rshunt=1e12`` made every case converge.
 
 OpenROAD flow
 -------------
