@@ -33,11 +33,11 @@ xcomp vdd vddl 0 inp inn ibias en tm out hr_comparator
 cout out 0 100f
 
 * The level-ups and the bias-valid flag are bistable, so the operating point is steered to EN high.
-* A 1 TOhm shunt on every node lets the operating points converge at ff_cold, where two cases
-* failed every stepping method without it. It draws picoamperes.
+* A 100 GOhm shunt on every node lets the operating points converge at ff_cold, where cases
+* failed every stepping method with none or with 1 TOhm. It draws tens of picoamperes.
 .nodeset v(xcomp.en_hv)={vdd}
 .nodeset v(xcomp.ok_hv)={vdd}
-.options rshunt=1e12
+.options rshunt=1e11
 
 .control
 set wr_singlescale

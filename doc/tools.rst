@@ -132,7 +132,8 @@ ngspice control language
   ``xcomp.ok_hv``, and the measure fails a case whose OUT is already on the decided side.
   At ff_cold two of those operating points failed gmin stepping, source stepping and the
   transient fallback, and more gmin and source steps only moved the failure to another case.
-  ``.options rshunt=1e12`` made every case converge.
+  ``.options rshunt=1e12`` made those converge, but another case of the high-rail deck then
+  failed the same way at ff_cold, and ``rshunt=1e11`` converged it without any stepping.
 
 OpenROAD flow
 -------------
