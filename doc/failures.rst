@@ -618,3 +618,21 @@ Bias-valid flag that chattered on slow supply ramps (ss_cold)
    above half and VDD clears the copy by a pMOS threshold, and holds while VDD clears the copy
    by the smaller margin of m2. It draws 3.1 uA against 1.25 uA before (the copy, the sinks of
    both senses).
+
+Supply current with an input at a rail
+   The supply bench now adds twelve overload states, each input at either rail with the other
+   at 0.1 V, VDD/2 and VDD - 0.1 V. At tt the worst is INP at 0 V with INN at VDD - 0.1 V,
+   402.5 uA against 351.1 uA for the worst +-20 mV state (supply bench, extracted core,
+   commit eb26cfd). An operating point of that state gives the same 402.5 uA, so 1.2 us
+   settles it, and shows 61.7 uA through the vo clamp xmcln from VDD, against 7.2 uA with
+   -20 mV. The clamp belongs to the fold, whose rework limits that current. The tail lift's
+   replica stays at 10 uA, because 2.5 and 5 uA cost 0.75 and 0.3 ns of overload recovery at
+   ss_hot (table above). The flag now draws 3.1 uA against 1.25 uA, and the wider monitor
+   catch idles at more current, so the +-20 mV states rose from 348.8 to 351.1 uA.
+
+Timestep stop in the powerup bench at ff_cold
+   With the latched flag, the VDD-first 100 us case with -20 mV stopped at 28.4 us with
+   "timestep too small" on node ibias at ff_cold, near VDD = 1.0 V, and voided every powerup
+   row there. The same case ran past 40 us with ``.options rshunt=1e11``, and without it
+   stopped at the same time again (scratch runs). The bench now carries the shunt, which
+   draws tens of picoamperes a node. The runs at the other four corners were made before.
