@@ -634,5 +634,6 @@ Timestep stop in the powerup bench at ff_cold
    With the latched flag, the VDD-first 100 us case with -20 mV stopped at 28.4 us with
    "timestep too small" on node ibias at ff_cold, near VDD = 1.0 V, and voided every powerup
    row there. The same case ran past 40 us with ``.options rshunt=1e11``, and without it
-   stopped at the same time again (scratch runs). The bench now carries the shunt, which
-   draws tens of picoamperes a node. The runs at the other four corners were made before.
+   stopped at the same time again (scratch runs). With the shunt in the bench, the slow rise
+   over 40 us stopped the same way at 9.9 us instead, with VDD near 2.4 V, where the flag sets
+   (powerup bench, ff_cold). The shunt was taken out again, and the stop is not solved.
