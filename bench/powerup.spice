@@ -42,10 +42,6 @@ rsn sn inn 1k
 xcomp vdd vddl 0 inp inn ibias en tm out hr_comparator
 cout out 0 100f
 
-* The VDD-first 100 us case stopped with "timestep too small" on ibias at ff_cold near
-* VDD = 1.0 V. A 100 GOhm shunt on every node lets it run and draws tens of picoamperes.
-.options rshunt=1e11
-
 .csparam vddc={vdd}
 
 .control
