@@ -520,3 +520,143 @@ gm spread off the lock's corners traced to the mirror catch
    least gm did not move. The catch raises the greatest gm, between VCM = 0.5 and 1.5 V,
    by lifting In's floor. No fix was tried, because the catch serves the common-mode jump
    recovery and lies wholly inside the drawn hr_gmeq. The crossings notes give the figures.
+
+Overload, bias-valid flag and supply in every input state
+---------------------------------------------------------
+
+Recovery bench that started from a state that had not settled
+   The recovery bench held each overload for 200 ns. With INP at 0 V and INN at 2.3 V, rn (the
+   n tail mirror gate) kept falling for microseconds on leakage, 0.521 V after 200 ns and
+   0.495 V after 2 us at ss_hot, so the figure depended on the hold. Both recovery benches now
+   start every case from its operating point, which is the state after an infinitely long hold,
+   and sweep VCM from 0.1 V to VDD - 0.1 V in 0.2 V steps. The operating point matched a 2 us
+   hold: rn at 0.4948 V against 0.495 V, and 10.67 ns against 10.69 ns at ss_hot with
+   INN = 2.3 V (scratch runs, extracted core). The level-ups and the flag are bistable, so the
+   deck steers the operating point with ``.nodeset`` to EN high, and the measure fails a case
+   whose OUT is already on the decided side before the step.
+
+   The same sweep on the circuit before this change read 10.67 ns at ss_hot with INP held at
+   0 V and VCM = 2.3 V, and 10.47 to 10.67 ns from 2.1 to 2.7 V. Held at VDD, and with INN held
+   at 0 V, no case passed 7.5 ns. At tt the worst was 8.38 ns (VCM = 2.7 V) and at ss_cold
+   8.62 ns (VCM = 2.1 V). A separate deck with other source impedances had read 10.06 ns at tt
+   with VCM = 3.2 V and 10.52 ns at ss_cold with VCM = 2.3 V; with the benches' 1 kOhm drive
+   the same cases read 7.66 and 8.58 ns, so those two were not chased.
+
+Slow restart of the n tail after an overload near 2.3 V (ss_hot)
+   Probing the worst case showed three delays in a row. tailp needs about 3.3 ns to reach
+   2.0 V on the follower and stacks of hr_tailslew and 2.7 ns more to climb to 2.5 V on the
+   60 uA tail, since an nMOS follower cannot lift it past VDD less a threshold. The monitor
+   conducts only from there, because tailp's climb has lifted vmon from 1.67 to 1.93 V
+   through the monitor's gates. rn, kicked from 0.54 to 0.81 V, sags back before the loop
+   answers at about 10 ns. The tries, each the sweep of the overload with INP at 0 V at
+   ss_hot on the extracted core (scratch runs, VCM = 2.3 V unless noted):
+
+   ===  ============================================================  ===================
+   Try  Change                                                        Worst overload
+   ===  ============================================================  ===================
+   1    a constant current into rn from pbias so In has a floor, as   9.88 ns (0.2 uA),
+        an ideal 40, 80 and 150 nA and drawn at 0.5/14 and 0.5/7 um   9.99 ns (0.1 uA);
+                                                                      gm spread 1.17 to
+                                                                      1.21 at every corner
+   2    kick capacitor 74 fF instead of 37 fF, no floor               10.20 ns
+   3    kick 110 and 147 fF with an 80 nA floor                       10.19 and 10.90 ns,
+                                                                      against 9.92 ns at
+                                                                      74 fF
+   4    try 2 with the follower xmf 8 um instead of 4 um              10.14 ns
+   5    vmon held by an ideal 20 pF, to size the monitor catch        0.25 ns less
+   6    try 4 with the monitor catch xmcat in three 4 um fingers      9.89 ns, 9.91 ns at
+        instead of one                                                VCM = 2.1 V
+   7    the tail lift's replica at 2.5 uA (0.5/2 um replicas) and     10.74 and 10.30 ns
+        5 uA (0.5/1 um replicas) instead of 10 uA, with the floor
+   ===  ============================================================  ===================
+
+   Try 1 is what rn needed, but any current that holds rn near conduction also runs the n
+   pair in the range where the p pair works alone, and the gm spread rose past 1.15 even at
+   25 nA (1.152 at ss_hot, gm bench, extracted core). A catch that acts only below
+   conduction would have the same cost wherever it helps. The design is try 6: the 74 fF
+   kick, an 8 um follower and a three-finger monitor catch, with the gm spread unchanged
+   (1.142 at ss_hot). rn still restarts from wherever leakage has left it, and the margin is
+   about 0.1 ns. The replica stays at 10 uA (try 7).
+
+Bias-valid flag that chattered on slow supply ramps (ss_cold)
+   With EN high and +20 mV held, VDD falling through 2.70 V over 40 us gave 31 OUT edges, and
+   slow rises gave 3. When the flag fell, xmvoff pulled vo low, the edge coupled through the
+   bottom cascodes into ncas, ncas dipped from 1.60 to 1.44 V and the flag set again. The flag
+   now reads a copy of the ncas generator at a quarter of its size, which no cascode loads, for
+   both its headroom senses, and ncas itself only for its level. Once set it holds itself
+   through a second path whose headroom sense m2 has 32 times the W/L at half the current, so
+   the flag clears 0.5 V of VDD or more below where it set, or with EN low. The tries
+   (powerup bench cases, scratch runs unless noted):
+
+   ===  =============================================================  ====================
+   Try  Flag                                                           Result
+   ===  =============================================================  ====================
+   1    set and held on the copy, a second sink on the headroom        the copy was not
+        sense switched off once the flag set                           cleared with EN low
+                                                                       and set the flag
+                                                                       before ncas rose
+                                                                       (recovery bench,
+                                                                       ss_hot); the two
+                                                                       sinks differ by
+                                                                       only about 25 mV,
+                                                                       since the sense runs
+                                                                       near weak inversion
+   2    copy cleared with EN low and given a sink at half its source,  ss_cold, slow rise:
+        latch on the copy                                              set at VDD = 1.7 V
+                                                                       and cleared again, 3
+                                                                       edges
+   3    copy without that sink, latch with its own headroom sense      ss_cold: one edge
+                                                                       each way, set at
+                                                                       2.80 V and cleared
+                                                                       at 2.37 V; tt and
+                                                                       ss_hot (powerup
+                                                                       bench): 2 and 6
+                                                                       edges with -20 mV
+                                                                       in 1 us ramps, 4 and
+                                                                       12 on slow ramps
+   4    set on ncas as before, held on the copy                        tt: 1 us ramps
+                                                                       clean, slow fall one
+                                                                       edge at 1.97 V, slow
+                                                                       rise a 36 ns pulse
+                                                                       at VDD = 1.65 V
+   5    try 4 with m2 in both paths                                    tt: every case one
+                                                                       edge or none;
+                                                                       ss_hot (powerup
+                                                                       bench): a 150 ns
+                                                                       pulse at 1.65 V on
+                                                                       each slow rise
+   6    try 5 with the set path's headroom sense on the copy too       tt and ss_hot: one
+                                                                       edge each way, set
+                                                                       at 2.49 and 2.44 V,
+                                                                       cleared at 1.97 and
+                                                                       1.82 V
+   ===  =============================================================  ====================
+
+   The sink of try 2 kept the copy low while VDD was still low, so the headroom sense passed
+   before the copy had come up. Why try 3 pulsed in fast ramps was not probed, and setting on
+   ncas as before cured it. Try 4 showed the old flag's own
+   pulse on a slow rise, where ncas passes half of its value while its 5 uA sink still starves
+   it. At ss_hot ncas stayed low until nbias came up, so the headroom sense on ncas passed at
+   1.65 V, and m2 on the copy passed there too. Try 6 is the design: the flag sets when ncas is
+   above half and VDD clears the copy by a pMOS threshold, and holds while VDD clears the copy
+   by the smaller margin of m2. It draws 3.1 uA against 1.25 uA before (the copy, the sinks of
+   both senses).
+
+Supply current with an input at a rail
+   The supply bench now adds twelve overload states, each input at either rail with the other
+   at 0.1 V, VDD/2 and VDD - 0.1 V. At tt the worst is INP at 0 V with INN at VDD - 0.1 V,
+   402.5 uA against 351.1 uA for the worst +-20 mV state (supply bench, extracted core,
+   commit eb26cfd). An operating point of that state gives the same 402.5 uA, so 1.2 us
+   settles it, and shows 61.7 uA through the vo clamp xmcln from VDD, against 7.2 uA with
+   -20 mV. The clamp belongs to the fold, whose rework limits that current. The tail lift's
+   replica stays at 10 uA, because 2.5 and 5 uA cost 0.75 and 0.3 ns of overload recovery at
+   ss_hot (table above). The flag now draws 3.1 uA against 1.25 uA, and the wider monitor
+   catch idles at more current, so the +-20 mV states rose from 348.8 to 351.1 uA.
+
+Timestep stop in the powerup bench at ff_cold
+   With the latched flag, the VDD-first 100 us case with -20 mV stopped at 28.4 us with
+   "timestep too small" on node ibias at ff_cold, near VDD = 1.0 V, and voided every powerup
+   row there. The same case ran past 40 us with ``.options rshunt=1e11``, and without it
+   stopped at the same time again (scratch runs). With the shunt in the bench, the slow rise
+   over 40 us stopped the same way at 9.9 us instead, with VDD near 2.4 V, where the flag sets
+   (powerup bench, ff_cold). The shunt was taken out again, and the stop is not solved.
