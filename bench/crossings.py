@@ -310,10 +310,21 @@ def sample_lines(bench_dir, corner, bench, names, code, first=None):
     return lines
 
 
-def mismatch_rows(config_path, jobs, schematic=False, scale=1):
+def chosen_runs(only):
+    """The mismatch runs named by BENCH:CORNERS, or all of them; an unknown name fails."""
+    if only is None:
+        return MISMATCH_RUNS
+    runs = [run for run in MISMATCH_RUNS if f"{run[0]}:{run[1]}" == only]
+    if not runs:
+        known = ", ".join(f"{run[0]}:{run[1]}" for run in MISMATCH_RUNS)
+        raise RecordError(f"no mismatch run {only!r}; the runs are {known}")
+    return runs
+
+
+def mismatch_rows(config_path, jobs, schematic=False, scale=1, only=None):
     """scale shrinks every sample count, for a quick check of the record itself."""
     lines = []
-    for bench, corners, names, samples, first in MISMATCH_RUNS:
+    for bench, corners, names, samples, first in chosen_runs(only):
         count = max(2, samples // scale)
         subset = max(2, first // scale) if first else None
         out = OUT / f"mismatch_{bench}_{corners.replace(',', '_')}"
@@ -377,7 +388,11 @@ def main(argv=None):
                         help="simulate the drawn cells' schematics instead of their extraction")
     parser.add_argument("--scale", type=int, default=1,
                         help="divide every mismatch sample count by this, for a quick check")
+    parser.add_argument("--only", metavar="BENCH:CORNERS",
+                        help="one mismatch run, written to a section of its own")
     args = parser.parse_args(argv)
+    if args.only and args.record != "mismatch":
+        parser.error("--only names a mismatch run")
 
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     commit = git_commit()
@@ -398,7 +413,12 @@ def main(argv=None):
                 f"{view}. The limit is the gm spread row's 1.15.\n\n"
                 + bench_tables(rows, IBIAS_BENCHES))
     else:
-        rows = mismatch_rows(ROOT / "bench" / "mismatch.toml", args.jobs, args.schematic, args.scale)
+        try:
+            rows = mismatch_rows(ROOT / "bench" / "mismatch.toml", args.jobs, args.schematic,
+                                 args.scale, args.only)
+        except RecordError as error:
+            print(f"mismatch: {error}", file=sys.stderr)
+            return 1
         view = netlist_view(OUT)
         scaled = f", every sample count divided by {args.scale}" if args.scale > 1 else ""
         body = (f"`make mismatch` on {stamp}, commit {commit}{scaled}: fixed-seed mismatch samples\n"
@@ -406,8 +426,9 @@ def main(argv=None):
                 f"deviation.\n\n"
                 + rst_table(["Corner", "Bench", "Figure", "Samples", "Mean", "Sigma", "Range", "Note"],
                             [list(row) for row in rows]))
+    section = f"{args.record} {args.only}" if args.only else args.record
     text = DOC.read_text() if DOC.exists() else ""
-    DOC.write_text(replace_section(text, args.record, body))
+    DOC.write_text(replace_section(text, section, body))
     failed = [row for row in rows if str(row[-1]).startswith("failed")]
     print(f"{args.record}: {len(rows)} lines written to {DOC.relative_to(ROOT)}, {len(failed)} failed runs")
     return 1 if failed else 0

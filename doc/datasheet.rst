@@ -67,7 +67,7 @@ Temperature             -40 C    27 C     125 C
 INP, INN                VSS               VDD      delay rows hold from 0.1 V to VDD - 0.1 V
 IBIAS                            10 uA             sunk from the pin; see the open items
 OUT load                                  100 fF
-CLK                     5 MHz    40 MHz   50 MHz   40 MHz in the test-mode bench
+CLK                     5 MHz    40 MHz   50 MHz   50 MHz in the test-mode bench
 ======================  =======  =======  =======  ==========================================
 
 These are the conditions under which the figures below were simulated. No stress beyond them
@@ -364,18 +364,28 @@ Overload and fast common mode
 -----------------------------
 
 A zero-cross comparator sees an input driven to a rail for most of a switching period. The
-recovery bench holds one input at a rail and the other at the opposite far end for 200 ns,
-then asks for a 20 mV decision near each rail and at mid-rail (row overload_recovery), and
-jumps the common mode between 0.1 V and VDD - 0.1 V with 100 mV held before a 20 mV
-decision 30 ns later (row cm_jump_recovery). A catch on the monitor's reference, a catch on
-the n tail mirror, a 37 fF kick capacitor from the p tail to the n tail mirror and a tail
-slew block (hr_tailslew) keep those decisions within the 10 ns of the delay rows. The stretch row
-overload_recovery_stretch compares each overload decision with the same edge after a plain
-100 mV underdrive and aims at 1.5 times at most. It is missed.
+recovery benches hold one input at 0 V (recovery) or at VDD (recovery_top) with the other at
+a common mode from 0.1 V to VDD - 0.1 V in 0.2 V steps, then ask for a 20 mV decision the
+other way (rows overload_recovery and overload_recovery_top). Each case starts from the
+operating point of its overload, which is the state after an infinitely long hold, because
+the n tail mirror's gate keeps drifting on leakage for microseconds. The recovery bench also
+jumps the common mode between 0.1 V and VDD - 0.1 V with 100 mV held before a 20 mV decision
+30 ns later (row cm_jump_recovery). A catch on the monitor's reference, a catch on the n tail
+mirror, a 74 fF kick capacitor from the p tail to the n tail mirror and a tail slew block
+(hr_tailslew) keep those decisions within the 10 ns of the delay rows. The stretch rows
+compare each overload decision with the same edge after a plain 100 mV underdrive and aim at
+1.5 times at most.
 
-With 1 V/ns common-mode ramps rail to rail and 20 mV held, OUT makes false pulses at the
-end of a ramp (row cm_slew_edges, missed and listed as open). The input capacitances of INP
-and INN are matched by dummy gates on INP, and the cmslew bench prints both.
+With 1 V/ns common-mode ramps rail to rail and 20 mV held, OUT makes false pulses where the
+pairs hand the tail over (row cm_slew_edges, missed and listed as open). The pairs' tails
+charge and discharge through the pairs during a ramp, and that common-mode current reaches
+vo before the fold's mirror follows. The input capacitances of INP and INN are matched by
+dummy gates on INP, and the cmslew bench prints both. The fastest ramp that makes no false
+edge comes from the same bench at four ramp rates:
+
+.. section: cmslew
+
+.. section: cmslew end
 
 Test mode
 ---------
@@ -388,7 +398,7 @@ rising edges. When DONE rises, the tester reads COUNT and infers the delay as
 
     t_pd = 32 T_CLK / (2 COUNT) = 16 T_CLK / COUNT
 
-which is 400 ns / COUNT at 40 MHz CLK. One count is the resolution, under 1% at the counts
+which is 320 ns / COUNT at 50 MHz CLK. One count is the resolution, under 1% at the counts
 below. The loop is closed at the 3.3 V outputs, so the inferred delay lacks the level-down
 stage and reads low against the direct delay from the pins to OUT for the same step. The
 specification holds that error within 20%.

@@ -172,3 +172,14 @@ def test_too_few_samples_for_the_subset_fails(tmp_path):
     write_samples(tmp_path, "tt", [1.0, 2.0, 3.0])
     lines = crossings.sample_lines(tmp_path, "tt", "offset", ["vos_mid_mv"], 0, first=40)
     assert lines[-1][-1].startswith("failed")
+
+
+def test_one_mismatch_run_chosen_by_name():
+    runs = crossings.chosen_runs("offset:tt")
+    assert [(run[0], run[1], run[3]) for run in runs] == [("offset", "tt", 200)]
+    assert crossings.chosen_runs(None) == crossings.MISMATCH_RUNS
+
+
+def test_unknown_mismatch_run_fails():
+    with pytest.raises(crossings.RecordError):
+        crossings.chosen_runs("offset:tt,ss_hot")
