@@ -37,7 +37,7 @@ COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Status", "View", "Run"]
 # READING A CONFIGURATION
 
 def spec_rows(config_path):
-    """Row name to (about, bench) for every [[spec]] of a configuration and its includes."""
+    """Row name to (about, bench, corners) for every [[spec]] of a configuration and its includes."""
     rows = {}
     pending = [config_path]
     while pending:
@@ -53,7 +53,7 @@ def spec_rows(config_path):
             if "name" not in spec or "about" not in spec:
                 raise RecordError(f"{path}: a [[spec]] without name or about")
             bench = spec.get("figure", "").split(".")[0]
-            rows[spec["name"]] = (spec["about"], bench)
+            rows[spec["name"]] = (spec["about"], bench, spec.get("corners"))
     return rows
 
 
@@ -85,16 +85,21 @@ def results(run, config_path, made):
     if config not in CONFIG_VIEW:
         raise RecordError(f"{config_path}: no view is known for this configuration")
     by_about = {}
-    for name, (about, bench) in spec_rows(config_path).items():
-        by_about.setdefault(about, []).append((name, bench))
+    for name, (about, bench, corners) in spec_rows(config_path).items():
+        by_about.setdefault(about, []).append((name, bench, corners))
     lines = []
     for row in table_rows(run / "spec" / "table.md"):
         found = by_about.get(row["Row"])
         if not found:
             raise RecordError(f"{run}: no row of {config_path} reads {row['Row']!r}")
         if len(found) > 1:
-            raise RecordError(f"{config_path}: rows {', '.join(n for n, _ in found)} share one about")
-        name, bench = found[0]
+            # Rows that share an about differ by the corners they are judged at.
+            corner = row["Where"].split(",")[0].strip()
+            found = [entry for entry in found if entry[2] and corner in entry[2]]
+            if len(found) != 1:
+                raise RecordError(f"{config_path}: rows that share the about {row['Row']!r} "
+                                  f"cannot be told apart at {corner}")
+        name, bench, _ = found[0]
         view = BENCH_VIEW.get(bench, CONFIG_VIEW[config])
         lines.append([name, row["Limit"], row["Worst"], row["Unit"], row["Where"], row["Status"],
                       view, f"{made}, {config}"])

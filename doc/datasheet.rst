@@ -348,17 +348,20 @@ EN is a 1.2 V input and is level-shifted to 3.3 V inside the macro. With EN low 
 is off and OUT is held low in the VDDL domain. After EN rises, the bias and the square-root
 loop settle, and OUT is valid within the enable time of the table above.
 
-OUT is also held low until the bias is valid. A flag in the VDD domain (hr_valid) rises once
-the fold's bottom cascode gate regulates, and the output path ANDs it with EN in the VDDL
-domain through an hv inverter, which reads the flag as low while VDD is absent. The fold
-output waits for the same flag. So OUT makes no edge after EN other than the one that
-settles it (row enable_edges), and none while the supplies come up in any order with the
-input at -20 mV (row powerup_edges: VDDL first, VDD first and together, over 1 us and
-100 us). With +20 mV, OUT is high within the enable time after the last supply is up (row
-powerup_time). With +20 mV and both supplies ramped together over 100 us, OUT rose for 15 ns
-at VDD = 1.98 V before it settled high at 2.41 V (``signoff sim`` of the powerup bench at tt,
-commit f0506e0). The bench prints such edges as ``powerup_extra_edges_high``, and no row
-holds them.
+OUT is also held low until the bias is valid. A flag in the VDD domain (hr_valid) sets once
+the fold's bottom cascode gate regulates with headroom, and the output path ANDs it with EN
+in the VDDL domain through an hv inverter, which reads the flag as low while VDD is absent.
+The fold output waits for the same flag. The flag senses a copy of the cascode gate's
+generator that no cascode loads, and once set it holds through a second path whose headroom
+sense trips lower, so it has hysteresis. It sets near VDD = 2.44 to 2.49 V and clears near
+1.82 to 1.97 V (scratch runs at tt and ss_hot), or with EN low. OUT makes no edge after EN
+other than the one that settles it (row enable_edges), and none while the supplies come up
+in any order with the input at -20 mV (row powerup_edges: VDDL first, VDD first and
+together, over 1 us and 100 us). With +20 mV, OUT is high within the enable time after the
+last supply is up (row powerup_time), and VDD ramped slowly up and down through the flag's
+levels over 20 us and 40 us gives one OUT edge each way (row powerup_slow_edges). With
++20 mV and both supplies ramped together over 100 us, OUT can rise early for about 200 ns
+near VDD = 2 V (row powerup_edges_high). The open rows are in the list at the end.
 
 Overload and fast common mode
 -----------------------------
@@ -475,9 +478,9 @@ Cell        Area (um2)  Matching
 ==========  ==========  ========================================================
 hr_inpairs  656         n and p pairs each ABBA, dummy fingers at the ends, tracks
                         mirror-symmetric about tailn
-hr_gmeq     4861        monitor AABABAA, square-root devices and mirrors ABBA, n tail
+hr_gmeq     4909        monitor AABABAA, square-root devices and mirrors ABBA, n tail
                         mirror in crossed unit fingers, tail sources interleaved
-hr_core     5616        the two cells abutted
+hr_core     5664        the two cells abutted
 ==========  ==========  ========================================================
 
 The areas come from ``signoff/core.toml`` in the CI run of commit e1bc720. Every N+ area outside a well lies

@@ -356,3 +356,137 @@ run named here.
      - Block files open with the block's job, size comments give the reason, and the
        README links the datasheet and the notes.
      - reading of every file in ``spice/`` and of the README.
+
+Review of the ready-for-silicon work
+------------------------------------
+
+A reading of the netlists added for overload, power-up, enable and fast common mode, with a
+clean-clone CI run on an eight-core machine and runs of the benches and of copies of them
+(extracted core, other blocks schematic), found the first seven faults below. A second
+reading worked the fold plan through ideal and real trials on copies and found the other
+five. Figures in the last column come from the run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - Clean-clone CI of 231e6ae on eight cores: 41 min 39 s, 258 core-minutes and
+       SIGNOFF FAIL, because the testmode bench did not finish in its 8 minutes at any
+       corner with eight benches running at once.
+     - high
+     - The testmode bench keeps trtol at 7 with the co-simulated counter (``xtrtol``),
+       drops its 50 ps step limit, runs CLK at 50 MHz and ramps the supplies in 20 ns. It
+       is about 2.2 times cheaper, with every error within one count of the old bench.
+       Every bench's time-out is about five times its time measured beside other runs.
+     - the CI run of commit 9f4cdae: every testmode corner finished in 4.6 to 8.0
+       minutes with eight benches at once, errors -5.7 to -12.7 %; the bench time table
+       in the tool notes.
+   * - 35
+     - Every corner: each top cascode of the fold carries 80 uA - In/2 and each sink
+       80 uA - In/2 + Ip/2, so the branches move by tens of microamps as the pairs hand
+       over. VDD - 0.1 V is the slowest VCM everywhere, and the bottom cascode keeps 13 mV
+       at fs_cold.
+     - high
+     - Not mended. A branch that brought In/2 and the monitor's share out of hr_gmeq held
+       the branch currents within 1.07 and the delay ratio within 1.09 at every corner, but
+       broke the overload recovery (12.67 ns at ss_hot), and four tries on its top mirror
+       did not mend that at every corner. A clamp drawing from the fold and a wider bottom
+       cascode broke the test-mode row at ss_hot. Every try is in the design failures.
+     - the fold bench and its rows fold_current_spread, fold_headroom and delay_flatness
+       stay on the branch with the fold that needs them.
+   * - 36
+     - ss_hot, INP held at 0 V with INN at 2.3 or 2.5 V, then +20 mV: 10.42 and 10.37 ns.
+       The recovery bench tried only three common modes, and between them neither the
+       stacks nor the follower of hr_tailslew can lift tailp.
+     - high
+     - A 74 fF kick capacitor, an 8 um follower in hr_tailslew and a three-finger monitor
+       catch. The recovery benches sweep VCM from 0.1 V to VDD - 0.1 V in 0.2 V steps with
+       the held input at 0 V (recovery) and at VDD (recovery_top).
+     - rows overload_recovery and overload_recovery_top, every corner. In the CI run of commit
+       9f4cdae the worst is 9.81 ns at ss_hot (held at 0 V) and 7.53 ns (held at VDD).
+   * - 37
+     - ss_hot, the same overload held for 2 us: 10.08 ns at VDD - 0.1 V and 10.69 ns at
+       2.3 V, because rn keeps falling on leakage for microseconds.
+     - high
+     - Every recovery case starts from the operating point of its overload, the state
+       after an infinitely long hold. It matched a 2 us hold within 0.02 ns at ss_hot.
+     - the same rows.
+   * - 38
+     - ss_cold, EN high, +20 mV, VDD falling through 2.70 V over 40 us: 31 OUT edges, and
+       3 on each slow rise. The flag's fall pulled vo low, that edge dipped ncas through
+       the cascodes, and the flag set again.
+     - medium
+     - The flag reads a copy of the ncas generator that no cascode loads, sets when ncas
+       is above half of its value with headroom, and then holds through a second path
+       whose headroom sense trips 0.5 V lower. It clears with EN low or a brown-out.
+     - powerup bench with 20 us and 40 us ramps, row powerup_slow_edges (open at ff_hot,
+       in the pending list). In the CI run of commit 9f4cdae: one edge each way at tt,
+       ss_hot and ss_cold, 2 at ff_hot, and no result at ff_cold, where the run stops.
+   * - 39
+     - tt, INP at 0 V, INN at VDD/2: 400.0 uA in all against the 400 uA row (431.9 uA at
+       ff_hot). The vo clamp took the fold's whole imbalance from VDD (61.5 uA).
+     - medium
+     - Not mended in the design. The clamp drawing from the left top node brought the
+       worst state to 349.8 uA at tt in a branch, but that branch failed the test-mode row
+       (row 35). The tail lift's replica stays at 10 uA, because 2.5 and 5 uA cost 0.75
+       and 0.3 ns of overload recovery.
+     - supply bench with twelve overload states, row supply_worst_state (380 uA, tt, open
+       in the pending list): 402.5 uA at tt in the CI run of commit 9f4cdae.
+   * - 40
+     - Offset at tt on seed 7: 4.10, 3.94 and 3.99 mV, against 3.55, 3.42 and 2.87 mV on
+       the lock's seed. A 40-sample sigma moves by about 11 % between draws.
+     - low
+     - A 200-sample offset record at tt in ``make mismatch``, whose first 40 samples are
+       the locked rows' draw.
+     - the record at the circuit of 231e6ae: 3.13, 3.02 and 2.85 mV over 200 samples, and
+       3.55, 3.42 and 2.87 mV over the first 40, the CI figures. Not rerun on the final
+       circuit.
+   * - 41
+     - cmslew bench, +-20 mV: 4 false edges at tt and ff_hot. During a ramp the tails
+       charge through the pairs, so the current vo takes follows the ramp, not the DC
+       hand-over.
+     - high
+     - Not mended. Capacitors from the inputs to the fold nodes, a wider and lower
+       bottom cascode and the clamp change left 4 to 8 edges, and holding the DC branch
+       currents gave 6. The ten tries are in the design failures.
+     - row cm_slew_edges (open, in the pending list). ``make characterise`` sweeps 0.1,
+       0.3, 1 and 3 V/ns: at the circuit of 231e6ae 0.1 V/ns gave no false edge at tt and
+       ss_hot and 0.3 V/ns four.
+   * - 42
+     - tt, VCM = VDD - 0.1 V: real In/2 copies on top of 80 uA sources take the supply from
+       346.6 to 436.6 uA.
+     - high
+     - The current-neutral form (50 uA top sources and In/2 copies) was built in a branch
+       and measured 356.0 uA at tt. It was left out with the rest of that fold (row 35),
+       so the fold keeps its 160 uA.
+     - supply rows.
+   * - 43
+     - ss_hot with ideal copies: 6.03 and 6.09 ns at 0.1 V and mid-rail, and the offset
+       there does not move, because the copies carry nothing at those VCMs.
+     - medium
+     - No new attempt was made on the output path or on the devices that set the offset.
+       Both stretch rows stay missed with their earlier attempts.
+     - stretch rows delay_stretch and offset_*_stretch.
+   * - 44
+     - fs_cold, DC: the bottom cascode xmncl keeps 13 mV at VCM = 2.6 V and above, and
+       the sinks keep 26.0 mV at VCM = 0.1 V at ff_hot (extracted).
+     - medium
+     - Not mended in the design. In a branch, xmncl at 50 um on its own gate 0.13 V below
+       ntop kept 53.9 mV or more at every corner of the lock and missed two crossings
+       (48.2 mV at fs_cold, 32.8 mV at ff_hot_wcs), and it went out with the clamp
+       change of row 39. Five tries are in the design failures.
+     - the delay bench's saturation margins.
+   * - 45
+     - Returning the monitor's current to the bottom nodes: two 18/0.5 um halves differ
+       by 0.85 uA sigma, about 2.6 mV at VDD - 0.1 V by estimate.
+     - medium
+     - Measured in the branch of row 35 with interleaved halves: 3.23, 3.09 and 3.71 mV
+       at tt (40 samples, extracted core), against 3.74, 3.58 and 3.47 mV on the fold of
+       that branch without the return. Left out with the rest of that fold.
+     - offset rows.

@@ -521,6 +521,153 @@ gm spread off the lock's corners traced to the mirror catch
    by lifting In's floor. No fix was tried, because the catch serves the common-mode jump
    recovery and lies wholly inside the drawn hr_gmeq. The crossings notes give the figures.
 
+Fold branch currents
+--------------------
+
+None of the fold changes below is in the design. Two of them (the vo clamp drawing from ndp
+and xmncl on its own lower gate ncasl) were merged with the recovery and flag work, and the
+CI run of that merge (commit 85168d5) failed. The test-mode error read -31.5 % at ss_hot,
+because vo rested at 0.42 V before the direct run's step, far below its low clamp, so the
+rising decision took 6.74 ns against 4.66 ns falling. The clamp that draws from ndp is the
+likely cause, not isolated. The recovery benches' operating points also failed to converge
+at tt in that run. They are kept
+here as the record of the attempts, and the rows they would serve (fold_current_spread,
+fold_headroom, delay_flatness) wait for the next rework of the fold.
+
+Branch currents that follow the hand-over
+   Each top cascode of hr_fcgain carries 80 uA - In/2 and each sink 80 uA - In/2 + Ip/2, so
+   the fold's currents follow the hand-over between the pairs. The fold bench (a DC sweep of
+   VCM from 0.1 V to VDD - 0.1 V on hr_comparator's blocks, hr_core extracted) reads the top
+   cascodes from 80.5 down to 50.7 uA and the sinks from 111.2 down to 50.7 uA at tt, and a
+   spread of 2.11 to 2.29 over the five corners against the 1.22 of the fold_current_spread
+   row. Holding them needs In/2 sourced into each top node and the monitor's 5/6 share
+   returned to the bottom nodes. Neither current exists outside hr_gmeq. The n tail's gate
+   and the monitor's drains are internal nets of the drawn cell, and a copy of the pairs'
+   current taken from tailn or tailp steals from the tails. The row stays open until
+   hr_gmeq brings both currents out, which changes its layout.
+
+Clamp current taken from VDD in overload
+   With INP at 0 V and INN at VDD/2 the p pair puts all of Ip into pdp, the mirror copies
+   the whole left branch to the right, and xmcln sourced the 61.5 uA difference into vo from
+   VDD (400.0 uA in all at tt). In a trial xmcln drew from ndp. The current it gives vo leaves the
+   mirror's input branch as well, so the sinks follow it down and it settles at half the
+   imbalance, all of it from the top source. A scratch copy of the supply bench with six
+   overload states (each input at 0 V, VDD/2 or VDD against the other) read 339.8 uA at
+   worst at tt with this change, and 344.9 uA once ncasl (below) was added (366.1 uA at
+   ff_hot, against 431.9 uA before). The supply bench itself reads 347.5 uA at tt. The change also
+   shortened the delay a little (7.003 ns in the CI run of e1bc720, 6.95 ns at commit
+   aceff99, ss_hot, VCM = VDD - 0.1 V) and left the overload recovery at 9.74 ns (ss_hot).
+
+Bottom cascode near triode where a fast nMOS meets a slow pMOS
+   The fold bench reads the least VDS - VDSsat of xmncl at 5.0 mV at fs_cold (VCM above
+   2.6 V, where the sinks carry 49 uA and mg is lowest), and of the sinks at 44.1 mV at
+   ff_hot (VCM = 0.1 V, 112 uA), both on the design of 231e6ae. ncas follows the p pair
+   and mg follows the nMOS, so a skew of the two squeezes one device or the other. The
+   tries, each a fold bench run on the schematic fold with hr_core extracted:
+
+   =====  ==========================================  =============  ============  ==============
+   Try    Change                                      xmncl fs_cold  Sinks ff_hot  Other
+   =====  ==========================================  =============  ============  ==============
+   1      both bottom cascodes 50 um                  -9.5 mV        102 mV
+   2      50 um, ncas drop 0.11 V instead of 57 mV    35.1 mV        62.8 mV       fs_hot 51.8 mV
+   3      75 um, ncas drop 0.12 V                     37.6 mV        not run
+   4      50 um, ncas drop 0.13 V                     51.1 mV        48.7 mV       ff_hot_wcs 27.6 mV
+   5      xmncl alone 50 um on a gate 0.13 V below    48.2 mV        53.9 mV
+          ntop (ncasl), xmncr and ncas as before
+   =====  ==========================================  =============  ============  ==============
+
+   Try 4 put more junction on vo and the bottom nodes. The delay at ss_hot went from 6.95 to
+   7.50 ns, ff_hot from 5.87 to 6.32 ns, and the overload recovery at ss_hot to 10.10 ns
+   against its 10 ns row, so we dropped it. Try 5 was the choice of that round. ncasl has its own branch,
+   fed by a half unit (xmcn6), so ncas and the bias-valid flag that reads it do not move.
+   The width stays off vo, and the delay at ss_hot reads 6.96 ns. Every lock corner now
+   keeps 53.9 mV or more (ff_hot, the sinks). Two crossings miss: xmncl keeps 48.2 mV at
+   fs_cold (51.7 mV in a first scratch run that fed ncasl in series with ncas), and the
+   sinks keep 32.8 mV at ff_hot_wcs, where they carry 112 uA at VCM = 0.1 V. The delay
+   bench at fs_cold reads the bottom cascodes' margin in transient at 14.2 mV, lower than
+   the DC sweep, which holds only +-20 mV. The input state that sets it was not isolated.
+
+   The offset sigma at VCM = VDD - 0.1 V read 3.47 mV at tt after this change, against
+   2.93 mV before it (offset bench, 40 samples). The four added bias devices draw their own
+   mismatch, and a new draw moves a 40-sample sigma by about 11 %, so the two were not
+   separated.
+
+False OUT edges under a fast common-mode ramp, second round
+   A run of the cmslew bench with the fold's currents saved (tt, hr_core extracted) shows
+   both events. At the end of the rising ramp the n tail charges through the n pair, the top
+   cascodes fall from 81 to 37 uA within 5 ns, and the sinks lag behind mg, so vo takes
+   about 20 uA against the 7 uA of the held 20 mV and OUT falls for 5 ns. On the falling
+   ramp tailp discharges through the p pair, the sinks reach 143 uA, the bottom cascodes
+   cut off and vo is pulled to the high clamp with 67 uA. The tries, each at tt:
+
+   ===  ==========================================================  ============
+   Try  Change                                                      False edges
+   ===  ==========================================================  ============
+   6    60 fF from each input to the other side's top and bottom    8
+        fold nodes, to cancel the tails' charge (bench capacitors)
+   7    the same with 120 fF                                        8
+   8    vo clamp drawing from ndp                                   4 at each corner
+   9    bottom cascodes 50 um with a 0.13 V ncas drop               4 at each corner
+   10   xmncl on ncasl (try 5 above)                                4 at each corner
+   ===  ==========================================================  ============
+
+   The tails do not follow the ramp linearly (tailn waits for the n pair's threshold and
+   tailp lags on the way up but not on the way down), so a fixed capacitance overcorrects
+   one edge and undercorrects the other. The mirror's speed and its offset trade at a fixed
+   ratio for a given sink headroom, and the sinks have no headroom to spare. The
+   quarter-area sinks of the first round met the count, at a gate area that the 4.74 mV of
+   the 60/1 um sinks already ruled out. What is left is to keep the common-mode current out
+   of the mirror, with In/2 and Imon copies from hr_gmeq for the DC part and, for the ramps,
+   a fully differential fold whose next stage takes both outputs. Neither fits in
+   hr_fcgain with its present ports, and cm_slew_edges stays open.
+
+Current against speed
+   The fold keeps its 160 uA, and ncasl adds 5 uA. By the trials under finding 41 of the
+   design review, current-neutral In/2 copies need 50 uA top sources, which cost about
+   0.3 ns at ss_hot, and copies on top of 80 uA sources take the supply past 400 uA. Since
+   neither copy can be made without hr_gmeq, we chose speed and kept the 80 uA sources. The
+   only current we moved is the clamp's, which now comes out of the fold, and the worst
+   overload state at tt reads 344.9 uA.
+
+Fold branch currents held by currents out of hr_gmeq (not kept)
+   In a further branch, hr_gmeq gave its monitor's 5/6 share in two interleaved halves
+   to pdp and pdm and a copy of the n tail (two 1 um fingers on rn, In/13) to a new port, and
+   hr_fcgain cut its top sources to 50 uA and mirrored In/2 into each top node. Each top
+   cascode then carried 50 uA and each sink 50 uA + Ip/2 + 5/12 of Imon. The layout was
+   drawn and passed DRC and LVS in both drawn-cell configurations. On the extracted core
+   (fold and delay benches, all five corners) fold_current_spread read 1.056 to 1.070,
+   fold_headroom 102.7 mV or more and delay_flatness 1.069 to 1.087, with 6.29, 6.36 and
+   6.56 ns at ss_hot. The offset sigma at tt read 3.23, 3.09 and 3.71 mV (40 samples) and
+   the supply at tt 356.0 uA, 354.3 uA in the worst overload state.
+
+   It broke overload_recovery. The falling decisions after INN held at 0 V took up to
+   12.67 ns at ss_hot (VCM = 2.1 V). The top mirror's gates, about 98 um2 at L = 2 um, sat
+   nearly off while In was at its floor and had to recharge from In/13, so the n pair took
+   In/2 from top nodes whose copy had not arrived. The tries, each the recovery bench on the
+   extracted core:
+
+   ===  ==============================================================  ========================
+   Try  Change                                                          Result
+   ===  ==============================================================  ========================
+   1    the mirror at L = 1 um, a quarter of the gate area              12.50 ns at ss_hot
+   2    try 1 with 1.25 uA standing in the mirror's diode               7.28 ns at ss_hot over
+                                                                        VCM 1.7 to 2.1 V; one
+                                                                        operating point of the
+                                                                        whole sweep failed
+   3    try 1 with 60 uA top sources                                    7.59 ns at ss_hot, VCM
+                                                                        1.7 to 2.1 V
+   4    L = 2 um mirror with 1.25 uA standing                           whole sweep: one
+                                                                        operating point failed
+                                                                        at ss_hot, 12.56 ns at
+                                                                        ff_cold
+   ===  ==============================================================  ========================
+
+   cm_slew_edges also rose from 4 to 6 at tt, because a DC copy does not follow the tails'
+   charging currents during a ramp. The change was left out, so
+   fold_current_spread stays open. What is left to try is a reference branch that carries a
+   larger share of In, so that the mirror follows within a nanosecond, at the supply current
+   that costs.
+
 Overload, bias-valid flag and supply in every input state
 ---------------------------------------------------------
 
@@ -660,3 +807,8 @@ Timestep stop in the powerup bench at ff_cold
    stopped at the same time again (scratch runs). With the shunt in the bench, the slow rise
    over 40 us stopped the same way at 9.9 us instead, with VDD near 2.4 V, where the flag sets
    (powerup bench, ff_cold). The shunt was taken out again, and the stop is not solved.
+
+   Two more tries on the powerup bench alone, each a whole run: gmin raised to 1e-10 moved
+   the stop at ff_cold to 0.53 us, and 10 pF on IBIAS instead of 1 pF ran every case at
+   ff_cold with every powerup row met but stopped the same way at tt at 11 us. Neither was
+   kept.

@@ -139,8 +139,9 @@ b0ab4ad                45    55    52  57  50  50  56
 now                    17    24    26  28  37  34  44
 =====================  ====  ====  ==  ==  ==  ==  ==
 
-The channel holds 15 tracks, against 21 before. The cell is 4,861 um2 (177.2 um by 27.3 um),
-against the aim of 3,000 um2. It was 4,722 um2 with the tail mirror in one row and before
+The channel holds 15 tracks, against 21 before. The cell is 4,909 um2 with the 74 fF kick
+capacitor and the three-finger monitor catch (4,861 um2 before them), against the aim of
+3,000 um2. It was 4,722 um2 with the tail mirror in one row and before
 the catches of the monitor and the mirror were added, and 5,436 um2 with the catches and the
 one-row mirror. The pMOS row, 174 um long, now sets the width, and most devices in both rows
 are far lower than the row. The row gmeq_area in ``signoff/hr_gmeq.toml`` stands in
@@ -226,6 +227,6 @@ The drawn core in ``signoff run --only drc,lvs`` on each configuration:
 Cell        Area (um2)  DRC           LVS
 ==========  ==========  ============  =====
 hr_inpairs  656         no violation  match
-hr_gmeq     4861        no violation  match
-hr_core     5616        no violation  match
+hr_gmeq     4909        no violation  match
+hr_core     5664        no violation  match
 ==========  ==========  ============  =====

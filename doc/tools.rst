@@ -88,60 +88,36 @@ signoff
 Bench times
 -----------
 
-Each bench was timed at one corner with ``signoff sim`` on the circuit of commit 231e6ae
-(extracted core and every other block as its schematic), beside up to five other simulations
-on the eight cores. The time is that of the bench's own steps, as
-``bench/bench_times.py`` reads it from the run folder. Each time-out is about five times that
-figure and never under 5 minutes. After a whole CI run, ``make bench-times`` prints the same
-table at every corner from ``build/signoff/``, with each time-out over the slowest corner, and
-that table replaces this one.
+``make bench-times`` on the whole CI run of commit 9f4cdae (``.ci/run`` on a clean clone, eight
+benches at once, extracted core and every other block as its schematic). A second CI run of
+another commit shared the eight cores for the first 35 of its 47 minutes, so these times are
+longer than the machine gives alone. The time-out column is the one of that run, and the
+rows marked under 3 had their time-outs raised after it to at least three times the slowest
+corner shown here. The steps of ``signoff/homrail.toml`` came to 326 core-minutes by this
+count, which takes every step as one core, against 190.7 core-minutes of user and system time
+for the whole of ``.ci/run``.
 
-=============  =======  ========  ==============
-Bench          Corner   Time (s)  Time-out (min)
-=============  =======  ========  ==============
-delay          ss_cold  168       14
-offset         ff_cold  15        5
-supply         ff_cold  22        5
-enable         ff_cold  51        5
-testmode       ff_cold  189       16
-function       ff_cold  47        5
-loop           ff_cold  4         5
-gm             ff_cold  2         5
-model          tt       278       24
-reset                   under 1   5
-flow                    82        8
-counter                 185       16
-rules                   1         5
-recovery       ss_cold  150       13
-powerup        ss_cold  279       24
-cmslew         ff_cold  71        6
-caps (three)            under 1   5
-=============  =======  ========  ==============
-
-The delay, model, recovery and powerup benches were timed at two corners, and the table
-gives the slower. At the other corner they took 157, 255, 132 and 235 s (ff_cold, ss_hot,
-ff_cold and ff_cold). The offset time is one nominal run. Each of its 40 samples at tt is a
-run of its own, of 16 s on average and at most 28 s beside other runs. The flow uses two cores (121 s of processor
-time in 82 s), and the other benches one each. The gm bench of the core's configuration runs
-the same deck as the gm bench above.
-
-The testmode bench before and after the change, each corner beside one other run of ours:
-
-=======  ============  ===========  ============  ===========
-Corner   Before COUNT  Before err   After COUNT   After err
-=======  ============  ===========  ============  ===========
-tt       129 (304 s)   -8.59 %      103 (140 s)   -8.39 %
-ss_hot   97 (247 s)    -10.90 %     78 (117 s)    -11.34 %
-ss_cold  130 (314 s)   -11.82 %     105 (158 s)   -12.64 %
-ff_cold  160 (479 s)   -7.35 %      127 (189 s)   -6.60 %
-ff_hot   116 (281 s)   -6.32 %      93 (137 s)    -6.49 %
-=======  ============  ===========  ============  ===========
-
-Before is the bench of commit 231e6ae (40 MHz CLK, 800 ns window), after is that of 3719f20
-(50 MHz, 640 ns), both on the circuit of 231e6ae.
-Every error moved by less than one count (0.8 to 1.3 % of the delay after the change), and
-the five corners together take 741 s against 1,625 s. The counted half-period agrees with
-the one measured on OUT over ten periods to within 0.7 % at every corner.
+============  ============  ==========  ===========  ===========  ==========  =============  ==============  =====================
+Bench         tt (s)        ss_hot (s)  ss_cold (s)  ff_cold (s)  ff_hot (s)  Slowest (min)  Time-out (min)  Time-out over slowest
+============  ============  ==========  ===========  ===========  ==========  =============  ==============  =====================
+cmslew        87            86          95           92           89          1.6            6               3.8
+counter       390                                                             6.5            16              2.5 (under 3)
+delay         424           423         501          483          403         8.4            14              1.7 (under 3)
+enable        159           159         191          174          164         3.2            5               1.6 (under 3)
+flow          239                                                             4.0            8               2.0 (under 3)
+function      150           145         195          166          154         3.2            5               1.5 (under 3)
+gm            9             5           9            8            7           0.1            5               33.7
+loop          10            8           11           9            7           0.2            5               27.4
+model         899           867                                               15.0           24              1.6 (under 3)
+offset        53 (41 runs)  44          60           57           40          1.0            5               5.0
+powerup       339           312         366          317          286         6.1            24              3.9
+recovery      841           751         815          853          788         14.2           20              1.4 (under 3)
+recovery_top  626           472         345          352          294         10.4           20              1.9 (under 3)
+reset         0                                                               0.0            5               300.0
+rules         1                                                               0.0            5               300.0
+supply        73                                                              1.2            5               4.1
+testmode      367           279         388          477          322         7.9            16              2.0 (under 3)
+============  ============  ==========  ===========  ===========  ==========  =============  ==============  =====================
 
 KLayout
 -------

@@ -85,3 +85,21 @@ def test_section_replaced_once():
     assert new == f"head\n{results.START}\n\n| a |\n\n{results.END}\ntail\n"
     with pytest.raises(results.RecordError):
         results.replace_section("no marks", "| a |")
+
+
+def test_shared_about_told_apart_by_corner(tmp_path):
+    run, config = project(tmp_path)
+    config.write_text(config.read_text() + '''
+[[spec]]
+name = "model_agreement"
+figure = "model.err_pct"
+max = 15
+corners = ["tt"]
+about = "model delay against the transistors, 5 mV"
+''')
+    config.write_text(config.read_text().replace('max = 15\nabout = "model delay', 'max = 15\ncorners = ["ss_hot"]\nabout = "model delay', 1))
+    lines = results.results(run, config, "CI")
+    assert lines[0][0] == "model_error_5mv"
+    (run / "spec" / "table.md").write_text(TABLE.replace("| ss_hot | 1.2 |", "| elsewhere | 1.2 |"))
+    with pytest.raises(results.RecordError):
+        results.results(run, config, "CI")

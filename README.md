@@ -2,72 +2,109 @@
 
 homrail is a continuous-time comparator with rail-to-rail inputs for the current-sense and
 zero-cross paths of a buck converter, on IHP SG13G2 sg13_hv devices (VDD 3.0 to 3.6 V,
--40 to 125 C). It drives a 1.2 V output and holds its propagation delay nearly constant over
-the whole input common mode. Complementary input pairs cover the range, and a MOS
-translinear square-root loop derives the n-pair tail from what the p pair keeps, so
-sqrt(In*Kn) + sqrt(Ip*Kp) stays constant and the summed gm barely moves with VCM. A folded
-cascode sums both pairs, 3.3 V inverters restore full swing, and a level-down buffer drives
-OUT. In test mode the comparator closes into an oscillator whose half-period is one
-propagation delay, and a small counter measures it against a slow tester clock. The input
-pairs and the equalizer (hr_inpairs and hr_gmeq) are drawn in Magic with common-centroid
-pairs and abutted into one assembly, and every transistor row is simulated on its extracted
-layout. A bias-valid flag holds OUT low while the supplies come up in any order, and the
-comparator recovers from an input held at a rail within its delay limit.
+-40 to 125 C). It drives a 1.2 V output and decides a 20 mV overdrive in 10 ns or less with
+nearly the same delay anywhere between the rails. Complementary input pairs cover the range,
+and a MOS translinear square-root loop derives the n-pair tail from what the p pair keeps, so
+sqrt(In*Kn) + sqrt(Ip*Kp) and with it the summed gm barely move with VCM. A folded cascode
+sums both pairs, 3.3 V inverters restore full swing, and a level-down buffer drives OUT. In
+test mode the comparator closes into an oscillator whose half-period is one propagation
+delay, and a small counter measures it against a slow tester clock. The input pairs and the
+equalizer (hr_inpairs and hr_gmeq) are drawn in Magic and abutted into hr_core, and every
+transistor row is simulated on its extracted layout.
 
-## Documents
+```
+ INP --+--[TG]--gp--+-----------------+
+ INN --+--[TG]--gn--+                 |
+       |            |  hr_inpairs     |  n pair, p pair
+       |  hr_tmloop |     | tails     |
+       |  (rppd     |  hr_gmeq: monitor -> Ip -> square-root loop -> In
+       |  dividers) |     | drains    |
+       |     ^      |  hr_fcgain (folded cascode, clamped) -- vo
+       |     |      |  hr_outbuf: 3.3 V inverters --+--> out_hv, outb_hv
+       |     +------+---------------- out_hv, outb_hv
+       |                level-down, lv buffer ---------> OUT (1.2 V, 100 fF)
+ IBIAS ---> hr_bias (mirrors, cascode gates, EN gating) --> hr_valid (bias-valid flag)
+ EN, TM --> hr_lvlup x2 (1.2 V -> 3.3 V)          hr_tailslew (p tail lift after overload)
+ CLK, RST_N, MEAS --> hr_counter (sg13g2_stdcell) <-- OUT --> COUNT[11:0], OVF, DONE
+```
 
-- `doc/datasheet.rst`: block diagram, ports, operating conditions, the electrical table of
-  every row from the CI run named there, the main curves, enable and power-up, overload and
-  fast common mode, test mode, the model, the layout and the open items.
-- `doc/design_review.rst`: each fault found in the plan and in the circuit, its fix and the
-  bench or run that watches it.
-- `doc/failures.rst`: each design failure with its cause and fix.
-- `doc/crossings.rst`: the crossings beyond the five corners, IBIAS off nominal and the
-  mismatch record, all run outside CI.
-- `doc/layout.rst`, `doc/model.rst`, `doc/counter.rst`, `doc/tools.rst`: the core's layout,
-  the real-number model, the counter's layout and bench, and the tool notes.
+## Results
 
-## Status
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9f4cdae, on
+2026-12-26, with an empty HOME and the shared folder beside it. It took 46 minutes 43 seconds
+on 8 cores and 190.7 core-minutes (user and system time), sharing the machine for its first
+35 minutes with a second CI run of another commit. The commits after 9f4cdae change only
+documents, the README's table writer, the pending list's reasons and the benches' time-outs.
+Where names the corner of the worst figure, and the View column says what was simulated:
+the core (hr_inpairs and hr_gmeq abutted as hr_core) from its extracted layout and every
+other block from its schematic, for which signoff words the status "on the schematic". Only
+SIGNOFF PASS is signed off. The rows that miss stand in `signoff/pending` with their best
+figures and recorded attempts, and CI prints that list. All four planted faults were caught.
 
-The figures of the datasheet's electrical table come from one run of `.ci/run` on a clean
-clone of commit e1bc720, on 2026-12-25, with an empty HOME and the shared folder beside it.
-It took 20 minutes 2 seconds on 8 cores and 116.3 core-minutes in all (user and system
-time), so about an hour on a 2-core machine; the aim of under 100 core-minutes was not met.
-It ran `signoff run` on every configuration in `signoff/`:
+| Configuration | Verdict | Open |
+|---|---|---|
+| `signoff/core.toml` (the abutted core) | SIGNOFF PASS | |
+| `signoff/hr_inpairs.toml` | SIGNOFF PASS | |
+| `signoff/homrail.toml` (every row of the specification and our own) | SIGNOFF OPEN | cm_slew_edges, supply_worst_state, and the powerup rows at ff_cold, where a run stops with "timestep too small" |
+| `signoff/hr_gmeq.toml` | SIGNOFF OPEN | gmeq_area, 4,909 um2 against 3,000 |
 
-| Configuration | Verdict | Open | View |
-|---|---|---|---|
-| `signoff/core.toml` (the abutted core) | SIGNOFF PASS | | drawn and extracted hr_core, hr_bias and hr_fcgain as schematics |
-| `signoff/hr_inpairs.toml` | SIGNOFF PASS | | drawn and extracted hr_inpairs |
-| `signoff/homrail.toml` (every row of the specification and our own) | SIGNOFF OPEN | cm_slew_edges, 4 to 6 false edges | extracted core with every other block as its schematic; the model rows compare the model with that circuit; the counter rows run the RTL or the routed counter |
-| `signoff/hr_gmeq.toml` | SIGNOFF OPEN | gmeq_area, 4,861 um2 against 3,000 | drawn and extracted hr_gmeq |
+<!-- results: written by bench/results.py -->
 
-Only SIGNOFF PASS is signed off. Every locked row is met at each corner it is judged at, with the core
-simulated from its extracted layout and every other block from its schematic. The open rows
-and the stretch rows that miss stand in `signoff/pending` with their best figures and
-recorded attempts, and CI prints that list. All four planted faults were caught: a swapped
-drain in the n pair's layout by LVS, the p-pair replica's well tied to VDD by the gm spread
-row (5.78 at ss_hot), a wide n tail diode by the model's delay ratio (1.556 at tt) and a
-counter window one CLK cycle short by the counter bench (12 failed cases).
+| Row | Limit | Worst | Unit | Where | Status | View | Run |
+|---|---|---|---|---|---|---|---|
+| gm_spread | at most 1.15 | 1.1418 |  | ss_hot | met | extracted hr_core | CI of 9f4cdae, core |
+| pair_cap_mismatch | at most 5 | 1.896 | pct | tt | met | extracted hr_core | CI of 9f4cdae, core |
+| delay_vcm_lo | at most 10 | 6.0624 | ns | ss_hot | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| delay_vcm_mid | at most 10 | 6.136 | ns | ss_hot | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| delay_vcm_hi | at most 10 | 6.994 | ns | ss_hot | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| delay_ratio | at most 1.4 | 1.2142 |  | ff_cold | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| delay_stretch | at most 6 | 6.994 | ns | ss_hot | missed on the schematic (stretch) | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| offset_vcm_lo | at most 5 | 2.9054 | mV | tt, sigma of 40 samples | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| offset_vcm_mid | at most 5 | 2.7953 | mV | tt, sigma of 40 samples | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| offset_vcm_hi | at most 5 | 2.6783 | mV | tt, sigma of 40 samples | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| offset_lo_stretch | at most 3 | 2.9054 | mV | tt, sigma of 40 samples | met on the schematic (stretch) | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| offset_mid_stretch | at most 3 | 2.7953 | mV | tt, sigma of 40 samples | met on the schematic (stretch) | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| offset_hi_stretch | at most 3 | 2.6783 | mV | tt, sigma of 40 samples | met on the schematic (stretch) | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| supply_current | at most 400 | 351.14 | uA | tt | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| enable_time | at most 1000 | 263.8 | ns | ss_hot | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| testmode_error | at least -20, at most 20 | -12.732 | pct | ss_cold | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| model_agreement | at least -15, at most 15 | -2.3967 | pct | tt | met on the schematic | model against extracted core | CI of 9f4cdae, homrail |
+| function_typ | at most 0 | 0 |  | tt | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| function | at most 0 | 0 |  | tt | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| equalizer_stability | at least 45 | 53.09 | deg | ff_cold | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| counter_bench | at most 0 | 0 |  | tt | met | counter RTL around the model | CI of 9f4cdae, homrail |
+| counter_reset | at most 0 | 0 |  | tt | met | counter RTL | CI of 9f4cdae, homrail |
+| flow_violations | at most 0 | 0 |  | tt | met | routed counter | CI of 9f4cdae, homrail |
+| flow_setup_slack | at least 0 | 0.5918 | ns | tt | met | routed counter | CI of 9f4cdae, homrail |
+| flow_hold_slack | at least 0 | 0.1164 | ns | tt | met | routed counter | CI of 9f4cdae, homrail |
+| rule_lu_b | at most 0 | 0 |  | tt | met | drawn core GDS | CI of 9f4cdae, homrail |
+| rule_wide_space | at most 0 | 0 |  | tt | met | drawn core GDS | CI of 9f4cdae, homrail |
+| gm_spread | at most 1.15 | 1.1418 |  | ss_hot | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| delay_ratio_all | at most 1.4 | 1.2142 |  | ff_cold | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| offset_systematic | at most 5 | 1.6942 | mV | ff_hot | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| model_delay_ratio | at most 1.4 | 1.1866 |  | tt | met on the schematic | model against extracted core | CI of 9f4cdae, homrail |
+| model_error_5mv | at least -15, at most 15 | 5.2036 | pct | ss_hot | met on the schematic | model against extracted core | CI of 9f4cdae, homrail |
+| model_error_20mv | at least -15, at most 15 | -2.7384 | pct | ss_hot | met on the schematic | model against extracted core | CI of 9f4cdae, homrail |
+| model_error_100mv | at least -15, at most 15 | -4.6378 | pct | ss_hot | met on the schematic | model against extracted core | CI of 9f4cdae, homrail |
+| model_error_ramp | at least -15, at most 15 | -7.9629 | pct | tt | met on the schematic | model against extracted core | CI of 9f4cdae, homrail |
+| overload_recovery | at most 10 | 9.812 | ns | ss_hot | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| overload_recovery_top | at most 10 | 7.53 | ns | ss_hot | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| overload_recovery_stretch | at most 1.5 | 1.89 |  | ff_cold | missed on the schematic (stretch) | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| overload_recovery_top_stretch | at most 1.5 | 1.572 |  | ff_cold | missed on the schematic (stretch) | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| cm_jump_recovery | at most 10 | 6.9813 | ns | ss_hot | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| powerup_edges | at most 0 |  |  |  | not measured | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| powerup_slow_edges | at most 0 |  |  |  | not measured | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| powerup_edges_high | at most 0 |  |  |  | not measured | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| powerup_time | at most 1000 |  | ns |  | not measured | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| supply_worst_state | at most 380 | 402.52 | uA | tt | missed on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| enable_edges | at most 0 | 0 |  | tt | met on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| cm_slew_edges | at most 0 | 6 |  | ff_hot | missed on the schematic | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| input_balance_stretch | at most 5 | 0.3248 | pct | ss_hot | met on the schematic (stretch) | extracted core, other blocks schematic | CI of 9f4cdae, homrail |
+| pair_cap_mismatch | at most 5 | 1.88 | pct | tt | met | extracted hr_inpairs | CI of 9f4cdae, hr_inpairs |
+| loop_node_cap | at most 50 | 45.09 | fF | tt | met | extracted hr_gmeq | CI of 9f4cdae, hr_gmeq |
+| gmeq_area | at most 3000 | 4908.9 | um2 | the bounding box of hr_gmeq | missed | extracted hr_gmeq | CI of 9f4cdae, hr_gmeq |
 
-Against the CI run of commit 5c792b7, before this round of fixes, these locked rows moved the
-wrong way and are all still met (worst corner, extracted core with the rest as schematics):
-
-| Row | 5c792b7 | e1bc720 | Cause |
-|---|---|---|---|
-| delay at VCM = VDD - 0.1 V, ss_hot | 6.949 ns | 7.003 ns | more load on the inputs (INP dummies, hr_tailslew's gates) |
-| delay ratio, ff_cold | 1.2106 | 1.213 | not isolated |
-| supply current, tt | 333.6 uA | 348.8 uA | hr_tailslew's 10 uA replica source and hr_valid |
-| enable time, ss_hot | 239.2 ns | 261 ns | OUT now waits for the bias-valid flag |
-| equalizer phase margin, worst | 59.4 deg | 53.2 deg | the redrawn hr_gmeq (see the layout notes) |
-| gm spread, worst | 1.139 | 1.143 | the catches of the overload recovery |
-| test-mode error, ss_cold | -11.4 % | -11.8 % | not isolated |
-| systematic offset, ff_hot | 1.636 mV | 1.693 mV | not isolated |
-| offset sigma at VCM = 0.1 V and VDD/2, tt | 3.07, 3.05 mV | 3.55, 3.42 mV | the fixed-seed draw (see the design failures) |
-
-A later run of `.ci/run` on commit ba0cb1e, which changed only documents, comments and the
-datasheet writer, ended with the same verdicts in 23 minutes 3 seconds and 132.4
-core-minutes.
+<!-- end of results -->
 
 ## Use
 
@@ -90,13 +127,29 @@ Other targets, none of them run in CI:
 | `make rules` | the LU.b and wide-metal spacing script on the core's GDS |
 | `make model` | the model bench at each corner of the lock, and one parameter set a corner from its block runs |
 | `make crossings` | each block's shortest bench at ten crossing corners, written to `doc/crossings.rst`; `python3 bench/crossings.py ibias` adds the gm bench with IBIAS at 8 and 12 uA |
-| `make mismatch` | 40-sample runs of gm spread and delay ratio at tt and of the offset at ss_hot and ff_hot, written to `doc/crossings.rst` |
+| `make mismatch` | 40-sample runs of gm spread and delay ratio at tt and of the offset at ss_hot and ff_hot, and a 200-sample offset run at tt, written to `doc/crossings.rst` |
+| `make bench-times` | each bench's wall time at each corner of a whole signoff run, for the tool notes |
 | `make flow` | the counter through the kit's OpenROAD flow into `build/flow/`, then its route and slack figures |
 | `make flow-png` | writes `doc/counter_layout.png` from the flow's GDS |
 | `make testmode-cells` | the testmode bench with the counter in kit cells at tt (about 40 minutes) |
-| `make characterise` | the datasheet sweeps (delay against VCM with the fixed-tail fixture, delay against overdrive, gm, offset samples) into `build/characterise/` |
+| `make characterise` | the datasheet sweeps (delay against VCM with the fixed-tail fixture, delay against overdrive, gm, offset samples, common-mode ramps of 0.1 to 3 V/ns) into `build/characterise/` |
 | `make plots` | the datasheet's plots in `doc/` from those sweeps (`PLOT_PYTHON` must have matplotlib) |
 | `make datasheet` | the datasheet's tables from a whole signoff run (`SIGNOFF_RUN`, named by `RUN_NAME`) and the sweeps (`DATASHEET_FLAGS=--keep-sweeps` keeps the sweep table of an earlier run) |
+
+## Documents
+
+- `doc/datasheet.rst`: block diagram, ports, operating conditions, the electrical table from
+  the CI run named there, the main curves, enable and power-up, overload and fast common
+  mode, test mode, the model, the layout and the open items.
+- `doc/design_review.rst`: each fault found in the plan and in the circuit, its fix and the
+  bench or run that watches it.
+- `doc/failures.rst`: each design failure with its cause and fix.
+- `doc/crossings.rst`: the crossings beyond the five corners, IBIAS off nominal and the
+  mismatch records, all run outside CI.
+- `doc/history.rst`: the locked rows that moved between CI runs.
+- `doc/layout.rst`, `doc/model.rst`, `doc/counter.rst`, `doc/tools.rst`: the core's layout,
+  the real-number model, the counter's layout and bench, and the tool notes with each
+  bench's run time.
 
 ## Tools
 
@@ -122,4 +175,4 @@ finds it.
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements, the model and its bench, the rule script, the counter bench's driver and the co-simulated counter, the counter's reset test, its cocotb bench and the planted faults |
 | `xschem/` | the macro's symbol for integrators |
-| `doc/` | the datasheet and its plots, the design review table, the design failures, the crossings, the layout, model and counter notes and the tool notes |
+| `doc/` | the datasheet and its plots, the design review table, the design failures, the crossings, the figures across runs, the layout, model and counter notes and the tool notes |
