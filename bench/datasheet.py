@@ -28,8 +28,9 @@ PARAMETERS = [
     ("Offset sigma, VCM = VDD/2, 40 samples", ("row", "offset_vcm_mid"), "mV", "5 max", CORE),
     ("Offset sigma, VCM = VDD - 0.1 V, 40 samples", ("row", "offset_vcm_hi"), "mV", "5 max", CORE),
     ("Systematic offset, largest of three VCMs", ("row", "offset_systematic"), "mV", "5 max", CORE),
-    ("Hysteresis, VCM = VDD/2", ("log", "offset", "hys_mid_mv"), "mV", "", CORE),
-    ("Supply current, normal mode", ("row", "supply_current"), "uA", "400 max", CORE),
+    ("Supply current, +-20 mV at the three VCMs", ("row", "supply_current"), "uA", "400 max", CORE),
+    ("Supply current, worst input state, one input at a rail included", ("row", "supply_worst_state"),
+     "uA", "400 max", CORE),
     ("Enable time, EN to valid OUT", ("row", "enable_time"), "ns", "1000 max", CORE),
     ("Extra OUT edges after EN, six cases", ("row", "enable_edges"), "", "0", CORE),
     ("OUT edges during power-up, -20 mV, six ramps", ("row", "powerup_edges"), "", "0", CORE),
@@ -101,6 +102,31 @@ def spread(by_corner):
     return min(figures), by_corner["tt"], max(figures)
 
 
+def missed(limit, figures):
+    """Whether any figure breaks a limit written as "N max", "N min", "A to B" or "N"."""
+    words = limit.split()
+    try:
+        if not words:
+            return False
+        if len(words) == 2 and words[1] == "max":
+            least, greatest = None, float(words[0])
+        elif len(words) == 2 and words[1] == "min":
+            least, greatest = float(words[0]), None
+        elif len(words) == 3 and words[1] == "to":
+            least, greatest = float(words[0]), float(words[2])
+        elif len(words) == 1:
+            least = greatest = float(words[0])
+        else:
+            raise ValueError
+    except ValueError:
+        raise RecordError(f"unreadable limit {limit!r}") from None
+    present = [figure for figure in figures if figure is not None]
+    if not present:
+        raise RecordError(f"no figure to hold against {limit!r}")
+    return any((least is not None and figure < least) or (greatest is not None and figure > greatest)
+               for figure in present)
+
+
 def collect(run):
     values = read_values(run / "spec" / "values.csv")
     table = []
@@ -117,7 +143,10 @@ def collect(run):
                 if figure not in figures:
                     raise RecordError(f"{bench} at {corner}: {figure} not printed")
                 by_corner[corner] = figures[figure]
-        table.append((label, spread(by_corner), unit, limit, view))
+        figures = spread(by_corner)
+        if missed(limit, figures):
+            limit += ", missed"
+        table.append((label, figures, unit, limit, view))
     return table
 
 

@@ -48,15 +48,17 @@ meas tran down_hi find vdiff when v(out)=$&half fall=1 td=11.4u
 let vos_lo_mv = 1e3*(up_lo + down_lo)/2
 let vos_mid_mv = 1e3*(up_mid + down_mid)/2
 let vos_hi_mv = 1e3*(up_hi + down_hi)/2
-let hys_lo_mv = 1e3*(up_lo - down_lo)
-let hys_mid_mv = 1e3*(up_mid - down_mid)
-let hys_hi_mv = 1e3*(up_hi - down_hi)
+* The up and down trip points differ only through the delay on the ramp. The comparator has
+* no hysteresis.
+let split_lo_mv = 1e3*(up_lo - down_lo)
+let split_mid_mv = 1e3*(up_mid - down_mid)
+let split_hi_mv = 1e3*(up_hi - down_hi)
 echo "vos_lo_mv = $&vos_lo_mv"
 echo "vos_mid_mv = $&vos_mid_mv"
 echo "vos_hi_mv = $&vos_hi_mv"
-echo "hys_lo_mv = $&hys_lo_mv"
-echo "hys_mid_mv = $&hys_mid_mv"
-echo "hys_hi_mv = $&hys_hi_mv"
+echo "split_lo_mv = $&split_lo_mv"
+echo "split_mid_mv = $&split_mid_mv"
+echo "split_hi_mv = $&split_hi_mv"
 
 * LARGEST NOMINAL OFFSET
 * Picked pairwise, since compose would read a list of negative values as one subtraction.

@@ -87,8 +87,9 @@ estimated wire loads.
 
 .. section: electrical
 
-CI run of commit e1bc720 (signoff run signoff/homrail.toml). Min and max span the five corners,
-and typ is tt. Rows run at tt alone give typ only.
+CI run of commit e1bc720 (signoff run signoff/homrail.toml), but for the supply row with one
+input at a rail, which comes from the CI run of commit 9f4cdae. Min and max span the five
+corners, and typ is tt. Rows run at tt alone give typ only.
 
 .. list-table::
    :header-rows: 1
@@ -156,19 +157,19 @@ and typ is tt. Rows run at tt alone give typ only.
      - mV
      - 5 max
      - extracted core
-   * - Hysteresis, VCM = VDD/2
-     - 0.8639
-     - 1.11
-     - 1.384
-     - mV
-     - 
-     - extracted core
-   * - Supply current, normal mode
+   * - Supply current, +-20 mV at the three VCMs
      - 
      - 348.8
      - 
      - uA
      - 400 max
+     - extracted core
+   * - Supply current, worst input state, one input at a rail included
+     - 
+     - 402.5
+     - 
+     - uA
+     - 400 max, missed
      - extracted core
    * - Enable time, EN to valid OUT
      - 220.4
@@ -217,7 +218,7 @@ and typ is tt. Rows run at tt alone give typ only.
      - 4
      - 6
      - 
-     - 0
+     - 0, missed
      - extracted core
    * - Input capacitance, INP
      - 213.9
@@ -340,6 +341,10 @@ Summed gm and offset
 The summed gm of both pairs with the equalizer, loaded by the folded cascode, over the whole
 input range at the five corners (bench ``gm``), and the input offset of 40 fixed-seed
 mismatch samples at tt (bench ``offset``), both from ``make characterise``.
+
+homrail has no hysteresis. The up and down trip points of the offset bench's 0.05 mV/ns ramp
+differ by 0.86 to 1.38 mV over the five corners because of the delay (CI run of commit
+e1bc720, extracted core).
 
 Enable and power-up
 -------------------
@@ -531,6 +536,9 @@ attempts. A stretch row is printed and gates nothing.
 
 - The stretch delay of 6 ns is missed at ss_hot, and the stretch offset sigma of 3 mV at
   VCM = 0.1 V and VDD/2. Both are traded against each other through the fold sinks.
+- With one input at a rail the macro draws 402.5 uA at tt, over the specification's 400 uA
+  (row supply_worst_state, CI run of commit 9f4cdae). The vo clamp in the folded cascode
+  takes the fold's imbalance from VDD.
 - False OUT edges under 1 V/ns common-mode ramps (row cm_slew_edges). The hand-over between
   the pairs moves the current in both fold branches at once, and the sinks' shared gate
   follows only after its pole.

@@ -364,7 +364,8 @@ A reading of the netlists added for overload, power-up, enable and fast common m
 clean-clone CI run on an eight-core machine and runs of the benches and of copies of them
 (extracted core, other blocks schematic), found the first seven faults below. A second
 reading worked the fold plan through ideal and real trials on copies and found the other
-five. Figures in the last column come from the run named there.
+five. A reading of the datasheet against the offset bench found the last. Figures in the
+last column come from the run named there.
 
 .. list-table::
    :header-rows: 1
@@ -490,3 +491,9 @@ five. Figures in the last column come from the run named there.
        at tt (40 samples, extracted core), against 3.74, 3.58 and 3.47 mV on the fold of
        that branch without the return. Left out with the rest of that fold.
      - offset rows.
+   * - 46
+     - Datasheet: a hysteresis of 1.11 mV at tt (CI run of e1bc720), which is the offset
+       bench's trip-point split on its 0.05 mV/ns ramp, set by the delay.
+     - low
+     - Row withdrawn. homrail has no hysteresis.
+     - none, a document fix.

@@ -61,6 +61,48 @@ def test_missing_row_fails(tmp_path):
         datasheet.collect(tmp_path)
 
 
+def test_limit_missed_known_answers():
+    assert datasheet.missed("400 max", (None, 402.5, None))
+    assert not datasheet.missed("400 max", (None, 250.0, None))
+    assert datasheet.missed("45 min", (44.0, 53.3, 55.8))
+    assert not datasheet.missed("45 min", (53.2, 53.3, 55.8))
+    assert not datasheet.missed("-20 to 20", (-12.7, -8.6, -6.3))
+    assert datasheet.missed("-20 to 20", (-21.0, -8.6, -6.3))
+    assert datasheet.missed("-20 to 20", (6.3, 8.6, 21.0))
+    assert not datasheet.missed("", (None, 218.5, None))
+
+
+def test_limit_missed_at_either_end_in_both_orders():
+    assert datasheet.missed("0", (0, 0, 6)) and datasheet.missed("0", (6, 0, 0))
+    assert datasheet.missed("10 max", (11.0, 4.5, 3.6)) and datasheet.missed("10 max", (3.6, 4.5, 11.0))
+    assert not datasheet.missed("0", (0, 0, 0))
+
+
+def test_garbled_limit_or_no_figure_fails():
+    for limit in ("400 maximum", "max 400", "ten max", "-20 20"):
+        with pytest.raises(datasheet.RecordError):
+            datasheet.missed(limit, (None, 1.0, None))
+    with pytest.raises(datasheet.RecordError):
+        datasheet.missed("400 max", (None, None, None))
+
+
+def test_missed_row_is_marked_in_the_table(tmp_path):
+    (tmp_path / "spec").mkdir()
+    rows = {source[1]: 1.0 for _, source, *_ in datasheet.PARAMETERS if source[0] == "row"}
+    rows["supply_current"], rows["supply_worst_state"] = 351.1, 402.5
+    lines = [f"{name},tt,{value},,schematic" for name, value in rows.items()]
+    write_values(tmp_path / "spec" / "values.csv", lines)
+    for bench in ("cmslew", "testmode", "gm"):
+        for corner in datasheet.CORNERS:
+            folder = tmp_path / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text("cin_inp_ff = 218\ncin_inn_ff = 217\ncount = 129\n"
+                                            "gm_min_us = 331\n")
+    limits = {label: limit for label, _, _, limit, _ in datasheet.collect(tmp_path)}
+    assert limits["Supply current, worst input state, one input at a rail included"] == "400 max, missed"
+    assert limits["Supply current, +-20 mV at the three VCMs"] == "400 max"
+
+
 def test_section_replaced_once():
     text = "head\n.. section: electrical\nold\n.. section: electrical end\ntail\n"
     assert datasheet.replace_section(text, "new") == (

@@ -106,6 +106,10 @@ figures and recorded attempts, and CI prints that list. All four planted faults 
 
 <!-- end of results -->
 
+The supply_current row holds the +-20 mV states at the three VCMs. With one input at a rail
+the macro draws 402.52 uA at tt, which misses the specification's 400 uA as well as the
+380 uA of row supply_worst_state.
+
 ## Use
 
 The main job, the delay bench at the typical corner:
