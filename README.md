@@ -34,7 +34,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 9f
 2026-12-26, with an empty HOME and the shared folder beside it. It took 46 minutes 43 seconds
 on 8 cores and 190.7 core-minutes (user and system time), sharing the machine for its first
 35 minutes with a second CI run of another commit. The commits after 9f4cdae change only
-documents, the README's table writer, the pending list's reasons and the benches' time-outs.
+documents, the README's and the datasheet's table writers, the pending list's reasons, the
+benches' time-outs and the name of a figure that the offset bench prints and no row reads.
 Where names the corner of the worst figure, and the View column says what was simulated:
 the core (hr_inpairs and hr_gmeq abutted as hr_core) from its extracted layout and every
 other block from its schematic, for which signoff words the status "on the schematic". Only
