@@ -36,6 +36,7 @@ on 8 cores and 190.7 core-minutes (user and system time), sharing the machine fo
 35 minutes with a second CI run of another commit. The commits after 9f4cdae change only
 documents, the README's and the datasheet's table writers, the pending list's reasons, the
 benches' time-outs and the name of a figure that the offset bench prints and no row reads.
+A CI run of 4e7f32e on the same day gave the same figure in every row below.
 Where names the corner of the worst figure, and the View column says what was simulated:
 the core (hr_inpairs and hr_gmeq abutted as hr_core) from its extracted layout and every
 other block from its schematic, for which signoff words the status "on the schematic". Only
